@@ -1,0 +1,77 @@
+* welltimed-sram top level, 16 words x 16 bits
+.subckt welltimed_sram CLK CE WE A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ LVMODE VDD VSS
+
+* input registers
+Xrce CE CLK CEQ VDD VSS input_reg
+Xrwe WE CLK WEQ VDD VSS input_reg
+Xra0 A0 CLK AQ0 VDD VSS input_reg
+Xra1 A1 CLK AQ1 VDD VSS input_reg
+Xra2 A2 CLK AQ2 VDD VSS input_reg
+Xra3 A3 CLK AQ3 VDD VSS input_reg
+Xrd0 D0 CLK DQ0 VDD VSS input_reg
+Xrd1 D1 CLK DQ1 VDD VSS input_reg
+Xrd2 D2 CLK DQ2 VDD VSS input_reg
+Xrd3 D3 CLK DQ3 VDD VSS input_reg
+Xrd4 D4 CLK DQ4 VDD VSS input_reg
+Xrd5 D5 CLK DQ5 VDD VSS input_reg
+Xrd6 D6 CLK DQ6 VDD VSS input_reg
+Xrd7 D7 CLK DQ7 VDD VSS input_reg
+Xrd8 D8 CLK DQ8 VDD VSS input_reg
+Xrd9 D9 CLK DQ9 VDD VSS input_reg
+Xrd10 D10 CLK DQ10 VDD VSS input_reg
+Xrd11 D11 CLK DQ11 VDD VSS input_reg
+Xrd12 D12 CLK DQ12 VDD VSS input_reg
+Xrd13 D13 CLK DQ13 VDD VSS input_reg
+Xrd14 D14 CLK DQ14 VDD VSS input_reg
+Xrd15 D15 CLK DQ15 VDD VSS input_reg
+
+* control and self-timed write pulse
+Xctl CLK CEQ WEQ LVMODE WPULSE RWLF PCH_B WLEN WDEN SAE WSTART RRST VDD VSS timing_ctrl
+Xwpg WSTART RRST LVMODE WLEN WPULSE RWL RBL RBLB RQB VDD VSS write_pulse_gen
+Xrep RWL RWLF RBL RBLB RQB VDD VSS replica_column
+
+* rows
+Xdec AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
++ WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
+Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ VDD VSS array_16x16
+
+* columns
+Xpw0 BL0 BLB0 PCH_B WDEN DQ0 VDD VSS precharge_write
+Xpw1 BL1 BLB1 PCH_B WDEN DQ1 VDD VSS precharge_write
+Xpw2 BL2 BLB2 PCH_B WDEN DQ2 VDD VSS precharge_write
+Xpw3 BL3 BLB3 PCH_B WDEN DQ3 VDD VSS precharge_write
+Xpw4 BL4 BLB4 PCH_B WDEN DQ4 VDD VSS precharge_write
+Xpw5 BL5 BLB5 PCH_B WDEN DQ5 VDD VSS precharge_write
+Xpw6 BL6 BLB6 PCH_B WDEN DQ6 VDD VSS precharge_write
+Xpw7 BL7 BLB7 PCH_B WDEN DQ7 VDD VSS precharge_write
+Xpw8 BL8 BLB8 PCH_B WDEN DQ8 VDD VSS precharge_write
+Xpw9 BL9 BLB9 PCH_B WDEN DQ9 VDD VSS precharge_write
+Xpw10 BL10 BLB10 PCH_B WDEN DQ10 VDD VSS precharge_write
+Xpw11 BL11 BLB11 PCH_B WDEN DQ11 VDD VSS precharge_write
+Xpw12 BL12 BLB12 PCH_B WDEN DQ12 VDD VSS precharge_write
+Xpw13 BL13 BLB13 PCH_B WDEN DQ13 VDD VSS precharge_write
+Xpw14 BL14 BLB14 PCH_B WDEN DQ14 VDD VSS precharge_write
+Xpw15 BL15 BLB15 PCH_B WDEN DQ15 VDD VSS precharge_write
+Xsa0 BL0 BLB0 SAE Q0 VDD VSS sense_amp
+Xsa1 BL1 BLB1 SAE Q1 VDD VSS sense_amp
+Xsa2 BL2 BLB2 SAE Q2 VDD VSS sense_amp
+Xsa3 BL3 BLB3 SAE Q3 VDD VSS sense_amp
+Xsa4 BL4 BLB4 SAE Q4 VDD VSS sense_amp
+Xsa5 BL5 BLB5 SAE Q5 VDD VSS sense_amp
+Xsa6 BL6 BLB6 SAE Q6 VDD VSS sense_amp
+Xsa7 BL7 BLB7 SAE Q7 VDD VSS sense_amp
+Xsa8 BL8 BLB8 SAE Q8 VDD VSS sense_amp
+Xsa9 BL9 BLB9 SAE Q9 VDD VSS sense_amp
+Xsa10 BL10 BLB10 SAE Q10 VDD VSS sense_amp
+Xsa11 BL11 BLB11 SAE Q11 VDD VSS sense_amp
+Xsa12 BL12 BLB12 SAE Q12 VDD VSS sense_amp
+Xsa13 BL13 BLB13 SAE Q13 VDD VSS sense_amp
+Xsa14 BL14 BLB14 SAE Q14 VDD VSS sense_amp
+Xsa15 BL15 BLB15 SAE Q15 VDD VSS sense_amp
+.ends welltimed_sram
