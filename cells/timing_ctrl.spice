@@ -33,9 +33,7 @@ Xr3 r2 r3 VDD VSS delay_pair
 Xr4 r3 r4 VDD VSS delay_pair
 Xr5 r4 r5 VDD VSS delay_pair
 Xr6 r5 r6 VDD VSS delay_pair
-Xr7 r6 r7 VDD VSS delay_pair
-Xr8 r7 r8 VDD VSS delay_pair
-Xrm r4 lv_b r8 LVMODE sense_go_b VDD VSS aoi22
+Xrm r2 lv_b r6 LVMODE sense_go_b VDD VSS aoi22
 Xrmi sense_go_b sense_go VDD VSS inv
 
 * WLEN on a read until the chain ends, and on WPULSE
@@ -56,25 +54,24 @@ Xsdm saed1 lv_b saed2 LVMODE saed_b VDD VSS aoi22
 Xwd1 wr_b wd1 VDD VSS inv wn=0.40u wp=0.80u
 Xwd2 wd1 wd2 VDD VSS inv wn=1.00u wp=2.00u
 Xwd3 wd2 WDEN VDD VSS inv wn=2.50u wp=5.00u
+Xwf1 wr wf1 VDD VSS inv
+Xwf2 wf1 wf2 VDD VSS inv
 Xw1 wr w1 VDD VSS delay_pair
-Xw2 w1 w2 VDD VSS delay_pair
-Xw3 w2 w3 VDD VSS delay_pair
-Xw4 w3 w4 VDD VSS delay_pair
-Xwm w2 lv_b w4 LVMODE wsdone_b VDD VSS aoi22
+Xwm wf2 lv_b w1 LVMODE wsdone_b VDD VSS aoi22
 Xws wsdone_b wr_b wstart_i VDD VSS nor2
 Xwsb wstart_i wstart_ib VDD VSS inv
 Xwso wstart_ib WSTART VDD VSS inv
-Xwl1 WSTART wsl1 VDD VSS delay_pair
-Xwl2 wsl1 wstart_late VDD VSS delay_pair
+* wloff may only follow a pulse that has had time to start
+Xwl1 WSTART wstart_late VDD VSS delay_pair
 
 * done once the far replica word line is low
-Xf1 RWLF rwlf_low_b VDD VSS inv wn=0.60u wp=0.30u
-Xf2 rwlf_low_b rwlf_low1 VDD VSS inv
-Xf3 rwlf_low1 rwlf_low_b2 VDD VSS inv
-Xf4 rwlf_low_b2 rwlf_low VDD VSS inv
+Xf1 RWLF rwlf_low1 VDD VSS inv wn=0.60u wp=0.30u
+Xf2 rwlf_low1 rwlf_high VDD VSS inv
+Xf3 rwlf_high rwlf_low VDD VSS inv
 Xen weq_b saed_b en VDD VSS nand2
 Xen2 en start_b en2_b VDD VSS nand2
-Xen3 en2_b en2 VDD VSS inv
+* done only inside an access, so a new access never meets a done left from idle
+Xen3 en2_b act_b en2 VDD VSS nor2
 Xdn wloff rwlf_low en2 done_b VDD VSS nand3
 
 * precharge released for the access, replica reset while idle

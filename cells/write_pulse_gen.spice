@@ -19,16 +19,14 @@ Xo3 wpulse_bb WPULSE VDD VSS inv wn=1.00u wp=2.00u
 Xd1 RQB det_b VDD VSS inv wn=0.30u wp=0.60u
 Xd2 det_b det VDD VSS inv
 
-* margin stages, two more pairs in the 0.9 V mode
+* margin stages, two delay pairs in the 0.9 V mode only
 Xm1 det m1 VDD VSS delay_pair
 Xm2 m1 m2 VDD VSS delay_pair
-Xm3 m2 m3 VDD VSS delay_pair
-Xm4 m3 m4 VDD VSS delay_pair
 Xlv LVMODE lv_b VDD VSS inv
-Xmux m2 lv_b m4 LVMODE clear_b VDD VSS aoi22
+Xmux det lv_b m2 LVMODE clear_b VDD VSS aoi22
 
-* replica word line from WLEN, or write-back in idle until m2 settles low
-Xwb1 RRST m2 wb_b1 VDD VSS nand2
+* replica word line from WLEN, or write-back in idle until m1 settles low
+Xwb1 RRST m1 wb_b1 VDD VSS nand2
 Xwb2 RRST det wb_b2 VDD VSS nand2
 Xwb3 wb_b1 wb_b2 wb_n VDD VSS nand2
 Xwb4 wb_n wb_b VDD VSS inv
