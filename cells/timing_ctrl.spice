@@ -2,8 +2,11 @@
 .subckt timing_ctrl CLK CEQ WEQ LVMODE WPULSE RWLF PCH_B WLEN WDEN SAE WSTART RRST VDD VSS
 * dummy register toggling on every edge, so start tracks the input registers
 Xtq tq_b CLK tq VDD VSS input_reg
-Xtqi tq tq_b VDD VSS inv
-Xt2 tq_b t2 VDD VSS delay_inv
+Xtqi tq tq_b VDD VSS inv wn=0.60u wp=1.20u
+* three long stages, so the start pulse on a falling tq is no runt at 0.81 V
+Xt2a tq_b t2a VDD VSS delay_inv
+Xt2b t2a t2b VDD VSS delay_inv
+Xt2 t2b t2 VDD VSS delay_inv
 Xt3 t2 t3 VDD VSS inv
 Xt4 t3 t4 VDD VSS inv
 Xst tq t3 tq_b t4 start_b VDD VSS aoi22

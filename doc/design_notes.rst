@@ -41,3 +41,12 @@ At the next write, WEQ settled before the start pulse and made done true again, 
 was held reset while start tried to set it, and the write at 90 ns of a 0.9 V run never happened. In
 the 1.2 V mode the same race was won by 0.05 ns. done is now gated by the access latch itself, so it
 cannot be true outside an access.
+
+A runt start pulse on the falling edge of the dummy register
+------------------------------------------------------------
+
+The access starts from an edge detector on the dummy register, whose pulse was one long inverter and
+two short ones wide. On a falling edge of the register output the pulse began one loaded inverter
+later, and at 0.9 V it peaked at 0.5 V, so every second access of a 0.9 V run was lost (96 wrong
+bits in the pattern). The detector now delays through three long inverters, and its input inverter is
+twice as wide. The start pulse is then 1.1 ns wide at 0.9 V on both edges.

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it by hand and reported the faults below. A second reading of the plan added cases
+S1 to S4. Each row names the failing case, its severity, the fix, and the test or run that covers
+it. A row whose covering run is not met yet stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The replica was never written back, so from the second write on the pulse generator saw a
+       flipped replica at once and gave a runt pulse, none, or a stuck pulse.
+     - critical
+     - WPULSE is set by the rising edge of WSTART and cleared by level. After the access the
+       replica is written back through RWL with RBLB low, held by a delay pair after the detector
+       clears.
+     - back_to_back benches at tt, ss and sf in both modes, from both replica states; write_margin
+       takes P from the second of two writes
+   * - DR2
+     - Enables timed from CLK rose before the input registers settled, glitching WDEN with old data
+       before a read and pulsing the old row's word line before a write.
+     - serious
+     - Each access starts from a dummy register clocked with the others.
+     - hazard_1v2 and hazard_0v9 at tt, ss and ff (bitline droop at most 50 mV, unaddressed word
+       lines at most 10%)
+   * - DR3
+     - NAND2 predecode left three lines of each group high, so one address selected nine rows.
+     - serious
+     - AND predecode, then a NAND3 with WLEN and the driver.
+     - decoder bench over all 16 addresses at tt and ff
+   * - DR4
+     - The benches of the plan summed to about 425 CPU minutes, and a write-margin slice with kit
+       flip-flops cost 10 minutes a sample.
+     - serious
+     - Registers of 18 transistors, a timing slice and a bisection slice for write margin, T_CRIT as
+       a make target, write-margin rows at ss and sf only.
+     - CPU time of each bench and the measured CI time in the README
+   * - DR5
+     - The 1.2 V mode never ran slow and hot, where 1.08 V is slowest.
+     - serious
+     - The 1.2 V budgets keep 10% slack at 0 C and read_access runs at 0 and 85 C. The slow-hot
+       runs are crossings.
+     - read_access at both temperatures; the crossing runs belong to the closing of the corners
+   * - DR6
+     - The bisection could report too small a T_CRIT-RAW from a failed step, a stale or truncated
+       file, a failed measure, a cell already flipped, or a search with no bracket.
+     - serious
+     - Every trial writes a fresh file and checks the exit status, the waveform's reach and the old
+       state, and every search shows its bracket first.
+     - pytest cases in tests/
+   * - DR7
+     - Precharge and WDEN turned back from WPULSE while the far word line was still open.
+     - serious
+     - Precharge waits for RWLF, the far end of the replica word line, to be low.
+     - overlap_ns of the pattern and write-margin benches, which must not be negative
+   * - DR8
+     - A pull-up ratio of 0.6 gave a VWL near 70 mV at sf, 0.81 V and 0 C.
+     - serious
+     - Pull-up to access strength at most 0.25 by a long pull-up, with a narrow access device.
+     - vwl over the pull-up length, recorded in the design notes; the vwl row
+   * - DR9
+     - The replica's own mismatch used most of the pulse-margin reserve.
+     - moderate
+     - The schematic target is the row's own statistic, the shortest P of 40 at least 1.8 times the
+       worst T_CRIT-RAW of 40.
+     - write_margin at ss and sf, 40 samples, with the minimum, mean and sigma of P
+   * - S1
+     - The margin slices loaded WLEN, PCH_B, WDEN and SAE with one unit instead of sixteen, so WDEN
+       and precharge moved early against the word line and the ratio read high.
+     - serious
+     - The slices carry the other 15 units' gate load and the wire on each shared line.
+     - write_margin and read_margin benches
+   * - S2
+     - RWL followed WPULSE, so RWLF never showed a read word line and fell before the data word
+       line on a write.
+     - serious
+     - RWL is driven from WLEN, or the write-back, through a copy of the word-line driver.
+     - pattern and write-margin overlap figures
+   * - S3
+     - No bench measured the sense amplifier's offset, budgeted at 12 mV sigma.
+     - serious
+     - A 40-sample offset deck at the five corners, held to 12 mV sigma by a project row.
+     - sa_offset
+   * - S4
+     - The replica write-back raised RWLF again after the access, which the precharge interlock read
+       as an open word line, and a reset that follows precharge could oscillate.
+     - serious
+     - The return to precharge is latched when RWLF first falls and held until the next start. The
+       write-back is one self-timed pulse.
+     - pattern benches at typical in both modes
