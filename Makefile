@@ -1,7 +1,6 @@
 PYTHON ?= python3
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := cells/array_16x16.spice $(patsubst %,benches/%.sp,pattern_1v2 pattern_0v9 read_access \
-	standby_1v2 standby_0v9 active_0v9 startup_ramp startup_flip hazard_1v2 hazard_0v9)
 
 .PHONY: all netlists test signoff tcrit clean
 
@@ -11,13 +10,22 @@ all: netlists
 netlists:
 	$(PYTHON) cells/gen_array.py cells/array_16x16.spice
 	$(PYTHON) benches/gen_benches.py
+	$(PYTHON) benches/read_margin.py 1v2 benches/read_margin_1v2.sp
+	$(PYTHON) benches/read_margin.py 0v9 benches/read_margin_0v9.sp
+	$(PYTHON) benches/back_to_back.py
+	$(PYTHON) benches/decoder.py
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the main job; each run's time-out is wall time, so JOBS must not exceed the real cores
 signoff: netlists
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 	@cat signoff/pending
+
+# T_CRIT at the nominal sample of tt, ss and sf in both modes, into doc/tcrit.rst
+tcrit:
+	$(PYTHON) -m margin table --config signoff/welltimed_sram.toml --output doc/tcrit.rst
 
 clean:
 	rm -rf build

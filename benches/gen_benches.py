@@ -221,7 +221,8 @@ def read_access():
     ops = [("write", 0, 0x0000), ("write", 15, 0xFFFF), ("read", 0, None), ("read", 15, None), ("read", 0, None)]
     timeline = Timeline(ops, mode)
     body = sources(timeline, mode) + [""] + defined_start("vdd")
-    control = ["save v(Q0) v(Q15) v(CLK) v(vdd)", f"tran 0.05n {timeline.stop:.3f}n",
+    saves = " ".join(f"v(Q{bit})" for bit in range(BITS))
+    control = [f"save {saves} v(CLK) v(vdd)", f"tran 0.05n {timeline.stop:.3f}n",
                "let supply = v(vdd)[0]", "let errors = 0"]
     control += read_checks(ops, timeline)
     control.append("let access = 0")

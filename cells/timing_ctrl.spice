@@ -64,8 +64,13 @@ Xwm wf2 lv_b w1 LVMODE wsdone_b VDD VSS aoi22
 Xws wsdone_b wr_b wstart_i VDD VSS nor2
 Xwsb wstart_i wstart_ib VDD VSS inv
 Xwso wstart_ib WSTART VDD VSS inv
-* wloff may only follow a pulse that has had time to start
-Xwl1 WSTART wstart_late VDD VSS delay_pair
+* wloff may only follow a pulse that has had time to start, 1.5 ns at ss and 0.81 V
+Xwl1 WSTART wsl1 VDD VSS delay_pair
+Xwl2 wsl1 wsl2 VDD VSS delay_pair
+Xwl3 wsl2 wsl3 VDD VSS delay_pair
+Xwl4 wsl3 wsl4 VDD VSS delay_pair
+Xwlm wsl2 lv_b wsl4 LVMODE wstart_late_b VDD VSS aoi22
+Xwli wstart_late_b wstart_late VDD VSS inv
 
 * done once the far replica word line is low
 Xf1 RWLF rwlf_low1 VDD VSS inv wn=0.60u wp=0.30u

@@ -50,3 +50,103 @@ two short ones wide. On a falling edge of the register output the pulse began on
 later, and at 0.9 V it peaked at 0.5 V, so every second access of a 0.9 V run was lost (96 wrong
 bits in the pattern). The detector now delays through three long inverters, and its input inverter is
 twice as wide. The start pulse is then 1.1 ns wide at 0.9 V on both edges.
+
+VWL against the pull-up length
+------------------------------
+
+The vwl bench was run on a copy of the bitcell with the pull-up length stepped, 40 samples a point at
+0.81 V, at ss and sf and at 0 and 85 C (benches/vwl_sweep.py, schematic). The worst point is sf at
+0 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up length
+     - Pull-up to access strength
+     - Mean, sf, 0 C
+     - Sigma
+     - Mean minus 3 sigma
+   * - 0.13 um
+     - 0.75
+     - 103 mV
+     - 21 mV
+     - 41 mV
+   * - 0.20 um
+     - 0.49
+     - 145 mV
+     - 18 mV
+     - 90 mV
+   * - 0.40 um (the cell)
+     - 0.24
+     - 185 mV
+     - 18 mV
+     - 132 mV
+   * - 0.50 um
+     - 0.19
+     - 197 mV
+     - 18 mV
+     - 144 mV
+
+A minimum-length pull-up misses the 80 mV limit, as the review predicted. Sigma stays near 18 mV at
+every length because it comes from the access and pull-down devices, so beyond 0.4 um the gain is
+about 11 mV for each 0.1 um. The cell keeps 0.40 um. Its mean at 0 C (185 mV at sf, 183 mV at ss) is
+below the plan's 200 mV mean budget, while the limit itself is met with 52 mV to spare.
+
+Sense-amplifier offset three times the budget
+---------------------------------------------
+
+A 40-sample run of the sa_offset bench at tt gave an input-referred offset of 27.7 mV sigma in the
+1.2 V mode and 21.3 mV in the 0.9 V mode, against the plan's 12 mV. A 10 mV threshold shift moved the
+offset by 15.7 mV for a cross-coupled NMOS (0.80/0.20 um) and by 10.0 mV for an input device, so the
+latch and not the input pair dominated. The NAND SR latch also loaded out_t and out_b according to its
+state, which favoured the previous result by 27 mV. Two attempts followed, each checked with 40 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Input pair
+     - Cross-coupled NMOS
+     - Tail
+     - Sigma, 1.2 V mode
+     - Sigma, 0.9 V mode
+   * - first cut
+     - 1.20/0.30 um
+     - 0.80/0.20 um
+     - 1.50 um
+     - 27.7 mV
+     - 21.3 mV
+   * - 1
+     - 2.40/0.30 um
+     - 2.00/0.35 um
+     - 3.00 um
+     - 16.9 mV
+     - 11.7 mV
+   * - 2
+     - 4.00/0.30 um
+     - 2.00/0.50 um
+     - 4.00 um
+     - 17.8 mV
+     - 11.7 mV
+
+Both attempts also make out_t and out_b drive equal inverters into a NOR latch, which removed the
+hysteresis (under 0.2 mV). The second attempt gained nothing in the 1.2 V mode, so the estimate that
+the latch NMOS dominates does not hold there, and the cell keeps the sizes of the first attempt. The
+1.2 V figure stays unmet and pending, and the next step is a sensitivity run of each device at 1.2 V
+before any further sizing.
+
+The write access ended before its word line rose at ss in the 0.9 V mode
+-----------------------------------------------------------------------
+
+The back-to-back bench showed, at ss and 0.81 V, wloff set 0.75 ns after WSTART, while WPULSE needed
+1.52 ns to reach timing_ctrl. Precharge then stayed on through the whole pulse, and the replica
+write-back ran while RBL was still driven low. The cell was still written, so only the order of the
+write-back against the pulse showed it. The guard is now two delay pairs (four with LVMODE high).
+
+Read-margin slice too slow for 40 samples at five corners
+---------------------------------------------------------
+
+The first read-margin slice carried all 16 column units and a 20 ps print step, and cost 12 s of CPU a
+sample in the 1.2 V mode. The other 15 units are now their gate load on PCH_B, WDEN and SAE as
+capacitors, the other columns of the far row are held precharged, and the slice runs at reltol 1e-3
+with a 0.1 ns print step, which moved bl_diff_mv by under 2%. A sample now costs about 5 s.

@@ -2,11 +2,16 @@
 
 import dataclasses
 
-from . import ngspice
+from . import MarginError, netlist, ngspice
 
 EDGE_NS = 0.05
 COLUMNS = 16
 ROWS = 16
+REGISTERS = 22
+SLICE_REGISTERS = 3
+# 16 pitches of 2.6 um at 0.45 fF a pitch
+WIRE = "7.2f"
+Q_LOAD = "10f"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -15,17 +20,26 @@ class Mode:
     supply: str
     lvmode: bool
     period_ns: float
+    max_step_ns: float
+    tolerance_ns: float
 
 
 MODES = {
-    "1v2": Mode("1v2", "vdd", False, 5.0),
-    "0v9": Mode("0v9", "vdd_low", True, 20.0),
+    "1v2": Mode("1v2", "vdd", False, 5.0, 0.1, 0.02),
+    "0v9": Mode("0v9", "vdd_low", True, 20.0, 0.4, 0.08),
 }
+
+# shared lines, the port that drives them and the repeated unit that they feed
+LINES = {"wlen": ("WLEN", "wl_driver"), "pch_b": ("PCH_B", "precharge_write"),
+         "wden": ("WDEN", "precharge_write"), "sae": ("SAE", "sense_amp")}
+
+TIMING_STEP_LIMIT = 20000
+BISECTION_STEP_LIMIT = 5000
 
 
 @dataclasses.dataclass(frozen=True)
 class Timing:
-    """Edges at the block inputs, in ns after the clock edge of their own cycle, from the timing slice."""
+    """Edges at the shared lines, in ns after the clock edge of their own cycle, from the timing slice."""
 
     write_pch_rise: float
     write_wden_rise: float
@@ -37,15 +51,6 @@ class Timing:
     read_wlen_rise: float
     read_sae_rise: float
     read_wlen_fall: float
-    read_pch_fall: float
-
-
-# gate load of the other 15 units on a shared line plus 16 pitches of wire at 0.45 fF,
-# estimated from a charge run at tt and 1.2 V (fF per unit: WLEN 2.5, PCH_B 4.4, WDEN 6.2, SAE 6.1)
-LINE_LOADS = {"wlen": "45f", "pch_b": "73f", "wden": "100f", "sae": "99f"}
-# clock pins of the 19 input registers not in the slice, at 2.6 fF each, and the clock wire
-CLOCK_LOAD = "60f"
-Q_LOAD = "10f"
 
 
 def pwl(start_high, edges):
@@ -54,7 +59,7 @@ def pwl(start_high, edges):
     points = [(0.0, level)]
     for time in edges:
         if time - EDGE_NS / 2 <= points[-1][0]:
-            raise ValueError(f"the edge at {time:.4g} ns comes within one edge time of the one before")
+            raise MarginError(f"the edge at {time:.4g} ns comes within one edge time of the one before")
         points += [(time - EDGE_NS / 2, level), (time + EDGE_NS / 2, not level)]
         level = not level
     return "PWL(" + " ".join(f"{time:.6g}n {'{supply}' if high else '0'}" for time, high in points) + ")"
@@ -69,92 +74,86 @@ def held(name, node, high):
     return [f"V{name} {node}_src 0 {'{supply}' if high else '0'}", f"R{name} {node}_src {node} 1k"]
 
 
-def far_row_and_column(data):
-    """The far row on wl and the far column on bl and blb, far cell Xfar, with its periphery and line loads."""
-    lines = ["* far row: driver and 16 cells, the far one last", "Xdrv vdd vdd wlen wl vdd 0 wl_driver"]
-    lines += [f"Xrow{k} vdd vdd wl vdd 0 bitcell" for k in range(COLUMNS - 1)]
-    lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column: 15 more cells on word lines held low"]
-    lines += [f"Xcol{k} bl blb 0 vdd 0 bitcell" for k in range(ROWS - 1)]
-    lines += ["", "* column periphery", f"Xpw bl blb pch_b wden {data} vdd 0 precharge_write",
-              "Xsa bl blb sae q vdd 0 sense_amp", f"Xcq q 0 cparasitic c={Q_LOAD}", "",
-              "* other 15 units and wire on the shared lines, as estimates"]
-    lines += [f"Xload_{node} {node} 0 cparasitic c={value}" for node, value in LINE_LOADS.items()]
+def scaled(widths, count):
+    return {key: width * count for key, width in widths.items()}
+
+
+def merged(*groups):
+    total = {}
+    for group in groups:
+        for key, width in group.items():
+            total[key] = total.get(key, 0.0) + width
+    return total
+
+
+def lumped(name, node, widths):
+    """One kit device for each model and length, as wide as all the gates it stands for."""
+    lines = []
+    for index, ((model, length), width) in enumerate(sorted(widths.items())):
+        rail = "0" if "nmos" in model else "vdd"
+        lines.append(f"X{name}{index} {rail} {node} {rail} {rail} {model} w={width * 1e6:.6g}u l={length * 1e6:.6g}u")
     return lines
 
 
-def initial_state(supply, far, background, latch):
-    """.ic of every storage node: the far cell, the 15 column cells, the row cells alternating, and the SR latch."""
+def line_loads(cells, bisection):
+    """Gates of the other 15 units on each shared line, and its wire.
 
-    def cell(name, one):
-        return f"v({name}.q)={supply if one else 0:.6g} v({name}.qb)={0 if one else supply:.6g}"
+    The gates are summed from the cells' netlist into one kit device for each model and length. Against the
+    15 units instantiated, at tt in the 1.2 V mode, the timing slice gave P 0.3% longer and every edge within
+    20 ps, in about half the CPU time.
+    """
+    lines = []
+    for node, (port, unit) in LINES.items():
+        widths = scaled(netlist.gate_load(cells, unit, port), COLUMNS - 1)
+        if bisection:
+            # the control is not in this slice, so its gates on the line are added too
+            widths = merged(widths, netlist.gate_load(cells, "timing_ctrl", port))
+            if node == "wlen":
+                widths = merged(widths, netlist.gate_load(cells, "write_pulse_gen", "WLEN"))
+        lines += lumped(f"load_{node}", node, widths)
+        lines.append(f"Xwire_{node} {node} 0 cparasitic c={WIRE}")
+    return lines
 
-    parts = [cell("xfar", far)]
-    parts += [cell(f"xcol{k}", background) for k in range(ROWS - 1)]
-    parts += [cell(f"xrow{k}", k % 2) for k in range(COLUMNS - 1)]
-    parts.append(f"v(xsa.hold)={supply if latch else 0:.6g} v(xsa.hold_b)={0 if latch else supply:.6g}")
+
+def far_row_and_column(data):
+    """The far row on wl and the far column on bl and blb, far cell Xfar, with its periphery."""
+    lines = ["* far row, the far cell last", "Xdrv vdd vdd wlen wl vdd 0 wl_driver"]
+    lines += [f"Xrow{k} vdd vdd wl vdd 0 bitcell" for k in range(COLUMNS - 1)]
+    lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column, word lines held low"]
+    lines += [f"Xcol{k} bl blb 0 vdd 0 bitcell" for k in range(ROWS - 1)]
+    lines += ["", "* column periphery", f"Xpw bl blb pch_b wden {data} vdd 0 precharge_write",
+              "Xsa bl blb sae q vdd 0 sense_amp", f"Xcq q 0 cparasitic c={Q_LOAD}"]
+    return lines
+
+
+def initial_state(far, background, latch):
+    """.ic of the far cell, the 15 column cells, the row cells alternating, and the sense amplifier's latch."""
+
+    def pair(name, one, true="q", false="qb"):
+        high, low = "{supply}", "0"
+        return f"v({name}.{true})={high if one else low} v({name}.{false})={low if one else high}"
+
+    parts = [pair("xfar", far)]
+    parts += [pair(f"xcol{k}", background) for k in range(ROWS - 1)]
+    parts += [pair(f"xrow{k}", k % 2) for k in range(COLUMNS - 1)]
+    parts.append(pair("xsa", latch, "hold", "hold_b"))
     return [".ic " + part for part in parts]
 
 
 def header(title, mode, header_path, netlist_path):
-    return [title, f'.include "{header_path}"', f'.include "{netlist_path}"',
+    return [title, f'.include "{header_path}"', f'.include "{netlist_path}"', ".option klu",
             f".param supply={{{mode.supply}}}", "", "Vdd vdd 0 {supply}"]
 
 
-BISECTION_SAVED = ["v(vdd)", "v(wlen)", "v(wl)", "v(xfar.q)", "v(xfar.qb)", "v(bl)", "v(blb)", "v(sae)", "v(pch_b)"]
-TIMING_SAVED = ["v(vdd)", "v(clk)", "v(pch_b)", "v(wden)", "v(wlen)", "v(sae)", "v(wl)", "v(xfar.q)", "v(xfar.qb)", "v(bl)", "v(blb)"]
+BISECTION_SAVED = ["v(vdd)", "v(wlen)", "v(pch_b)", "v(wden)", "v(sae)", "v(wl)",
+                   "v(xfar.q)", "v(xfar.qb)", "v(bl)", "v(blb)"]
+TIMING_SAVED = ["v(vdd)", "v(pch_b)", "v(wden)", "v(wlen)", "v(sae)", "v(wl)", "v(xfar.q)", "v(xfar.qb)"]
 
 
-@dataclasses.dataclass(frozen=True)
-class BisectionPlan:
-    """Times in ns of one bisection trial: the write's clock edge, the read's, and the end of the run."""
-
-    write_edge: float
-    read_edge: float
-    pulse_start: float
-    pulse_end: float
-    stop: float
-    settle: bool
-
-
-def bisection_plan(mode, timing, pulse_ns, settle):
-    write = 2 * EDGE_NS + EDGE_NS
-    read = write + mode.period_ns
-    start = write + timing.write_wlen_rise
-    end = start + pulse_ns
-    if settle:
-        # T_CRIT: no read, only a full cycle for the cell to settle after the pulse
-        stop = end + max(timing.write_pch_fall - timing.write_wlen_fall, 0) + mode.period_ns
-    else:
-        stop = read + timing.read_sae_rise + 0.05 * mode.period_ns
-    return BisectionPlan(write, read, start, end, stop, settle)
-
-
-def bisection(mode, timing, supply, new, pulse_ns, header_path, netlist_path, output, settle=False):
-    """One trial: write new over its inverse with a WLEN pulse of pulse_ns, then read one cycle later."""
-    plan = bisection_plan(mode, timing, pulse_ns, settle)
-    release = plan.pulse_end - timing.write_wlen_fall
-    write_pch = [plan.write_edge + timing.write_pch_rise, release + timing.write_pch_fall]
-    write_wden = [plan.write_edge + timing.write_wden_rise, release + timing.write_wden_fall]
-    wlen, pch = [plan.pulse_start, plan.pulse_end], write_pch
-    sae = []
-    if not settle:
-        wlen += [plan.read_edge + timing.read_wlen_rise, plan.read_edge + timing.read_wlen_fall]
-        pch += [plan.read_edge + timing.read_pch_rise, plan.read_edge + timing.read_pch_fall]
-        sae = [plan.read_edge + timing.read_sae_rise]
-    title = f"welltimed-sram write margin, bisection slice, {mode.name} mode, write {int(new)} over {int(not new)}, pulse {pulse_ns:.4f} ns"
-
-    lines = header(title, mode, header_path, netlist_path)
-    lines += ["", "* bench drives, 1 kohm and 50 ps edges"]
-    lines += driven("wlen", "wlen", False, wlen)
-    lines += driven("pch", "pch_b", False, pch)
-    lines += driven("wden", "wden", False, write_wden)
-    lines += driven("sae", "sae", False, sae)
-    lines += held("d", "d", new)
-    lines += [""] + far_row_and_column("d")
-    lines += ["", "* old data in the far cell and the column, the latch holding it too"]
-    lines += initial_state(supply, not new, not new, not new)
-    lines += ["", ngspice.control(BISECTION_SAVED, output, plan.stop, step_ns(mode)), ".end", ""]
-    return plan, "\n".join(lines)
+def driver_inputs(cells):
+    """Saved vectors of the nets inside timing_ctrl that feed the drivers of the shared lines."""
+    return {node: f"v(xctl.{netlist.driver(cells, 'timing_ctrl', port).input})"
+            for node, (port, _) in LINES.items()}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -167,27 +166,31 @@ class TimingPlan:
 
 def timing_plan(mode):
     period = mode.period_ns
-    # one period of idle first, so the control reaches its idle state from the operating point
-    edges = (period, 2 * period, 3 * period)
-    return TimingPlan(edges, 4 * period)
+    lead = 0.1 * period
+    edges = (lead, lead + period, lead + 2 * period)
+    # the read is followed up to its WLEN fall and sense enable, which must come within 0.7 of its cycle
+    return TimingPlan(edges, edges[2] + 0.7 * period)
 
 
-def timing(mode, supply, header_path, netlist_path, output):
+def timing(mode, cells, header_path, netlist_path, output):
     """Two writes of opposite data to the far cell and a read, driven at the pins of the control blocks."""
     plan = timing_plan(mode)
     period = mode.period_ns
     clock = [edge + offset for edge in plan.edges for offset in (0.0, period / 2)]
-    first, second, third = plan.edges
+    first, second, _ = plan.edges
     title = f"welltimed-sram write margin, timing slice, {mode.name} mode"
+    saved = TIMING_SAVED + sorted(set(driver_inputs(cells).values()))
 
     lines = header(title, mode, header_path, netlist_path)
-    lines += ["", "* bench drives, 1 kohm and 50 ps edges, inputs changed at the falling clock edge"]
+    lines += ["", "* bench drives, inputs changed at the falling clock edge"]
     lines += driven("clk", "clk", False, clock)
     lines += held("ce", "ce", True)
     lines += driven("we", "we", True, [second + period / 2])
     lines += driven("d", "d", True, [first + period / 2])
     lines += held("lv", "lvmode", mode.lvmode)
-    lines += [f"Xload_clk clk 0 cparasitic c={CLOCK_LOAD}"]
+    lines += ["", "* clock pins of the registers outside the slice, and the clock wire"]
+    lines += lumped("load_clk", "clk", scaled(netlist.gate_load(cells, "input_reg", "CLK"), REGISTERS - SLICE_REGISTERS))
+    lines += [f"Xwire_clk clk 0 cparasitic c={WIRE}"]
     lines += ["", "* registers of CE, WE and the far column's D",
               "Xrce ce clk ceq vdd 0 input_reg", "Xrwe we clk weq vdd 0 input_reg", "Xrd d clk dq vdd 0 input_reg"]
     lines += ["", "* control, pulse generator and replica",
@@ -195,12 +198,111 @@ def timing(mode, supply, header_path, netlist_path, output):
               "Xwpg wstart rrst lvmode wlen wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
               "Xrep rwl rwlf rbl rblb rqb vdd 0 replica_column"]
     lines += [""] + far_row_and_column("dq")
-    lines += ["", "* far cell and latch hold 0, the column 1"]
-    lines += initial_state(supply, False, True, False)
-    lines += ["", ngspice.control(TIMING_SAVED, output, plan.stop, step_ns(mode)), ".end", ""]
+    lines += ["", "* other 15 units on the shared lines"] + line_loads(cells, bisection=False)
+    lines += ["", "* far cell and latch hold 0, the column 1"] + initial_state(False, True, False)
+    # the operating point can leave the access latch set, so the control starts idle after an access,
+    # with the pulse latch clear and the replica written back
+    lines += [".ic v(xctl.act)=0 v(xctl.act_b)={supply} v(xctl.wloff)={supply} v(xctl.wloff_b)=0",
+              ".ic v(xwpg.pulse_int)=0 v(xwpg.wpulse_b)={supply} v(rqb)=0"]
+    lines += ["", ngspice.control(saved, output, plan.stop, mode.max_step_ns, TIMING_STEP_LIMIT), ".end", ""]
+    return plan, saved, "\n".join(lines)
+
+
+@dataclasses.dataclass(frozen=True)
+class BisectionPlan:
+    """Times in ns of one bisection trial and the edges wanted at each shared line, as (time, rising)."""
+
+    write_edge: float
+    read_edge: float
+    pulse_start: float
+    pulse_end: float
+    stop: float
+    settle: bool
+    targets: dict
+    free: tuple = (("wlen", 0), ("wlen", 1))
+
+
+def bisection_plan(mode, timing, pulse_ns, settle):
+    period = mode.period_ns
+    lead = max(0.3, 0.05 * period)
+    write = lead - min(timing.write_pch_rise, timing.write_wden_rise, timing.write_wlen_rise)
+    read = write + period
+    start = write + timing.write_wlen_rise
+    end = start + pulse_ns
+    # WDEN and precharge follow the end of the pulse by their measured delays, the release order of the macro
+    release = end - timing.write_wlen_fall
+    targets = {
+        "wlen": [(start, True), (end, False)],
+        "pch_b": [(write + timing.write_pch_rise, True), (release + timing.write_pch_fall, False)],
+        "wden": [(write + timing.write_wden_rise, True), (release + timing.write_wden_fall, False)],
+        "sae": [],
+    }
+    if settle:
+        stop = max(end, release + timing.write_pch_fall) + period
+    else:
+        stop = read + timing.read_sae_rise + max(0.2, 0.02 * period)
+        targets["wlen"] += [(read + timing.read_wlen_rise, True), (read + timing.read_wlen_fall, False)]
+        targets["pch_b"] += [(read + timing.read_pch_rise, True)]
+        targets["sae"] += [(read + timing.read_sae_rise, True)]
+    targets = {node: [(time, rising) for time, rising in edges if time < stop] for node, edges in targets.items()}
+    return BisectionPlan(write, read, start, end, stop, settle, targets)
+
+
+def line_drives(plan, pulse_ns, cells, delays):
+    """Sources, through 1 kohm, and copies of the output inverters of timing_ctrl for the shared lines."""
+    lines = []
+    for node, (port, _) in LINES.items():
+        edges = [time - delays[(node, index)] for index, (time, _) in enumerate(plan.targets[node])]
+        if node == "wlen":
+            # the pulse under test is set at the source, so its width holds whatever the edge delays
+            edges[1] = edges[0] + pulse_ns
+        if edges and edges[0] < EDGE_NS:
+            raise MarginError(f"the source of {node} would have to switch at {edges[0]:.4g} ns, before the run starts")
+        stage = netlist.driver(cells, "timing_ctrl", port)
+        params = " ".join(f"{key}={value}" for key, value in stage.params)
+        lines += driven(node, f"{node}_in", True, edges)
+        lines.append(f"Xdrive_{node} {node}_in {node} vdd 0 {stage.cell} {params}".rstrip())
+    return lines
+
+
+DRIVES_SAVED = ["v(vdd)"] + [f"v({node})" for node in LINES]
+
+
+def drives(mode, timing, pulse_ns, cells, delays, header_path, netlist_path, output, settle=False):
+    """The line drives of a bisection trial on their loads alone, with the slice's own units as lumped gates.
+
+    It costs a small part of a trial, and sets the source leads before the first one.
+    """
+    plan = bisection_plan(mode, timing, pulse_ns, settle)
+    lines = header(f"welltimed-sram write margin, line drives, {mode.name} mode", mode, header_path, netlist_path)
+    lines += ["", "* drives"] + line_drives(plan, pulse_ns, cells, delays)
+    lines += ["", "* other 15 units on the shared lines"] + line_loads(cells, bisection=True)
+    lines += ["", "* the units of the slice"]
+    for node, (port, unit) in LINES.items():
+        lines += lumped(f"unit_{node}", node, netlist.gate_load(cells, unit, port))
+    lines += ["", ngspice.control(DRIVES_SAVED, output, plan.stop, mode.max_step_ns, BISECTION_STEP_LIMIT), ".end", ""]
     return plan, "\n".join(lines)
 
 
-def step_ns(mode):
-    """Largest time step, which also sets the spacing of the written points."""
-    return 0.02 if mode.name == "1v2" else 0.05
+def bisection(mode, timing, new, pulse_ns, cells, delays, header_path, netlist_path, output, settle=False):
+    """One trial: write new over its inverse with a WLEN pulse of pulse_ns, then read one cycle later.
+
+    delays[(node, index)] is the time in ns from a source edge to the line's edge of that index in the plan,
+    which the source leads by.
+    """
+    plan = bisection_plan(mode, timing, pulse_ns, settle)
+    kind = "settle" if settle else "read"
+    title = (f"welltimed-sram write margin, bisection slice, {mode.name} mode, "
+             f"write {int(new)} over {int(not new)}, pulse {pulse_ns:.4f} ns, {kind}")
+
+    lines = header(title, mode, header_path, netlist_path)
+    lines += ["", "* each shared line is driven through a copy of its output inverter in timing_ctrl, so that its",
+              "* edges keep the macro's slope; the bench source drives that inverter's input"]
+    lines += line_drives(plan, pulse_ns, cells, delays)
+    lines += held("d", "d", new)
+    lines += [""] + far_row_and_column("d")
+    lines += ["", "* other 15 units on the shared lines"] + line_loads(cells, bisection=True)
+    lines += ["", "* old data in the far cell and the latch, the inverse of the new data in the column"]
+    lines += initial_state(not new, not new, not new)
+    lines += ["", ngspice.control(BISECTION_SAVED, output, plan.stop, mode.max_step_ns, BISECTION_STEP_LIMIT), ".end", ""]
+    return plan, "\n".join(lines)

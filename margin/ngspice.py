@@ -12,16 +12,18 @@ class SimulationError(MarginError):
     """An ngspice run whose results are worthless."""
 
 
-# stop after N counts accepted time points, so a run that crawls ends by count
-STEP_LIMIT = 40000
-
+# a failed operating point falls back to a transient one, which leaves the latches undefined
 FATAL = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|simulation interrupted"
-                   r"|condition met: stop|IC on non-existent node|no such vector|cannot open|"
-                   r"unable to open|is not a valid|undefined parameter|too (few|many) parameters).*$")
+                   r"|condition met: stop|IC on non-existent node|no such vector|cannot open|unable to open"
+                   r"|is not a valid|undefined parameter|too (few|many) parameters|singular|source stepping failed"
+                   r"|transient op started).*$")
 
 
-def control(saved, output, stop_ns, step_ns):
-    """The .control block: save only the named vectors, run the transient, write them all to output."""
+def control(saved, output, stop_ns, step_ns, limit):
+    """The .control block: save only the named vectors, run the transient, write them all to output.
+
+    A run that crawls is ended after limit time points, and its log then says so.
+    """
     vectors = " ".join(saved)
     return "\n".join([
         ".control",
@@ -29,8 +31,8 @@ def control(saved, output, stop_ns, step_ns):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {vectors}",
-        f"stop after {STEP_LIMIT}",
-        f"tran {step_ns:.6g}n {stop_ns:.6g}n",
+        f"stop after {limit}",
+        f"tran {step_ns:.6g}n {stop_ns:.10g}n 0 {step_ns:.6g}n",
         f"wrdata {output} {vectors}",
         "quit 0",
         ".endc",
@@ -63,5 +65,5 @@ def check(report, code, log):
     if found := FATAL.search(report):
         line = found.group(0).strip()
         if "stop" in line.lower() or "interrupted" in line.lower():
-            raise SimulationError(f"ngspice reached the limit of {STEP_LIMIT} time points, taken as a time-out; see {log}")
+            raise SimulationError(f"ngspice reached its limit of time points, taken as a time-out; see {log}")
         raise SimulationError(f"ngspice: {line[:160]}; see {log}")

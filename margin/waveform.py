@@ -26,12 +26,14 @@ class Waveform:
         return self.signals[name]
 
     def at(self, name, time):
-        if not self.time[0] <= time <= self.time[-1]:
+        # a time converted to ns and back may miss the last point by a rounding step
+        slack = 1e-9 * abs(self.time[-1])
+        if not self.time[0] - slack <= time <= self.time[-1] + slack:
             raise WaveformError(f"{name} is wanted at {time:.4g} s, outside the run ({self.time[0]:.4g} to {self.time[-1]:.4g} s)")
         return float(numpy.interp(time, self.time, self[name]))
 
-    def crossing(self, name, level, edge, after=None, before=None):
-        """First time that the signal crosses level on a rising or falling edge, or None."""
+    def crossings(self, name, level, edge, after=None, before=None):
+        """Every time that the signal crosses level on a rising or falling edge, in order."""
         values = self[name]
         above = values >= level
         if edge == "rise":
@@ -40,12 +42,18 @@ class Waveform:
             hits = numpy.nonzero(above[:-1] & ~above[1:])[0]
         else:
             raise ValueError(f"edge is rise or fall, not {edge!r}")
+        times = []
         for i in hits:
             t0, t1, v0, v1 = self.time[i], self.time[i + 1], values[i], values[i + 1]
-            when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            when = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
             if (after is None or when >= after) and (before is None or when <= before):
-                return float(when)
-        return None
+                times.append(when)
+        return times
+
+    def crossing(self, name, level, edge, after=None, before=None):
+        """First time that the signal crosses level on a rising or falling edge, or None."""
+        times = self.crossings(name, level, edge, after, before)
+        return times[0] if times else None
 
     def width(self, name, level, after, before=None):
         """Time from the first rise through level after a time to the fall that follows, or 0 if there is no rise."""

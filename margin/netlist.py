@@ -1,0 +1,157 @@
+"""Gate loads and line drivers read from the cells' SPICE netlist."""
+
+import dataclasses
+import re
+
+from . import MarginError
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
+
+
+class NetlistError(MarginError):
+    """A netlist that does not hold what the slices need."""
+
+
+@dataclasses.dataclass
+class Instance:
+    name: str
+    nodes: list
+    cell: str
+    params: dict
+
+
+@dataclasses.dataclass
+class Subckt:
+    name: str
+    ports: list
+    defaults: dict
+    instances: list
+
+
+def number(text):
+    """A SPICE number with its scale suffix, such as 0.9u or 45f."""
+    found = NUMBER.match(text.strip().lower())
+    if not found:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def _split(words):
+    nodes, params = [], {}
+    for word in words:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+        else:
+            nodes.append(word.lower())
+    return nodes, params
+
+
+def _lines(text):
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def parse(text):
+    """Subcircuits by lower-case name; the first definition wins, as in ngspice."""
+    subckts, current = {}, None
+    for line in _lines(text):
+        # keep key=value pairs whole when spaces stand around the equals sign
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        head = words[0].lower()
+        if head == ".subckt":
+            ports, defaults = _split(words[2:])
+            name = words[1].lower()
+            current = None if name in subckts else Subckt(name, ports, defaults, [])
+            if current:
+                subckts[name] = current
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[0] in "xm":
+            nodes, params = _split(words[1:])
+            if len(nodes) < 2:
+                raise NetlistError(f"instance {words[0]} of {current.name} has no cell: {line[:80]!r}")
+            current.instances.append(Instance(head, nodes[:-1], nodes[-1], params))
+    return subckts
+
+
+def _value(text, scope):
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        key = text[1:-1].strip().lower()
+        if key not in scope:
+            raise NetlistError(f"parameter {key} has no value")
+        return _value(scope[key], {})
+    return number(text)
+
+
+def _is_mos(cell):
+    return "nmos" in cell or "pmos" in cell
+
+
+def gate_load(subckts, cell, port):
+    """Total gate width by (model, length), in metres, of the MOS gates that a port of a cell drives."""
+    totals = {}
+
+    def walk(name, node, scope):
+        if name not in subckts:
+            raise NetlistError(f"the netlist has no subcircuit {name}")
+        subckt = subckts[name]
+        local = {**subckt.defaults, **scope}
+        for instance in subckt.instances:
+            params = {key: str(_value(value, local)) if "{" in value else value
+                      for key, value in instance.params.items()}
+            if _is_mos(instance.cell):
+                if len(instance.nodes) != 4:
+                    raise NetlistError(f"MOS {instance.name} in {name} has {len(instance.nodes)} nodes, not 4")
+                if instance.nodes[1] == node:
+                    if "w" not in params or "l" not in params:
+                        raise NetlistError(f"MOS {instance.name} in {name} has no w or l")
+                    key = (instance.cell, _value(params["l"], {}))
+                    totals[key] = totals.get(key, 0.0) + _value(params["w"], {})
+            elif instance.cell in subckts:
+                inner = subckts[instance.cell]
+                if len(inner.ports) != len(instance.nodes):
+                    raise NetlistError(f"{instance.name} in {name} has {len(instance.nodes)} nodes, {inner.name} has {len(inner.ports)} ports")
+                for pin, net in zip(inner.ports, instance.nodes):
+                    if net == node:
+                        walk(inner.name, pin, params)
+
+    if cell not in subckts:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    ports = subckts[cell].ports
+    if port.lower() not in ports:
+        raise NetlistError(f"{cell} has no port {port}")
+    walk(cell, port.lower(), {})
+    return totals
+
+
+@dataclasses.dataclass(frozen=True)
+class Driver:
+    """An inverter of the gate library that drives a port, with its input net and parameters."""
+
+    cell: str
+    input: str
+    params: tuple
+
+
+def driver(subckts, cell, port):
+    """The inverter instance of a cell whose output is the port."""
+    if cell not in subckts:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    port = port.lower()
+    found = [instance for instance in subckts[cell].instances
+             if instance.cell == "inv" and len(instance.nodes) == 4 and instance.nodes[1] == port]
+    if len(found) != 1:
+        raise NetlistError(f"{port} of {cell} is driven by {len(found)} inverters, so the bisection slice cannot copy its driver")
+    instance = found[0]
+    return Driver("inv", instance.nodes[0], tuple(sorted(instance.params.items())))
