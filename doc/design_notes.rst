@@ -150,3 +150,21 @@ The first read-margin slice carried all 16 column units and a 20 ps print step, 
 sample in the 1.2 V mode. The other 15 units are now their gate load on PCH_B, WDEN and SAE as
 capacitors, the other columns of the far row are held precharged, and the slice runs at reltol 1e-3
 with a 0.1 ns print step, which moved bl_diff_mv by under 2%. A sample now costs about 5 s.
+
+Open at the corners
+-------------------
+
+The rows below were missed in nominal runs of the schematic at the corners and stand in
+signoff/pending. They belong to the closing of the corners.
+
+* At ss and 1.08 V the 1.2 V write takes longer than its 5 ns period. The far word line rises 2.47 ns
+  after the clock and falls at 4.26 ns (the plan budgets 2.6 ns), and precharge resumes 5.11 ns after
+  the clock. The next access then meets unrestored bitlines (1085 mV of droop in the hazard bench),
+  and precharge of one access falls before the next word line closes.
+* The replica write-back ends 0.40 ns before the next edge at tt in the 1.2 V mode, against the plan's
+  1 ns, and after the next edge at ss and sf. In the 0.9 V mode it ends 2.4 ns after the next edge at
+  ss, against 4 ns before it.
+* Read access is 3.66 ns at ss, 1.08 V and 85 C, against 3.5 ns. SAE comes 1.0 to 1.4 ns after the far
+  word line, when the bitline has already swung fully, so most of the read chain can go.
+* P is 7 to 11 times T_CRIT-RAW, where the plan aims at about 2, because the fixed delays of the loop
+  through the detector, the pulse latch and WLEN set most of it.

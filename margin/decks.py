@@ -182,6 +182,8 @@ def timing(mode, cells, header_path, netlist_path, output):
     saved = TIMING_SAVED + sorted(set(driver_inputs(cells).values()))
 
     lines = header(title, mode, header_path, netlist_path)
+    # trapezoidal integration here only: a quarter less CPU, and P moves by 0.2%
+    lines += [".option method=trap"]
     lines += ["", "* bench drives, inputs changed at the falling clock edge"]
     lines += driven("clk", "clk", False, clock)
     lines += held("ce", "ce", True)

@@ -66,7 +66,30 @@ everything that failed stands in signoff/pending with its reason.
 
 ## Run time
 
-CPU_TABLE
+CPU time of one run of each bench at tt, measured with `signoff sim` on this machine,
+and the CPU that the rows imply for a whole `signoff run`. A run of a mismatch row is one sample.
+
+| Bench | CPU of one run (s) | Runs in a whole run | CPU in a whole run (min) |
+|---|---|---|---|
+| pattern_1v2 | 530 | 5 | 44 |
+| pattern_0v9 | 595 | 6 (with the 0.8 V stretch run) | 60 |
+| read_access | 107 | 10 | 18 |
+| write_margin_1v2 | 33 | 80 | 44 |
+| write_margin_0v9 | 36 | 80 | 48 |
+| read_margin_1v2 | 5.7 | 200 | 19 |
+| read_margin_0v9 | 7 | 200 | 23 |
+| sa_offset | 6.7 | 200 | 22 |
+| vwl | 0.5 | 400 | 3 |
+| hazard_1v2, hazard_0v9 | 149, 148 | 6 | 15 |
+| back_to_back (four benches) | 20 to 32 | 12 | 6 |
+| decoder | 91 | 2 | 3 |
+| active_0v9 | 357 | 1 | 6 |
+| standby_1v2, standby_0v9 | 65, 75 | 2 | 2 |
+| startup_ramp, startup_flip | 126, 86 | 2 | 4 |
+| total | | | about 317 |
+
+That is about 53 minutes on six cores, against the 30 minutes that the specification aims at and the
+40 minutes that the plan estimated on eight cores. CI_TIME
 
 ## Repository
 
