@@ -168,3 +168,20 @@ signoff/pending. They belong to the closing of the corners.
   word line, when the bitline has already swung fully, so most of the read chain can go.
 * P is 7 to 11 times T_CRIT-RAW, where the plan aims at about 2, because the fixed delays of the loop
   through the detector, the pulse latch and WLEN set most of it.
+
+Timestep too small at ff
+------------------------
+
+The first whole sign-off run lost pattern_0v9 at ff (at 416 ns) and one of 200 read_margin_1v2 samples
+at ff to 'timestep too small' on the clock node, with reltol at 1e-3. The failing sample ran through
+with reltol 1e-4 (1334 mV), with trapezoidal integration (1246 mV), and with abstol 1e-10 and vntol
+1e-5 at reltol 1e-3 (1318 mV). The whole-macro decks and the read-margin slice now use the last,
+which keeps the run time of reltol 1e-3.
+
+Recovered operating points taken for failed trials
+--------------------------------------------------
+
+The write-margin bench treated every 'singular matrix' line of ngspice as a failed run. The line comes
+from the first operating-point attempt, which ngspice then mends by gmin stepping, so 15 of 160 samples
+gave no value. Only a failed source stepping or a transient operating point now voids a trial, and a
+test covers both cases.

@@ -12,11 +12,13 @@ class SimulationError(MarginError):
     """An ngspice run whose results are worthless."""
 
 
-# a failed operating point falls back to a transient one, which leaves the latches undefined
+# a failed operating point falls back to a transient one, which leaves the latches undefined. A
+# singular matrix in the first operating-point attempt is not fatal when a stepping then converges,
+# and when every stepping fails the last one says so.
 FATAL = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|simulation interrupted"
                    r"|condition met: stop|IC on non-existent node|no such vector|cannot open|unable to open"
-                   r"|is not a valid|undefined parameter|too (few|many) parameters|singular|source stepping failed"
-                   r"|transient op started).*$")
+                   r"|is not a valid|undefined parameter|too (few|many) parameters"
+                   r"|source stepping failed|transient op started).*$")
 
 
 def control(saved, output, stop_ns, step_ns, limit):

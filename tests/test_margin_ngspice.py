@@ -53,6 +53,7 @@ def test_a_stale_output_is_removed_so_a_silent_run_fails(tmp_path, simulator):
     "2 : condition met: stop  after 5000\ntran simulation interrupted",
     "Warning : IC on non-existent node - xctl.act, ignored",
     "Warning: Transient op started",
+    "Warning: singular matrix:  check node xctl.start_b\nWarning: source stepping failed",
 ])
 def test_fatal_log_lines_fail(tmp_path, simulator, log):
     simulator(log=log)
@@ -77,3 +78,9 @@ def test_the_control_block_saves_limits_and_writes():
     assert "stop after 5000" in text
     assert "tran 0.1n 7.5n 0 0.1n" in text
     assert "wrdata trial.txt v(wl) v(bl)" in text
+
+
+def test_a_singular_first_attempt_that_gmin_stepping_mends_reads(tmp_path, simulator):
+    simulator(log="Warning: singular matrix:  check node xctl.start_b\nNote: Starting dynamic gmin stepping\n"
+                  "Note: Dynamic gmin stepping completed\nngspice-45 done")
+    assert run(tmp_path / "run").time[-1] == pytest.approx(2e-9)
