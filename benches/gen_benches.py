@@ -23,9 +23,8 @@ MODES = {
     "0v9": {"period": 20.0, "supply": "vdd_low", "lvmode": True, "step": "0.2n"},
 }
 
-# whole-macro runs are digital in nature, so a looser tolerance than the block benches. With reltol
-# alone the clock node stopped a run at ff on 'timestep too small'.
-OPTIONS = ".option reltol=1e-3 abstol=1e-10 vntol=1e-5"
+# whole-macro runs are digital in nature, so a looser tolerance than the block benches
+OPTIONS = ".option reltol=1e-3"
 
 
 def checkerboard(row):

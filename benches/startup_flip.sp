@@ -1,6 +1,6 @@
 welltimed-sram startup_flip: full supply, replica flipped, WPULSE and one word line high
 .include $ROOT/cells/welltimed_sram.spice
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option reltol=1e-3
 
 Vdd vdd 0 {vdd}
 * pins through 1 kohm, 50 ps edges

@@ -1,6 +1,6 @@
 welltimed-sram startup_ramp: supply ramped from 0 V in 1 us, CLK low
 .include $ROOT/cells/welltimed_sram.spice
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option reltol=1e-3
 
 Vdd vdd 0 PWL(0 0 1000.0n {vdd})
 * pins through 1 kohm, 50 ps edges

@@ -175,8 +175,12 @@ Timestep too small at ff
 The first whole sign-off run lost pattern_0v9 at ff (at 416 ns) and one of 200 read_margin_1v2 samples
 at ff to 'timestep too small' on the clock node, with reltol at 1e-3. The failing sample ran through
 with reltol 1e-4 (1334 mV), with trapezoidal integration (1246 mV), and with abstol 1e-10 and vntol
-1e-5 at reltol 1e-3 (1318 mV). The whole-macro decks and the read-margin slice now use the last,
-which keeps the run time of reltol 1e-3.
+1e-5 at reltol 1e-3 (1318 mV). The last did not carry pattern_0v9 at ff, which then stopped at 616 ns,
+and in a second whole run it stopped two read_margin_0v9 samples at ff that had passed before, so it
+was taken back. Trapezoidal integration stopped pattern_0v9 at 311 ns, and 10 fF more on the clock
+node at 335 ns. With reltol 1e-4 the deck ran through with no wrong bit, in 1366 s of CPU against
+about 600 s at 1e-3. Both rows stay open until the tolerance of the whole-macro and read-margin decks
+is settled with the corners.
 
 Recovered operating points taken for failed trials
 --------------------------------------------------
