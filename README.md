@@ -29,7 +29,77 @@ supply and temperature. There is no column multiplexer: each column is one data 
 
 ## Results
 
-RESULTS_TABLE
+From the whole `signoff run` of `.ci/run` on a clean clone of commit 712be2d (verdict SIGNOFF OPEN). Every figure is from the schematic, with the estimated wire loads; nothing is drawn or extracted yet. Worst is the worst value over the row's corners and samples, and Where says where it fell. A row that is not met stands in signoff/pending with its reason.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| pattern read-back errors, 1.2 V mode at 200 MHz, typical | at most 0 bits | 0 | tt | met on the schematic |
+| pattern read-back errors, 0.9 V mode at 50 MHz, typical | at most 0 bits | 0 | tt | met on the schematic |
+| pattern read-back errors, 1.2 V mode at 200 MHz | at most 0 bits | 0 | tt | met on the schematic |
+| pattern read-back errors, 0.9 V mode at 50 MHz | at most 0 bits |  |  | not measured |
+| pattern read-back errors, 0.9 V mode at 50 MHz with a 0.8 V supply | at most 0 bits | 0 | tt vdd_low=0.8 | met on the schematic (stretch) |
+| read access time at 1.08 V | at most 3.5 ns | 3.6597 | ss temp=85 vdd=1.08 | missed on the schematic |
+| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, ss | at least 0 ns |  |  | not measured |
+| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, ss | at most 5 ns |  |  | not measured |
+| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, sf | at least 0 ns | 1.3604 | sf sample 30 | met on the schematic |
+| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, sf | at most 5 ns | 0.2148 | sf sample 18 | met on the schematic |
+| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, ss | at least 0 ns | 6.5128 | ss sample 30 | met on the schematic |
+| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, ss | at most 20 ns | 0.87565 | ss sample 1 | met on the schematic |
+| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, sf | at least 0 ns | 4.7054 | sf sample 32 | met on the schematic |
+| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, sf | at most 20 ns | 0.60448 | sf sample 25 | met on the schematic |
+| VWL, mean minus 3 sigma of 40 samples, at 0.81 V | at least 80 mV | 129.36 | ss temp=0 vdd=0.81, 3sigma of 40 samples | met on the schematic |
+| bitline differential at sense enable, 1.2 V mode, worst of 40 samples | at least 100 mV |  |  | not measured |
+| bitline differential at sense enable, 0.9 V mode, worst of 40 samples | at least 100 mV | 820.26 | fs sample 33 | met on the schematic |
+| standby current, clock stopped, word lines low, 0.9 V, 85 C | at most 0.6 uA | 0.18338 | tt temp=85 | met on the schematic |
+| standby current, clock stopped, word lines low, 1.2 V, 85 C | at most 1.5 uA | 0.24326 | tt temp=85 | met on the schematic |
+| average current, 0.9 V mode at 50 MHz, reads and writes alternating | at most 150 uA | 148.92 | tt | met on the schematic |
+| model read access time against the transistors, 1.2 V mode | at most 10 % |  |  | not measured |
+| model read access time against the transistors, 0.9 V mode | at most 10 % |  |  | not measured |
+| self-checking march bench around the model | at most 0 checks |  |  | not measured |
+| outputs left unknown after reset, in Icarus | at most 0 outputs |  |  | not measured |
+| violations after detailed routing of the march self-test | at most 0 violations |  |  | not measured |
+| setup slack at the slow corner, 5% derate | at least 0 ns |  |  | not measured |
+| hold slack at the slow corner, 5% derate | at least 0 ns |  |  | not measured |
+| setup slack at the fast corner, 5% derate | at least 0 ns |  |  | not measured |
+| hold slack at the fast corner, 5% derate | at least 0 ns |  |  | not measured |
+| lowest supply at which the generated pulse still exceeds T_CRIT, 0.9 V mode | at most 0.8 V |  |  | not measured (stretch) |
+| control nodes not idle 20 ns after the supply reaches 90%, supply ramped from 0 V in 1 us | at most 0 nodes | 0 | tt | met on the schematic |
+| wrong bits in the first writes and reads after the supply ramp | at most 0 bits | 0 | tt | met on the schematic |
+| control nodes not idle 20 ns after a power-up with the replica flipped, WPULSE and a word line high | at most 0 nodes | 0 | tt | met on the schematic |
+| wrong bits in the first writes and reads after that power-up | at most 0 bits | 0 | tt | met on the schematic |
+| largest bitline droop below VDD before a read's word line rises, 1.2 V mode | at most 50 mV | 1084.8 | ss | missed on the schematic |
+| highest unaddressed word line, in percent of VDD, 1.2 V mode | at most 10 % | 2.1758 | ff | met on the schematic |
+| largest bitline droop below VDD before a read's word line rises, 0.9 V mode | at most 50 mV | 0.5858 | ff | met on the schematic |
+| highest unaddressed word line, in percent of VDD, 0.9 V mode | at most 10 % | 1.892 | ff | met on the schematic |
+| precharge fall after the word line falls through 10%, shortest over the pattern, 1.2 V mode | at least 0 ns | -4.336 | ss | missed on the schematic |
+| precharge fall after the word line falls through 10%, shortest over the pattern, 0.9 V mode | at least 0 ns |  |  | not measured |
+| StrongARM input-referred offset, one sigma of 40 samples, 1.2 V mode | at most 12 mV | 21.403 | ff, sigma of 40 samples | missed on the schematic |
+| StrongARM input-referred offset, one sigma of 40 samples, 0.9 V mode | at most 12 mV | 15.036 | ff, sigma of 40 samples | missed on the schematic |
+| word lines wrongly above 50% or below 10% of VDD over all 16 addresses, 1.2 V mode | at most 0 faults | 0 | tt | met on the schematic |
+| cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting low | at most 0 cycles | 0 | tt | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting low | at most 5 % | 2.1812 | ss | met on the schematic |
+| far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting low | at most 0 bits | 0 | tt | met on the schematic |
+| replica write-back start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting low | at least 0 ns | -1.6366 | ss | missed on the schematic |
+| end of the replica write-back before the next clock edge, 1.2 V mode at 200 MHz, RQB starting low | at least 1 ns | -1.6903 | ss | missed on the schematic |
+| cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting high | at most 0 cycles | 0 | tt | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting high | at most 5 % | 1.6111 | ss | met on the schematic |
+| far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting high | at most 0 bits | 0 | tt | met on the schematic |
+| replica write-back start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting high | at least 0 ns | -1.6366 | ss | missed on the schematic |
+| end of the replica write-back before the next clock edge, 1.2 V mode at 200 MHz, RQB starting high | at least 1 ns | -1.6903 | ss | missed on the schematic |
+| cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting low | at most 0 cycles | 0 | tt | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting low | at most 5 % | 0.30622 | ss | met on the schematic |
+| far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting low | at most 0 bits | 0 | tt | met on the schematic |
+| replica write-back start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting low | at least 0 ns | 0.98161 | tt | met on the schematic |
+| end of the replica write-back before the next clock edge, 0.9 V mode at 50 MHz, RQB starting low | at least 4 ns | -2.4688 | ss | missed on the schematic |
+| cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting high | at most 0 cycles | 0 | tt | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting high | at most 5 % | 0.47224 | sf | met on the schematic |
+| far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting high | at most 0 bits | 0 | tt | met on the schematic |
+| replica write-back start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting high | at least 0 ns | 0.97914 | tt | met on the schematic |
+| end of the replica write-back before the next clock edge, 0.9 V mode at 50 MHz, RQB starting high | at least 4 ns | -2.4208 | ss | missed on the schematic |
+| sigma over mean of the generated pulse over 40 samples, 1.2 V mode at 1.08 V | at most 0.05 ratio |  |  | not measured |
+| sigma over mean of the generated pulse over 40 samples, 0.9 V mode at 0.81 V | at most 0.05 ratio | 0.014979 | ss, sigma/mean of 40 samples | met on the schematic |
+| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 1.2 V mode | at least 0 ns |  |  | not measured |
+| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 0.9 V mode | at least 0 ns | 1.354 | sf sample 20 | met on the schematic |
 
 ## Pins
 
@@ -89,7 +159,7 @@ and the CPU that the rows imply for a whole `signoff run`. A run of a mismatch r
 | total | | | about 317 |
 
 That is about 53 minutes on six cores, against the 30 minutes that the specification aims at and the
-40 minutes that the plan estimated on eight cores. CI_TIME
+40 minutes that the plan estimated on eight cores. The whole of `.ci/run` on a clean clone of commit 712be2d, with six jobs, took 55 minutes.
 
 ## Repository
 
