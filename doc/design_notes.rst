@@ -189,3 +189,9 @@ The write-margin bench treated every 'singular matrix' line of ngspice as a fail
 from the first operating-point attempt, which ngspice then mends by gmin stepping, so 15 of 160 samples
 gave no value. Only a failed source stepping or a transient operating point now voids a trial, and a
 test covers both cases.
+
+read_access measured bits that it did not save
+----------------------------------------------
+
+The first read_access deck saved only Q0 and Q15 while its read checks measured every bit, so both runs
+stopped on 'no such vector'. The deck now saves all sixteen outputs.
