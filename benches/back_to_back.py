@@ -6,9 +6,9 @@ EDGE_NS = 0.05
 ROWS = 16
 COLUMNS = 16
 OTHER_UNITS = 15
-# gate load of one unit on each shared line in fF, from a charge run at tt and 1.2 V (SAE scaled by
-# gate area from it)
-UNIT_LOAD_FF = {"wlen": 2.5, "pch_b": 4.4, "wden": 6.2, "sae": 10.6}
+# gate load of one unit on each shared line in fF, from a charge run at tt and 1.2 V (SAE, and WLEN of the
+# widened word-line driver, scaled by gate area from it)
+UNIT_LOAD_FF = {"wlen": 3.7, "pch_b": 4.4, "wden": 6.2, "sae": 10.6}
 # 16 pitches of control wire
 WIRE_FF = 16 * 0.45
 # clock pins of the 19 registers left out, and their wire
@@ -73,8 +73,8 @@ def deck(mode, start):
               "",
               "* control, pulse generator and replica",
               "Xctl clk ceq weq lvmode wpulse rwlf pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
-              "Xwpg wstart rrst lvmode wlen wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
-              "Xrep rwl rwlf rbl rblb rqb vdd 0 replica_column",
+              "Xwpg wstart rrst lvmode wlen wden wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
+              "Xrep rwl rwlf rbl rblb rqb rrst vdd 0 replica_column",
               "",
               "* far row, the far cell last",
               "Xdrv vdd vdd wlen wl vdd 0 wl_driver"]
@@ -95,7 +95,7 @@ def deck(mode, start):
     # every latch gets a defined start, because a failed operating point leaves them metastable
     lines += ["* defined start: registers low, control idle, far cell holding 0",
               f".ic v(xrce.s)={high} v(xrwe.s)={high} v(xrd.s)={high} v(xctl.xtq.s)={high}",
-              f".ic v(xctl.act)=0 v(xctl.act_b)={high} v(xctl.wloff)={high} v(xctl.wloff_b)=0",
+              f".ic v(xctl.act)=0 v(xctl.act_b)={high}",
               f".ic v(xwpg.wpulse_b)={high} v(xwpg.pulse_int)=0",
               f".ic v(xsa.hold)=0 v(xsa.hold_b)={high}",
               f".ic v(xfar.q)=0 v(xfar.qb)={high}"]
@@ -109,7 +109,7 @@ def deck(mode, start):
 
     lines += [".control",
               "set num_threads=1",
-              "save v(vdd) v(wpulse) v(wl) v(xfar.q) v(xwpg.wb) v(rwlf) v(wstart) v(xwpg.clear_b)",
+              "save v(vdd) v(wpulse) v(wl) v(xfar.q) v(rwlf) v(rrst) v(rqb) v(bl) v(blb) v(rbl) v(rblb)",
               f"tran {setting['step']}n {stop:.3f}n 0 {setting['max_step']}n",
               "let supply = v(vdd)[0]",
               "let half = supply / 2",
@@ -163,52 +163,38 @@ def deck(mode, start):
               "let write_errors = (q_first lt 0.9 * supply) + ((q_second lt 0) or (q_second gt 0.1 * supply))",
               "print write_errors",
               "",
-              "* replica write-back after each write, from WB rising to the far replica word line below 10%"]
+              "* replica reset after each write: RRST only once the far replica word line is low, and the",
+              "* replica back to RQB low with every bitline within 10 mV of VDD before the next edge",
+              "let restored = supply - 0.01",
+              "let ready = (v(rqb) lt low) and (v(bl) gt restored) and (v(blb) gt restored)"
+              " and (v(rbl) gt restored) and (v(rblb) gt restored)"]
     for write, (begin, end) in enumerate(((first, second), (second, after)), start=1):
         lines += [f"let t_pulse_on_{write} = -1",
                   f"let t_pulse_off_{write} = -1",
-                  f"let t_wb_on_{write} = -1",
-                  f"let t_wb_off_{write} = -1",
+                  f"let t_reset_on_{write} = -1",
                   f"meas tran t_pulse_on_{write} when v(wpulse)=$&half rise=1 from={begin:.3f}n to={end:.3f}n",
                   f"if t_pulse_on_{write} > 0",
                   f"  meas tran t_pulse_off_{write} when v(rwlf)=$&low fall=1 from=$&t_pulse_on_{write}",
-                  f"  meas tran t_wb_on_{write} when v(xwpg.wb)=$&half rise=1 from=$&t_pulse_on_{write}",
+                  f"  meas tran t_reset_on_{write} when v(rrst)=$&half rise=1 from=$&t_pulse_on_{write}",
                   "end",
-                  f"if t_wb_on_{write} > 0",
-                  f"  meas tran t_wb_off_{write} when v(rwlf)=$&low fall=1 from=$&t_wb_on_{write}",
-                  "end"]
-    found = " & ".join(f"(t_pulse_off_{write} > 0) & (t_wb_off_{write} > 0)" for write in (1, 2))
-    lines += ["* WB only after the pulse's replica word line is low, and done before the next edge",
-              "let writeback_order_ns = -1000",
-              "let writeback_slack_ns = -1000",
+                  f"let window_{write} = (time gt t_pulse_on_{write}) and (time lt {end:.3f}e-9)",
+                  f"let t_ready_{write} = vecmax(time * (window_{write} and not ready))"]
+    found = " & ".join(f"(t_pulse_off_{write} > 0) & (t_reset_on_{write} > 0)" for write in (1, 2))
+    lines += ["let reset_order_ns = -1000",
+              "let reset_slack_ns = -1000",
               f"if {found}",
-              "  let writeback_order_ns = (t_wb_on_1 - t_pulse_off_1) * 1e9",
-              "  if (t_wb_on_2 - t_pulse_off_2) * 1e9 < writeback_order_ns",
-              "    let writeback_order_ns = (t_wb_on_2 - t_pulse_off_2) * 1e9",
+              "  let reset_order_ns = (t_reset_on_1 - t_pulse_off_1) * 1e9",
+              "  if (t_reset_on_2 - t_pulse_off_2) * 1e9 < reset_order_ns",
+              "    let reset_order_ns = (t_reset_on_2 - t_pulse_off_2) * 1e9",
               "  end",
-              f"  let writeback_slack_ns = {second:.3f} - t_wb_off_1 * 1e9",
-              f"  if {after:.3f} - t_wb_off_2 * 1e9 < writeback_slack_ns",
-              f"    let writeback_slack_ns = {after:.3f} - t_wb_off_2 * 1e9",
+              f"  let reset_slack_ns = {second:.3f} - t_ready_1 * 1e9",
+              f"  if {after:.3f} - t_ready_2 * 1e9 < reset_slack_ns",
+              f"    let reset_slack_ns = {after:.3f} - t_ready_2 * 1e9",
               "  end",
               "else",
-              "  echo \"back_to_back: a write pulse or a replica write-back is missing or never ends\"",
+              "  echo \"back_to_back: a write pulse or a replica reset is missing or never ends\"",
               "end",
-              "print writeback_order_ns writeback_slack_ns",
-              "",
-              "* detector released after the first write-back, ahead of the second WSTART",
-              "let t_start_2 = -1",
-              "let t_release = -1",
-              "let rearm_margin_ns = -1000",
-              f"meas tran t_start_2 when v(wstart)=$&half rise=1 from={second:.3f}n to={after:.3f}n",
-              "if t_start_2 > 0",
-              f"  meas tran t_release when v(xwpg.clear_b)=$&half rise=last from={first:.3f}n to=$&t_start_2",
-              "end",
-              "if t_release > 0",
-              "  let rearm_margin_ns = (t_start_2 - t_release) * 1e9",
-              "else",
-              "  echo \"back_to_back: no second WSTART, or the detector was never released before it\"",
-              "end",
-              "print rearm_margin_ns",
+              "print reset_order_ns reset_slack_ns",
               ".endc",
               ".end",
               ""]

@@ -144,7 +144,6 @@ def defined_start(supply):
         lines.append(f".ic v(xsram.{register}.s)={high}")
     lines.append(f".ic v(xsram.xrep.rq)={high} v(xsram.RQB)=0")
     lines.append(f".ic v(xsram.xctl.act)=0 v(xsram.xctl.act_b)={high}")
-    lines.append(f".ic v(xsram.xctl.wloff)={high} v(xsram.xctl.wloff_b)=0")
     lines.append(f".ic v(xsram.xwpg.wpulse_b)={high} v(xsram.xwpg.pulse_int)=0")
     return lines
 

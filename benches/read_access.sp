@@ -177,7 +177,6 @@ Cq15 Q15 0 10f
 .ic v(xsram.xctl.xtq.s)={vdd}
 .ic v(xsram.xrep.rq)={vdd} v(xsram.RQB)=0
 .ic v(xsram.xctl.act)=0 v(xsram.xctl.act_b)={vdd}
-.ic v(xsram.xctl.wloff)={vdd} v(xsram.xctl.wloff_b)=0
 .ic v(xsram.xwpg.wpulse_b)={vdd} v(xsram.xwpg.pulse_int)=0
 
 Xsram CLK CE WE A0 A1 A2 A3

@@ -108,8 +108,7 @@ def deck(mode):
     # every latch starts defined, because a failed operating point leaves them metastable
     lines.append("* defined start: control idle after an access, Q opposite to the stored data")
     starts = ["v(xrce.s)={%s}" % supply, "v(xrwe.s)={%s}" % supply,
-              "v(xctl.act)=0", "v(xctl.act_b)={%s}" % supply,
-              "v(xctl.wloff)={%s}" % supply, "v(xctl.wloff_b)=0"]
+              "v(xctl.act)=0", "v(xctl.act_b)={%s}" % supply]
     lines.append(".ic " + " ".join(starts))
     high, low = "{%s}" % supply, "0"
     # Q is the complement of hold_b, so hold_b starts at the data and Q at its inverse

@@ -177,7 +177,6 @@ Cq15 Q15 0 10f
 .ic v(xsram.xctl.xtq.s)={vdd_low}
 .ic v(xsram.xrep.rq)={vdd_low} v(xsram.RQB)=0
 .ic v(xsram.xctl.act)=0 v(xsram.xctl.act_b)={vdd_low}
-.ic v(xsram.xctl.wloff)={vdd_low} v(xsram.xctl.wloff_b)=0
 .ic v(xsram.xwpg.wpulse_b)={vdd_low} v(xsram.xwpg.pulse_int)=0
 
 Xsram CLK CE WE A0 A1 A2 A3

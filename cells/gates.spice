@@ -51,3 +51,23 @@ Mp2 p1 B VDD VDD sg13_lv_pmos w={wp} l=0.13u
 Mp3 Y C p1 VDD sg13_lv_pmos w={wp} l=0.13u
 Mp4 Y D p1 VDD sg13_lv_pmos w={wp} l=0.13u
 .ends aoi22
+
+* Y = !(A & (B | C))
+.subckt oai21 A B C Y VDD VSS wn=0.60u wp=1.20u
+Mn1 Y A n1 VSS sg13_lv_nmos w={wn} l=0.13u
+Mn2 n1 B VSS VSS sg13_lv_nmos w={wn} l=0.13u
+Mn3 n1 C VSS VSS sg13_lv_nmos w={wn} l=0.13u
+Mp1 Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+Mp2 Y B p1 VDD sg13_lv_pmos w={wp} l=0.13u
+Mp3 p1 C VDD VDD sg13_lv_pmos w={wp} l=0.13u
+.ends oai21
+
+* Y = !((A & B) | C)
+.subckt aoi21 A B C Y VDD VSS wn=0.60u wp=1.20u
+Mn1 Y A n1 VSS sg13_lv_nmos w={wn} l=0.13u
+Mn2 n1 B VSS VSS sg13_lv_nmos w={wn} l=0.13u
+Mn3 Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u
+Mp1 p1 A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+Mp2 p1 B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+Mp3 Y C p1 VDD sg13_lv_pmos w={wp} l=0.13u
+.ends aoi21

@@ -1,5 +1,5 @@
 * replica write-completion column
-.subckt replica_column RWL RWLF RBL RBLB RQB VDD VSS
+.subckt replica_column RWL RWLF RBL RBLB RQB RRST VDD VSS
 * replica word line, a row of 16 gates with its wire resistance as an estimate
 Rw1 RWL rw1 8
 Rw2 rw1 rw2 8
@@ -43,6 +43,8 @@ Mpd_t3 rq RQB VSS VSS sg13_lv_nmos w=0.32u l=0.13u
 Mpd_b3 RQB rq VSS VSS sg13_lv_nmos w=0.32u l=0.13u
 Mpu_t3 rq RQB VDD VDD sg13_lv_pmos w=0.15u l=0.40u
 Mpu_b3 RQB rq VDD VDD sg13_lv_pmos w=0.15u l=0.40u
+* reset to RQB low while idle; off through the access, so it only adds its junction to RQB
+Mrst RQB RRST VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 Xcw0 RWLF VSS cparasitic c=0.45f
 Xcw1 RWLF VSS cparasitic c=0.45f
 Xcw2 RWLF VSS cparasitic c=0.45f

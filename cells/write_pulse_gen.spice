@@ -1,45 +1,42 @@
 * self-timed write pulse, ended by the replica write-completion cell
-.subckt write_pulse_gen WSTART RRST LVMODE WLEN WPULSE RWL RBL RBLB RQB VDD VSS
-* set pulse on the rising edge of WSTART only, blocked while clear is held
+.subckt write_pulse_gen WSTART RRST LVMODE WLEN WDEN WPULSE RWL RBL RBLB RQB VDD VSS
+* set on the rising edge of WSTART only, blocked while RRST is high
+Xrri RRST rrst_b VDD VSS inv wn=0.60u wp=1.20u
+* two long stages, so the set pulse outlasts the latch at 0.81 V; clear has priority if they overlap
 Xs1 WSTART ws1 VDD VSS inv
-Xs2 ws1 ws2 VDD VSS inv
-Xs3 ws2 ws3 VDD VSS inv
-Xs4 ws3 ws4 VDD VSS inv
-Xs5 ws4 ws5 VDD VSS inv
-Xsp WSTART ws5 clear_b set_b VDD VSS nand3
+Xs2 ws1 ws2 VDD VSS delay_inv
+Xs3 ws2 ws3 VDD VSS delay_inv
+Xsp WSTART ws3 rrst_b set_b VDD VSS nand3
 
-* pulse latch, reset by level so a flipped replica gives no pulse
-Xl1 set_b wpulse_b pulse_int VDD VSS nand2
-Xl2 pulse_int clear_b wpulse_b VDD VSS nand2
-Xo1 wpulse_b wpulse_i VDD VSS inv wn=0.50u wp=1.00u
-Xo2 wpulse_i wpulse_bb VDD VSS inv wn=0.50u wp=1.00u
-Xo3 wpulse_bb WPULSE VDD VSS inv wn=1.00u wp=2.00u
+* pulse latch, cleared by level with priority over set; the replica's clear comes straight in, RRST and
+* the backstop through one gate
+Xl1 set_b wpulse_b pulse_int VDD VSS nand2 wn=1.00u wp=1.50u
+Xl2 pulse_int done_b hold_b wpulse_b VDD VSS nand3 wn=3.00u wp=2.40u
+Xh1 rrst_b bs_b hold VDD VSS nand2
+Xh2 hold hold_b VDD VSS inv
+Xo1 wpulse_b WPULSE VDD VSS inv wn=2.00u wp=2.40u
 
-* completion detector on the replica storage node
-Xd1 RQB det_b VDD VSS inv wn=0.30u wp=0.60u
-Xd2 det_b det VDD VSS inv
-
-* margin stages, two delay pairs in the 0.9 V mode only
-Xm1 det m1 VDD VSS delay_pair
-Xm2 m1 m2 VDD VSS delay_pair
+* completion detector on the replica storage node, itself the latch's clear; a low threshold, so the
+* flip is seen early on the slow rise of RQB, and no margin stages, since the loop from RQB to the far
+* word line is already several times the cell's own flip at both supplies
+Xd1 RQB done_b VDD VSS inv wn=2.00u wp=0.60u
 Xlv LVMODE lv_b VDD VSS inv
-Xmux det lv_b m2 LVMODE clear_b VDD VSS aoi22
 
-* replica word line from WLEN, or write-back in idle until m1 settles low
-Xwb1 RRST m1 wb_b1 VDD VSS nand2
-Xwb2 RRST det wb_b2 VDD VSS nand2
-Xwb3 wb_b1 wb_b2 wb_n VDD VSS nand2
-Xwb4 wb_n wb_b VDD VSS inv
-Xwb5 wb_b WB VDD VSS inv wn=1.00u wp=2.00u
-Xrw1 WLEN WB rwl_en_b VDD VSS nor2
-Xrw2 rwl_en_b rwl_en VDD VSS inv
-Xrwd VDD VDD rwl_en RWL VDD VSS wl_driver
+* backstop, a delay on the pulse's own level, for a replica that never flips
+Xbsi wpulse_b wpulse_copy VDD VSS inv
+Xb1 wpulse_copy b1 VDD VSS delay_pair
+Xb2 b1 b2 VDD VSS delay_pair
+Xb3 b2 b3 VDD VSS delay_pair
+Xb4 b3 b4 VDD VSS delay_pair
+Xb5 b4 b5 VDD VSS delay_pair
+Xb6 b5 b6 VDD VSS delay_pair
+Xbm b3 lv_b b6 LVMODE bs_late_b VDD VSS aoi22
+Xbi bs_late_b bs_late VDD VSS inv
+Xbs wpulse_copy bs_late bs_b VDD VSS nand2
 
-* replica bitline drivers, the same stack as a data column
-Mrb_pre RBL WPULSE VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-Mrb_en RBL WPULSE rbs VSS sg13_lv_nmos w=2.00u l=0.13u
-Mrb_d rbs VDD VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-Mrbb_pre RBLB WB VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-Mrbb_en RBLB WB rbbs VSS sg13_lv_nmos w=2.00u l=0.13u
-Mrbb_d rbbs VDD VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+* replica word line, a copy of the row driver
+Xrwd VDD VDD WLEN RWL VDD VSS wl_driver
+
+* replica bitlines precharged while idle and pulled by the data columns' stack, enabled by WDEN at its far end
+Xrpw RBL RBLB rrst_b WDEN VSS VDD VSS precharge_write
 .ends write_pulse_gen

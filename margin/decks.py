@@ -197,14 +197,14 @@ def timing(mode, cells, header_path, netlist_path, output):
               "Xrce ce clk ceq vdd 0 input_reg", "Xrwe we clk weq vdd 0 input_reg", "Xrd d clk dq vdd 0 input_reg"]
     lines += ["", "* control, pulse generator and replica",
               "Xctl clk ceq weq lvmode wpulse rwlf pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
-              "Xwpg wstart rrst lvmode wlen wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
-              "Xrep rwl rwlf rbl rblb rqb vdd 0 replica_column"]
+              "Xwpg wstart rrst lvmode wlen wden wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
+              "Xrep rwl rwlf rbl rblb rqb rrst vdd 0 replica_column"]
     lines += [""] + far_row_and_column("dq")
     lines += ["", "* other 15 units on the shared lines"] + line_loads(cells, bisection=False)
     lines += ["", "* far cell and latch hold 0, the column 1"] + initial_state(False, True, False)
     # the operating point can leave the access latch set, so the control starts idle after an access,
     # with the pulse latch clear and the replica written back
-    lines += [".ic v(xctl.act)=0 v(xctl.act_b)={supply} v(xctl.wloff)={supply} v(xctl.wloff_b)=0",
+    lines += [".ic v(xctl.act)=0 v(xctl.act_b)={supply}",
               ".ic v(xwpg.pulse_int)=0 v(xwpg.wpulse_b)={supply} v(rqb)=0"]
     lines += ["", ngspice.control(saved, output, plan.stop, mode.max_step_ns, TIMING_STEP_LIMIT), ".end", ""]
     return plan, saved, "\n".join(lines)
