@@ -1,8 +1,8 @@
 PYTHON ?= python3
-JOBS ?= 6
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff tcrit clean
+.PHONY: all netlists test signoff tcrit crossings clean
 
 all: netlists
 
@@ -14,6 +14,7 @@ netlists:
 	$(PYTHON) benches/read_margin.py 0v9 benches/read_margin_0v9.sp
 	$(PYTHON) benches/back_to_back.py
 	$(PYTHON) benches/decoder.py
+	$(PYTHON) benches/startup_states.py
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +27,10 @@ signoff: netlists
 # T_CRIT at the nominal sample of tt, ss and sf in both modes, into doc/tcrit.rst
 tcrit:
 	$(PYTHON) -m margin table --config signoff/welltimed_sram.toml --output doc/tcrit.rst
+
+# each block's shortest bench once at the crossings of the ranges, into doc/crossings.rst
+crossings: netlists
+	$(PYTHON) benches/crossings.py doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -22,15 +22,14 @@ Xo1 wpulse_b WPULSE VDD VSS inv wn=2.00u wp=2.40u
 Xd1 RQB done_b VDD VSS inv wn=2.00u wp=0.60u
 Xlv LVMODE lv_b VDD VSS inv
 
-* backstop, a delay on the pulse's own level, for a replica that never flips
+* backstop, a delay on the pulse's own level, for a replica that never flips: about twice the longest
+* WPULSE of a flipping replica at ss in each mode
 Xbsi wpulse_b wpulse_copy VDD VSS inv
 Xb1 wpulse_copy b1 VDD VSS delay_pair
 Xb2 b1 b2 VDD VSS delay_pair
 Xb3 b2 b3 VDD VSS delay_pair
 Xb4 b3 b4 VDD VSS delay_pair
-Xb5 b4 b5 VDD VSS delay_pair
-Xb6 b5 b6 VDD VSS delay_pair
-Xbm b3 lv_b b6 LVMODE bs_late_b VDD VSS aoi22
+Xbm b2 lv_b b4 LVMODE bs_late_b VDD VSS aoi22
 Xbi bs_late_b bs_late VDD VSS inv
 Xbs wpulse_copy bs_late bs_b VDD VSS nand2
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by hand and reported the faults below. A second reading of the plan added cases
-S1 to S4. Each row names the failing case, its severity, the fix, and the test or run that covers
+S1 to S4, and a review of the revised plan, after the first cut had been simulated, added DR10 to
+DR14. Each row names the failing case, its severity, the fix, and the test or run that covers
 it. A row whose covering run is not met yet stands in signoff/pending.
 
 .. list-table::
@@ -19,9 +20,9 @@ it. A row whose covering run is not met yet stands in signoff/pending.
      - The replica was never written back, so from the second write on the pulse generator saw a
        flipped replica at once and gave a runt pulse, none, or a stuck pulse.
      - critical
-     - WPULSE is set by the rising edge of WSTART and cleared by level. After the access the
-       replica is written back through RWL with RBLB low, held by a delay pair after the detector
-       clears.
+     - WPULSE is set by the rising edge of WSTART and cleared by level. Between accesses the
+       replica's reset device returns it to RQB low while RRST is high (first cut: a write-back
+       through RWL with RBLB low).
      - back_to_back benches at tt, ss and sf in both modes, from both replica states; write_margin
        takes P from the second of two writes
    * - DR2
@@ -94,5 +95,44 @@ it. A row whose covering run is not met yet stands in signoff/pending.
        as an open word line, and a reset that follows precharge could oscillate.
      - serious
      - The return to precharge is latched when RWLF first falls and held until the next start. The
-       write-back is one self-timed pulse.
+       write-back is one self-timed pulse. The retimed control has no write-back, so RWLF stays low
+       after the access.
      - pattern benches at typical in both modes
+   * - DR10
+     - The replica's bitline driver ran from a lightly loaded net while the 16 data drivers hang on
+       WDEN, so RBL fell up to 0.15 ns (0.4 ns at 0.81 V) before the far data bitline and the true
+       pulse margin in the macro fell well below what the slices reported.
+     - serious
+     - The replica's bitline is pulled by a copy of the data column's precharge and write unit,
+       enabled by WDEN taken after the last column.
+     - rbl_lag_ns of the write-margin timing slice, which must not be negative
+   * - DR11
+     - With WPULSE set and the replica held in reset at power-up, the detector never fired and a
+       stopped clock brought no edge, so a word line could stay high for ever.
+     - serious
+     - RRST clears the pulse latch with priority, and a backstop delay started by WPULSE's own
+       level, switched by LVMODE, ends any pulse whose replica does not flip.
+     - startup_states_1v2 at tt and ff, startup_states_0v9 at tt and ss (every forced state of the
+       access, pulse-seen, pulse and replica latches and the WE register, clock held low or high,
+       then a write and a read); backstop_1v2 and backstop_0v9 at tt, ss and ff with the replica
+       held in reset
+   * - DR12
+     - The lone bitcell and the replica column had no substrate ties or well taps of their own.
+     - serious
+     - Every drawn block carries its own ties and taps.
+     - not built yet: the layout is drawn after the corners are closed, and stands in
+       signoff/pending
+   * - DR13
+     - The plan's own ceilings summed to about 288 CPU minutes before any layout check, past the
+       200-minute budget of a two-core CI machine.
+     - critical
+     - Ceilings set from the total downwards, with no row losing a corner or a sample.
+     - the CPU table in the README, from the final whole run
+   * - DR14
+     - The Vmin stretch bench replayed the pulse of 0.81 V at lower supplies and never said which
+       circuit had ended the pulse.
+     - moderate
+     - At each supply step the timing slice gives the pulse and the bisection gives T_CRIT, and
+       the bench says whether the replica or the backstop ended the pulse.
+     - not built yet: the vmin bench belongs to the model and logic work, and stands in
+       signoff/pending
