@@ -3,18 +3,19 @@
 * dummy register toggling on every edge, so start tracks the input registers
 Xtq tq_b CLK tq VDD VSS input_reg
 Xtqi tq tq_b VDD VSS inv wn=0.60u wp=1.20u
-* three long stages, so the start pulse on a falling tq is no runt at 0.81 V
-Xt2a tq_b t2a VDD VSS delay_inv
+* three long stages, so the start pulse on a falling tq is no runt at 0.81 V; fed from their own
+* inverter to keep their load off tq_b
+Xt1 tq t1 VDD VSS inv
+Xt2a t1 t2a VDD VSS delay_inv
 Xt2b t2a t2b VDD VSS delay_inv
 Xt2 t2b t2 VDD VSS delay_inv
 Xt3 t2 t3 VDD VSS inv
 Xt4 t3 t4 VDD VSS inv
 Xst tq t3 tq_b t4 start_b VDD VSS aoi22 wn=1.00u wp=2.00u
-Xsti start_b start VDD VSS inv wn=0.60u wp=1.20u
 
-* access latch, set by start with CE, cleared by done
-Xgo start CEQ go_b VDD VSS nand2 wn=0.80u wp=0.60u
-Xa1 go_b act_b act VDD VSS nand2 wn=0.80u wp=1.00u
+* access latch, set by start with CE in one gate, cleared by done
+Xce CEQ ceq_b VDD VSS inv
+Xa1 act_b start_b ceq_b act VDD VSS oai21 wn=1.00u wp=3.00u
 Xa2 act done_b act_b VDD VSS nand2
 Xwi WEQ weq_b VDD VSS inv
 Xrd act weq_b rd_b VDD VSS nand2
@@ -31,13 +32,13 @@ Xrm rd lv_b r2 LVMODE sense_go_b VDD VSS aoi22
 
 * WLEN from the access latch on a read and a write alike, in one gate; a read holds it until the sense
 * delay, a write until WPULSE has come and gone, or until the window ends if no pulse has come
-Mwn_act wlen_b act wn1 VSS sg13_lv_nmos w=2.00u l=0.13u
-Mwn_rd wn1 weq_b wn2 VSS sg13_lv_nmos w=2.00u l=0.13u
-Mwn_sg wn2 sense_go_b VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-Mwn_wr wn1 WEQ wn3 VSS sg13_lv_nmos w=2.00u l=0.13u
-Mwn_pu wn3 WPULSE VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-Mwn_sn wn3 seen_b wn4 VSS sg13_lv_nmos w=2.00u l=0.13u
-Mwn_wl wn4 wr_late_b VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+Mwn_act wlen_b act wn1 VSS sg13_lv_nmos w=3.00u l=0.13u
+Mwn_rd wn1 weq_b wn2 VSS sg13_lv_nmos w=3.00u l=0.13u
+Mwn_sg wn2 sense_go_b VSS VSS sg13_lv_nmos w=3.00u l=0.13u
+Mwn_wr wn1 WEQ wn3 VSS sg13_lv_nmos w=3.00u l=0.13u
+Mwn_pu wn3 WPULSE VSS VSS sg13_lv_nmos w=3.00u l=0.13u
+Mwn_sn wn3 seen_b wn4 VSS sg13_lv_nmos w=3.00u l=0.13u
+Mwn_wl wn4 wr_late_b VSS VSS sg13_lv_nmos w=3.00u l=0.13u
 Mwp_act wlen_b act VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 * WPULSE next to the output, so the stack above it is already high when a pulse ends
 Mwp_rd wp1 weq_b VDD VDD sg13_lv_pmos w=5.00u l=0.13u
@@ -46,7 +47,7 @@ Mwp_wr wlen_b WEQ wp1 VDD sg13_lv_pmos w=2.40u l=0.13u
 Mwp_sn wp2 seen_b wp1 VDD sg13_lv_pmos w=5.00u l=0.13u
 Mwp_wl wp2 wr_late_b wp1 VDD sg13_lv_pmos w=3.60u l=0.13u
 Mwp_pu wlen_b WPULSE wp2 VDD sg13_lv_pmos w=5.00u l=0.13u
-Xwlo wlen_b WLEN VDD VSS inv wn=2.00u wp=4.00u
+Xwlo wlen_b WLEN VDD VSS inv wn=3.00u wp=6.00u
 
 * pulse seen in this access, cleared while idle
 Xwpi WPULSE wpulse_b VDD VSS inv
