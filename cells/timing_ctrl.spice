@@ -18,9 +18,9 @@ Xce CEQ ceq_b VDD VSS inv
 Xa1 act_b start_b ceq_b act VDD VSS oai21 wn=1.00u wp=3.00u
 Xa2 act done_b act_b VDD VSS nand2
 Xwi WEQ weq_b VDD VSS inv
-Xrd act weq_b rd_b VDD VSS nand2
+Xrd act weq_b rd_b VDD VSS nand2 wn=2.00u wp=2.00u
 Xrdi rd_b rd VDD VSS inv
-Xwr act WEQ wr_b VDD VSS nand2
+Xwr act WEQ wr_b VDD VSS nand2 wn=2.00u wp=2.00u
 Xwri wr_b wr VDD VSS inv wn=0.60u wp=1.20u
 Xlv LVMODE lv_b VDD VSS inv
 
@@ -69,9 +69,7 @@ Xsdm saed1 lv_b saed2 LVMODE saed_b VDD VSS aoi22
 Xsdi saed_b saed VDD VSS inv
 
 * write drivers and pulse start together with the word line
-Xwd1 wr_b wd1 VDD VSS inv wn=0.60u wp=1.20u
-Xwd2 wd1 wd2 VDD VSS inv wn=1.40u wp=2.80u
-Xwd3 wd2 WDEN VDD VSS inv wn=3.00u wp=6.00u
+Xwd wr_b WDEN VDD VSS inv wn=3.00u wp=6.00u
 Xws wr_b WSTART VDD VSS inv wn=0.60u wp=1.20u
 
 * done once the far replica word line is low, after the sense delay or the write pulse
@@ -84,9 +82,8 @@ Xdn rd saed wr wdone dn_b VDD VSS aoi22
 Xdni dn_b dn VDD VSS inv
 Xdone rwlf_low dn done_b VDD VSS nand2
 
-* precharge released for the access, replica reset while idle
-Xp1 act_b p1 VDD VSS inv wn=0.40u wp=0.80u
-Xp2 p1 p2 VDD VSS inv wn=1.00u wp=2.00u
-Xp3 p2 PCH_B VDD VSS inv wn=2.50u wp=5.00u
-Xrr act RRST VDD VSS inv wn=0.60u wp=1.20u
+* precharge released for the access as WDEN rises; the replica's reset and precharge follow it, so RBL
+* falls no earlier than the data bitlines
+Xpch rd_b wr_b PCH_B VDD VSS nand2 wn=4.00u wp=4.00u
+Xrr PCH_B RRST VDD VSS inv wn=0.60u wp=1.20u
 .ends timing_ctrl

@@ -7,7 +7,7 @@ Mn3 n2 WLEN VSS VSS sg13_lv_nmos w=1.20u l=0.13u
 * wide enough to end the pulse quickly, since the word-line fall is part of P
 Mp1 sel_b PA VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 Mp2 sel_b PB VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-Mp3 sel_b WLEN VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+Mp3 sel_b WLEN VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 
 * 16 access gates and wire, about 13 fF
 Mdn WL sel_b VSS VSS sg13_lv_nmos w=1.60u l=0.13u

@@ -151,23 +151,79 @@ sample in the 1.2 V mode. The other 15 units are now their gate load on PCH_B, W
 capacitors, the other columns of the far row are held precharged, and the slice runs at reltol 1e-3
 with a 0.1 ns print step, which moved bl_diff_mv by under 2%. A sample now costs about 5 s.
 
-Open at the corners
--------------------
+The first cut missed its cycle at the corners
+---------------------------------------------
 
-The rows below were missed in nominal runs of the schematic at the corners and stand in
-signoff/pending. They belong to the closing of the corners.
+In nominal runs of the first cut at ss and 1.08 V, the 1.2 V write took longer than its 5 ns period.
+The far word line rose 2.47 ns after the clock and fell at 4.26 ns, and precharge resumed 5.11 ns
+after the clock, so the next access met unrestored bitlines (1085 mV of droop in the hazard bench).
+The replica write-back ended after the next edge at ss in both modes, read access was 3.66 ns at ss
+and 85 C, and P was 7 to 11 times T_CRIT-RAW. Four serial delays caused it: the access waited for
+the bitlines before WSTART, the pulse latch was set only after WSTART, the loop from the replica to
+the word line ran through two delay pairs and three inverters, and the write-back added a second
+self-timed pulse after every write.
 
-* At ss and 1.08 V the 1.2 V write takes longer than its 5 ns period. The far word line rises 2.47 ns
-  after the clock and falls at 4.26 ns (the plan budgets 2.6 ns), and precharge resumes 5.11 ns after
-  the clock. The next access then meets unrestored bitlines (1085 mV of droop in the hazard bench),
-  and precharge of one access falls before the next word line closes.
-* The replica write-back ends 0.40 ns before the next edge at tt in the 1.2 V mode, against the plan's
-  1 ns, and after the next edge at ss and sf. In the 0.9 V mode it ends 2.4 ns after the next edge at
-  ss, against 4 ns before it.
-* Read access is 3.66 ns at ss, 1.08 V and 85 C, against 3.5 ns. SAE comes 1.0 to 1.4 ns after the far
-  word line, when the bitline has already swung fully, so most of the read chain can go.
-* P is 7 to 11 times T_CRIT-RAW, where the plan aims at about 2, because the fixed delays of the loop
-  through the detector, the pulse latch and WLEN set most of it.
+The control was retimed. The access latch now raises WLEN in one complex gate for a read and a
+write alike, so the write word line rises with WDEN instead of after it. A write holds WLEN until
+WPULSE has come and gone, and a latch of the pulse having been seen, cleared while idle, ends it as
+soon as WPULSE falls. The replica's completion detector drives the clear of the pulse latch
+directly, with no margin stages, and the replica is reset by an NMOS on RQB while RRST is high, so
+there is no write-back. At ss and 1.08 V the far word line of a write now rises 1.07 to 1.20 ns
+after the clock and falls 2.34 to 2.45 ns after it, read data is valid at 2.05 ns, and precharge
+and the replica reset are done 1.34 ns before the next edge (back_to_back_1v2_low at ss, schematic).
+
+The plan budgets the far word line at 1.0 ns from the clock at ss. The control reaches 1.07 ns on a
+write after a rising dummy register and 1.20 ns after a falling one, because the dummy register's
+output and WLEN, which carries 16 word-line drivers, are each about 0.25 ns. A wider word-line
+driver gained 0.03 ns on the rise but lengthened P by 0.15 ns, so it was not kept. The budget is a
+planning figure with no row of its own, and read access is 2.05 ns against its 3.5 ns limit.
+
+No WPULSE from the first retimed control
+----------------------------------------
+
+The first run of the retimed control gave a word-line pulse on every write but no WPULSE at all.
+WSTART was taken from wr_b through two inverters, so it fell at the start of a write and the
+edge-triggered set never fired. The write word line was then ended by the window that covers a
+pulse that never comes, about 0.5 ns wider than a replica-ended pulse. WSTART is now wr_b through
+one inverter, and the back-to-back bench counts WPULSE edges, so a missing pulse fails it.
+
+The pulse latch failed to set at 0.81 V
+---------------------------------------
+
+With RRST, the replica and the backstop clearing the pulse latch through a four-high NMOS stack, a
+set pulse of three short inverters was too brief at ss and 0.81 V. The latch output hovered near
+mid-supply for about 1 ns and WPULSE rose 2.3 ns after the access latch, later than the replica
+flipped. The replica's clear now enters a three-input gate on its own, RRST and the backstop are
+combined ahead of it, and the set pulse is two long-channel stages wide. Clear still has priority
+when both are active, because WPULSE is taken from the cleared side of the latch.
+
+The replica loop slowed by its own loads
+----------------------------------------
+
+The margin delay pair on the detector and the backstop chain on the latch node each added about
+5 fF of long-channel gate to nodes in the loop from RQB to the word line, which cost about 0.1 ns a
+stage at tt. Each chain now hangs on a small inverter of its own. WPULSE sits next to the output in
+the pull-up of the WLEN gate, so the stack above it is already high when a pulse ends. At tt the
+loop from RQB to the far word line falling is 0.59 ns in the 1.2 V mode.
+
+The backstop overran the 1.2 V cycle at ss
+------------------------------------------
+
+With three delay pairs in the 1.2 V mode, a write whose replica was held in reset kept WPULSE high
+for 2.4 ns at ss, and precharge was still off at the next clock edge (backstop_1v2). The backstop
+is now two delay pairs in the 1.2 V mode and four in the 0.9 V mode, about twice the longest WPULSE
+of a flipping replica at ss. The backstop benches show WPULSE ended 0.2 to 0.5 ns (1.2 V mode) and
+0.4 to 1.4 ns (0.9 V mode) after the backstop delay, and the control idle before the next edge, at
+tt, ss and ff.
+
+Bitline swing at sense enable
+-----------------------------
+
+The first cut's read chain let the bitlines swing about 820 mV before SAE in the 0.9 V mode. The
+retimed control has no delay stages before SAE in the 1.2 V mode, since SAE already lags the far
+word line by its own buffer, and two inverters in the 0.9 V mode. The nominal bitline differential at
+SAE is now 540 to 590 mV in the 1.2 V mode and 400 to 450 mV in the 0.9 V mode at tt, ss and ff
+(read_margin, schematic), and the worst of 40 samples at ss is 440 mV and 344 mV.
 
 Timestep too small at ff
 ------------------------

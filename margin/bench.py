@@ -10,11 +10,11 @@ from . import MarginError, decks, measure, netlist, ngspice, search, waveform, w
 
 # the shortest pulse that a source with 50 ps edges makes at full swing, with a little room
 SHORTEST_NS = 1.2 * decks.EDGE_NS
-# the shortest WLEN pulse that writes has come out at about 1.0 (1.2 V mode) and 1.25 (0.9 V mode) times
-# the 10% to 90% rise time of WLEN, because the word-line driver passes no shorter pulse; the guess only
-# sets where the first search starts
-FIRST_GUESS = {"1v2": 1.0, "0v9": 1.25}
-FIRST_STEP = 0.04
+# the shortest WLEN pulse that writes has come out at 1.54 to 1.68 (1.2 V mode) and 2.04 to 2.22 (0.9 V mode)
+# times the 10% to 90% rise time of WLEN at sf and ss, because the word-line driver passes no shorter pulse.
+# The guess is the middle of each range and only sets where the first search starts.
+FIRST_GUESS = {"1v2": 1.61, "0v9": 2.13}
+FIRST_STEP = search.RELATIVE
 RERUNS = 2
 
 
@@ -90,21 +90,21 @@ class Trials:
 
 
 def calibrate(mode, timing_result, cells, delays, paths, settle):
-    """Set the source leads on the line drives alone, which are cheap to run, before the first trial."""
+    """Set the source leads on the line drives alone, which are cheap to run, before the first trial.
+
+    One run is enough, because a lead corrected once has landed within 2 ps, and every trial checks its own
+    edges again.
+    """
     folder, header, netlist_path = paths
-    for index in range(1, RERUNS + 2):
-        name = f"drives_{index}"
-        plan, text = decks.drives(mode, timing_result.timing, timing_result.wlen_ns, cells, delays, header,
-                                  netlist_path, f"{name}.txt", settle)
-        started, _ = ngspice.run(folder, name, text, [f"{name}.txt"])
-        wave = waveform.read(folder / f"{name}.txt", decks.DRIVES_SAVED, started, plan.stop * measure.NS)
-        errors = measure.edge_errors(wave, plan, measure.supply(wave) / 2)
-        (folder / f"{name}.txt").unlink()
-        miss = max(abs(error) for error in errors.values())
-        if miss <= mode.tolerance_ns / 4:
-            break
-        learn(delays, errors)
-    note(f"line drives: edges within {miss:.4f} ns after {index} runs")
+    name = "drives"
+    plan, text = decks.drives(mode, timing_result.timing, timing_result.wlen_ns, cells, delays, header,
+                              netlist_path, f"{name}.txt", settle)
+    started, _ = ngspice.run(folder, name, text, [f"{name}.txt"])
+    wave = waveform.read(folder / f"{name}.txt", decks.DRIVES_SAVED, started, plan.stop * measure.NS)
+    errors = measure.edge_errors(wave, plan, measure.supply(wave) / 2)
+    (folder / f"{name}.txt").unlink()
+    learn(delays, errors)
+    note(f"line drives: edges within {max(abs(error) for error in errors.values()):.4f} ns before the correction")
 
 
 def learn(delays, errors):
@@ -145,7 +145,8 @@ def write_margin(mode_name, settle=False):
     wave = waveform.read(folder / "timing.txt", saved, started, plan.stop * measure.NS)
     result = measure.timing_figures(wave, plan, mode.period_ns, decks.driver_inputs(cells))
     note(f"timing slice: P {result.pulse_ns:.4f} ns (first write {result.first_pulse_ns:.4f} ns), "
-         f"overlap {result.overlap_ns:.4f} ns, WLEN {result.wlen_ns:.4f} ns, rising in {result.wlen_rise_ns:.4f} ns")
+         f"overlap {result.overlap_ns:.4f} ns, RBL lag {result.rbl_lag_ns:.4f} ns, WLEN {result.wlen_ns:.4f} ns, "
+         f"rising in {result.wlen_rise_ns:.4f} ns")
     note("timing slice edges after the clock, in ns: " + ", ".join(
         f"{field.name} {getattr(result.timing, field.name):.4f}" for field in dataclasses.fields(result.timing)))
 
@@ -161,7 +162,8 @@ def write_margin(mode_name, settle=False):
     delays = {(node, index): result.delays[node][index]
               for node, targets in first.targets.items() for index in range(len(targets))}
     calibrate(mode, result, cells, delays, paths, settle)
-    critical, runs = {}, 1
+    # the timing slice and the line drives
+    critical, runs = {}, 2
     hint, step = FIRST_GUESS[mode.name] * result.wlen_rise_ns, FIRST_STEP
     for new in (False, True):
         bracket, width, count = polarity(mode, result, cells, delays, paths, new, settle, hint, step)
@@ -175,7 +177,7 @@ def write_margin(mode_name, settle=False):
     name = "tcrit" if settle else "tcrit_raw"
     _, longest = worst.worst_polarity(critical)
     figures = {"pulse_ns": result.pulse_ns, "pulse_first_ns": result.first_pulse_ns,
-               "overlap_ns": result.overlap_ns, f"{name}_ns": longest,
+               "overlap_ns": result.overlap_ns, "rbl_lag_ns": result.rbl_lag_ns, f"{name}_ns": longest,
                f"{name}_write0_ns": critical["write0"], f"{name}_write1_ns": critical["write1"]}
     note(f"{runs} ngspice runs, {cpu_seconds():.1f} s of CPU")
     return figures

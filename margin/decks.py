@@ -21,12 +21,17 @@ class Mode:
     lvmode: bool
     period_ns: float
     max_step_ns: float
+    bisection_step_ns: float
     tolerance_ns: float
+    read_window: float
 
 
+# the bisection slice's coarser step gave the same verdicts and far WL widths to 0.1 ps at the bracket ends.
+# The timing slice follows the read for read_window of its cycle, in which its WLEN fall and sense enable
+# must come; at ss they come after 0.32 of the cycle in the 1.2 V mode and 0.24 in the 0.9 V mode.
 MODES = {
-    "1v2": Mode("1v2", "vdd", False, 5.0, 0.1, 0.02),
-    "0v9": Mode("0v9", "vdd_low", True, 20.0, 0.4, 0.08),
+    "1v2": Mode("1v2", "vdd", False, 5.0, 0.1, 0.25, 0.02, 0.45),
+    "0v9": Mode("0v9", "vdd_low", True, 20.0, 0.4, 1.0, 0.08, 0.35),
 }
 
 # shared lines, the port that drives them and the repeated unit that they feed
@@ -115,29 +120,69 @@ def line_loads(cells, bisection):
     return lines
 
 
-def far_row_and_column(data):
-    """The far row on wl and the far column on bl and blb, far cell Xfar, with its periphery."""
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def copies(cells, cell, name, nodes, count):
+    """count copies of a leaf cell in one state, as its own kit devices with m=count and its wire
+    capacitors count times larger; inner nets are named name_net."""
+    if cell not in cells:
+        raise netlist.NetlistError(f"the netlist has no subcircuit {cell}")
+    subckt = cells[cell]
+    if len(nodes) != len(subckt.ports):
+        raise MarginError(f"{cell} has {len(subckt.ports)} ports, not {len(nodes)}")
+    mapping = dict(zip(subckt.ports, nodes))
+    lines = []
+    for instance in subckt.instances:
+        nets = " ".join(mapping.get(net, f"{name}_{net}") for net in instance.nodes)
+        params = dict(instance.params)
+        if any("{" in value for value in params.values()):
+            raise MarginError(f"{instance.name} of {cell} takes a parameter, so it cannot be copied as it stands")
+        if instance.cell in KIT_DEVICES:
+            if "m" in params:
+                raise MarginError(f"{instance.name} of {cell} already has m, so it cannot be copied with m")
+            params["m"] = str(count)
+        elif instance.cell == "cparasitic":
+            params["c"] = f"{netlist.number(params['c']) * count:.6g}"
+        else:
+            raise MarginError(f"{cell} holds {instance.cell}, not only kit devices, so it cannot be copied with m")
+        words = " ".join(f"{key}={value}" for key, value in params.items())
+        lines.append(f"X{name}_{instance.name.lstrip('x')} {nets} {instance.cell} {words}")
+    return lines
+
+
+def far_row_and_column(cells, data):
+    """The far row on wl and the far column on bl and blb, far cell Xfar, with its periphery.
+
+    The other cells of the row and of the column are each one multiplied copy, which is exact at the
+    nominal sample because each group is in one state: both bitlines of a row cell are at VDD, so its two
+    halves are alike whichever data it holds. Their mismatch is then one draw for the group, which the
+    slice does not measure.
+    """
     lines = ["* far row, the far cell last", "Xdrv vdd vdd wlen wl vdd 0 wl_driver"]
-    lines += [f"Xrow{k} vdd vdd wl vdd 0 bitcell" for k in range(COLUMNS - 1)]
+    lines += copies(cells, "bitcell", "row", ["vdd", "vdd", "wl", "vdd", "0"], COLUMNS - 1)
     lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column, word lines held low"]
-    lines += [f"Xcol{k} bl blb 0 vdd 0 bitcell" for k in range(ROWS - 1)]
+    lines += copies(cells, "bitcell", "col", ["bl", "blb", "0", "vdd", "0"], ROWS - 1)
     lines += ["", "* column periphery", f"Xpw bl blb pch_b wden {data} vdd 0 precharge_write",
               "Xsa bl blb sae q vdd 0 sense_amp", f"Xcq q 0 cparasitic c={Q_LOAD}"]
     return lines
 
 
 def initial_state(far, background, latch):
-    """.ic of the far cell, the 15 column cells, the row cells alternating, and the sense amplifier's latch."""
+    """.ic of the far cell, the column cells, the row cells and the sense amplifier's latch."""
+    high, low = "{supply}", "0"
 
-    def pair(name, one, true="q", false="qb"):
-        high, low = "{supply}", "0"
-        return f"v({name}.{true})={high if one else low} v({name}.{false})={low if one else high}"
+    def pair(true, false, one):
+        return f".ic v({true})={high if one else low} v({false})={low if one else high}"
 
-    parts = [pair("xfar", far)]
-    parts += [pair(f"xcol{k}", background) for k in range(ROWS - 1)]
-    parts += [pair(f"xrow{k}", k % 2) for k in range(COLUMNS - 1)]
-    parts.append(pair("xsa", latch, "hold", "hold_b"))
-    return [".ic " + part for part in parts]
+    return [pair("xfar.q", "xfar.qb", far), pair("col_q", "col_qb", background), pair("row_q", "row_qb", True),
+            pair("xsa.hold", "xsa.hold_b", latch)]
+
+
+# the direct operating point of both slices fails after its 100 iterations, so gmin stepping starts at once
+NO_DIRECT_OP = ".option noopiter"
+# a looser Newton tolerance at the same truncation error (reltol times trtol) as the project's reltol 1e-4
+LOOSE_NEWTON = ".option reltol=1e-3 trtol=0.7"
 
 
 def header(title, mode, header_path, netlist_path):
@@ -147,7 +192,8 @@ def header(title, mode, header_path, netlist_path):
 
 BISECTION_SAVED = ["v(vdd)", "v(wlen)", "v(pch_b)", "v(wden)", "v(sae)", "v(wl)",
                    "v(xfar.q)", "v(xfar.qb)", "v(bl)", "v(blb)"]
-TIMING_SAVED = ["v(vdd)", "v(pch_b)", "v(wden)", "v(wlen)", "v(sae)", "v(wl)", "v(xfar.q)", "v(xfar.qb)"]
+TIMING_SAVED = ["v(vdd)", "v(pch_b)", "v(wden)", "v(wlen)", "v(sae)", "v(wl)", "v(xfar.q)", "v(xfar.qb)", "v(bl)",
+                "v(rbl)"]
 
 
 def driver_inputs(cells):
@@ -168,8 +214,7 @@ def timing_plan(mode):
     period = mode.period_ns
     lead = 0.1 * period
     edges = (lead, lead + period, lead + 2 * period)
-    # the read is followed up to its WLEN fall and sense enable, which must come within 0.7 of its cycle
-    return TimingPlan(edges, edges[2] + 0.7 * period)
+    return TimingPlan(edges, edges[2] + mode.read_window * period)
 
 
 def timing(mode, cells, header_path, netlist_path, output):
@@ -182,8 +227,10 @@ def timing(mode, cells, header_path, netlist_path, output):
     saved = TIMING_SAVED + sorted(set(driver_inputs(cells).values()))
 
     lines = header(title, mode, header_path, netlist_path)
-    # trapezoidal integration here only: a quarter less CPU, and P moves by 0.2%
-    lines += [".option method=trap"]
+    # trapezoidal integration here only: a quarter less CPU, and P moves by 0.2%. With the looser Newton
+    # tolerances P and every edge came within 0.9% of a run at reltol 1e-4 and a 10 ps step, at ss in both
+    # modes, with a fifth fewer iterations.
+    lines += [".option method=trap vntol=1e-4", LOOSE_NEWTON, NO_DIRECT_OP]
     lines += ["", "* bench drives, inputs changed at the falling clock edge"]
     lines += driven("clk", "clk", False, clock)
     lines += held("ce", "ce", True)
@@ -199,7 +246,7 @@ def timing(mode, cells, header_path, netlist_path, output):
               "Xctl clk ceq weq lvmode wpulse rwlf pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
               "Xwpg wstart rrst lvmode wlen wden wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
               "Xrep rwl rwlf rbl rblb rqb rrst vdd 0 replica_column"]
-    lines += [""] + far_row_and_column("dq")
+    lines += [""] + far_row_and_column(cells, "dq")
     lines += ["", "* other 15 units on the shared lines"] + line_loads(cells, bisection=False)
     lines += ["", "* far cell and latch hold 0, the column 1"] + initial_state(False, True, False)
     # the operating point can leave the access latch set, so the control starts idle after an access,
@@ -282,7 +329,8 @@ def drives(mode, timing, pulse_ns, cells, delays, header_path, netlist_path, out
     lines += ["", "* the units of the slice"]
     for node, (port, unit) in LINES.items():
         lines += lumped(f"unit_{node}", node, netlist.gate_load(cells, unit, port))
-    lines += ["", ngspice.control(DRIVES_SAVED, output, plan.stop, mode.max_step_ns, BISECTION_STEP_LIMIT), ".end", ""]
+    lines += ["", ngspice.control(DRIVES_SAVED, output, plan.stop, mode.bisection_step_ns, BISECTION_STEP_LIMIT),
+              ".end", ""]
     return plan, "\n".join(lines)
 
 
@@ -297,14 +345,16 @@ def bisection(mode, timing, new, pulse_ns, cells, delays, header_path, netlist_p
     title = (f"welltimed-sram write margin, bisection slice, {mode.name} mode, "
              f"write {int(new)} over {int(not new)}, pulse {pulse_ns:.4f} ns, {kind}")
 
-    lines = header(title, mode, header_path, netlist_path)
+    # the looser Newton tolerance gave the same verdicts and far WL widths within 0.1 ps at the bracket ends
+    lines = header(title, mode, header_path, netlist_path) + [LOOSE_NEWTON, NO_DIRECT_OP]
     lines += ["", "* each shared line is driven through a copy of its output inverter in timing_ctrl, so that its",
               "* edges keep the macro's slope; the bench source drives that inverter's input"]
     lines += line_drives(plan, pulse_ns, cells, delays)
     lines += held("d", "d", new)
-    lines += [""] + far_row_and_column("d")
+    lines += [""] + far_row_and_column(cells, "d")
     lines += ["", "* other 15 units on the shared lines"] + line_loads(cells, bisection=True)
     lines += ["", "* old data in the far cell and the latch, the inverse of the new data in the column"]
     lines += initial_state(not new, not new, not new)
-    lines += ["", ngspice.control(BISECTION_SAVED, output, plan.stop, mode.max_step_ns, BISECTION_STEP_LIMIT), ".end", ""]
+    lines += ["", ngspice.control(BISECTION_SAVED, output, plan.stop, mode.bisection_step_ns, BISECTION_STEP_LIMIT),
+              ".end", ""]
     return plan, "\n".join(lines)

@@ -48,6 +48,7 @@ class TimingResult:
     pulse_ns: float
     first_pulse_ns: float
     overlap_ns: float
+    rbl_lag_ns: float
     wlen_ns: float
     wlen_rise_ns: float
     delays: dict
@@ -67,7 +68,8 @@ def driver_delays(wave, inputs, edges, half):
 
 
 def timing_figures(wave, plan, period, inputs):
-    """P, the DR7 overlap and the edges of the second write and the read, from the timing slice."""
+    """P, the DR7 overlap, the DR10 lag of RBL behind the data bitline, and the edges of the second write and
+    the read, from the timing slice."""
     vdd = supply(wave)
     half, tenth = vdd / 2, vdd / 10
     first, second, read = plan.edges
@@ -103,6 +105,10 @@ def timing_figures(wave, plan, period, inputs):
     wden_fall = after("v(wden)", "fall", wden_rise, read, what)
     pch_fall = after("v(pch_b)", "fall", pch_rise, read, what)
 
+    # write 2 stores 0, so BL is the data bitline that falls
+    lag = (edge_time(wave, "v(rbl)", tenth, "fall", second, read, what)
+           - edge_time(wave, "v(bl)", tenth, "fall", second, read, what))
+
     what = "read"
     if wave.crossing("v(wden)", half, "rise", read * NS, plan.stop * NS) is not None:
         raise MeasureError("read: WDEN rises in a read")
@@ -123,7 +129,7 @@ def timing_figures(wave, plan, period, inputs):
              "pch_b": [(pch_rise, True), (pch_fall, False), (read_pch_rise, True)],
              "wden": [(wden_rise, True), (wden_fall, False)], "sae": [(read_sae_rise, True)]}
     delays = driver_delays(wave, inputs, edges, half)
-    return TimingResult(timing, pulses[1], pulses[0], min(overlaps), wlen_fall - wlen_rise,
+    return TimingResult(timing, pulses[1], pulses[0], min(overlaps), lag, wlen_fall - wlen_rise,
                         (end_rise - start_rise) / NS, delays)
 
 

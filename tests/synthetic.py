@@ -61,8 +61,11 @@ def trial(path, mode, pulse, new, critical, wl_delay=0.1, settle=False, already_
     return plan
 
 
-def timing(path, mode, first_ns=1.0, second_ns=1.2, gap_ns=0.3, inputs=None):
-    """A timing slice with WL pulses of first_ns and second_ns, and precharge gap_ns after WL is at 10%."""
+def timing(path, mode, first_ns=1.0, second_ns=1.2, gap_ns=0.3, inputs=None, rbl_lag_ns=0.05, rbl_second=True):
+    """A timing slice with WL pulses of first_ns and second_ns, and precharge gap_ns after WL is at 10%.
+
+    RBL falls in both writes, in the second rbl_lag_ns after BL, or only in the first if not rbl_second.
+    """
     plan = decks.timing_plan(mode)
     time = numpy.arange(0.0, plan.stop + 0.01, 0.002)
     write1, write2, read = plan.edges
@@ -77,8 +80,15 @@ def timing(path, mode, first_ns=1.0, second_ns=1.2, gap_ns=0.3, inputs=None):
            read + tm.read_pch_rise, read + 2.4]
     wden = [write1 + tm.write_wden_rise, pch[1] + 0.05, write2 + tm.write_wden_rise, pch[3] + 0.05]
     sae = [read + tm.read_sae_rise, read + tm.read_sae_rise + 0.8]
+    # the second write stores 0, so BL falls; both bitlines are restored with precharge
+    bl_fall = write2 + tm.write_wden_rise + 0.05
+    rbl = [write1 + tm.write_wden_rise + 0.05, pch[1]]
+    if rbl_second:
+        rbl += [bl_fall + rbl_lag_ns, pch[3]]
     signals = {"v(vdd)": numpy.full_like(time, VDD), "v(pch_b)": square(time, pch), "v(wden)": square(time, wden),
-               "v(wlen)": square(time, wlen), "v(sae)": square(time, sae), "v(wl)": square(time, wl)}
+               "v(wlen)": square(time, wlen), "v(sae)": square(time, sae), "v(wl)": square(time, wl),
+               "v(bl)": square(time, [bl_fall, pch[3]], start_high=True),
+               "v(rbl)": square(time, rbl, start_high=True)}
     one = numpy.where((time >= wl[0] + 0.05) & (time < wl[2] + 0.05), 1.0, 0.0)
     signals["v(xfar.q)"] = one * VDD
     signals["v(xfar.qb)"] = (1 - one) * VDD

@@ -32,6 +32,21 @@ def test_precharge_before_the_word_line_closes_gives_a_negative_overlap(tmp_path
     assert result.overlap_ns == pytest.approx(-0.1, abs=2e-3)
 
 
+@pytest.mark.parametrize("lag", [0.05, -0.12])
+def test_rbl_lag_is_measured_at_10_percent_on_the_second_write(tmp_path, lag):
+    path = tmp_path / "timing.txt"
+    plan, names = synthetic.timing(path, MODE, rbl_lag_ns=lag, inputs=INPUTS)
+    result = measure.timing_figures(waveform.read(path, names, 0, plan.stop * 1e-9), plan, MODE.period_ns, INPUTS)
+    assert result.rbl_lag_ns == pytest.approx(lag, abs=1e-3)
+
+
+def test_an_rbl_that_does_not_fall_in_the_second_write_fails(tmp_path):
+    path = tmp_path / "timing.txt"
+    plan, names = synthetic.timing(path, MODE, rbl_second=False, inputs=INPUTS)
+    with pytest.raises(measure.MeasureError, match="v\\(rbl\\) does not fall"):
+        measure.timing_figures(waveform.read(path, names, 0, plan.stop * 1e-9), plan, MODE.period_ns, INPUTS)
+
+
 @pytest.mark.parametrize("new", [False, True])
 def test_a_trial_passes_exactly_above_the_critical_pulse(tmp_path, new):
     for pulse, passes in ((0.118, False), (0.123, True), (0.25, True)):
