@@ -18,7 +18,7 @@ Xce CEQ ceq_b VDD VSS inv
 Xa1 act_b start_b ceq_b act VDD VSS oai21 wn=1.00u wp=3.00u
 Xa2 act done_b act_b VDD VSS nand2
 Xwi WEQ weq_b VDD VSS inv
-Xrd act weq_b rd_b VDD VSS nand2 wn=2.00u wp=2.00u
+Xrd act weq_b rd_b VDD VSS nand2
 Xrdi rd_b rd VDD VSS inv
 Xwr act WEQ wr_b VDD VSS nand2 wn=2.00u wp=2.00u
 Xwri wr_b wr VDD VSS inv wn=0.60u wp=1.20u
@@ -82,8 +82,8 @@ Xdn rd saed wr wdone dn_b VDD VSS aoi22
 Xdni dn_b dn VDD VSS inv
 Xdone rwlf_low dn done_b VDD VSS nand2
 
-* precharge released for the access as WDEN rises; the replica's reset and precharge follow it, so RBL
-* falls no earlier than the data bitlines
-Xpch rd_b wr_b PCH_B VDD VSS nand2 wn=4.00u wp=4.00u
-Xrr PCH_B RRST VDD VSS inv wn=0.60u wp=1.20u
+* precharge released for the access as WDEN rises, replica reset while idle
+Xpc act pch VDD VSS inv wn=1.00u wp=2.00u
+Xpch pch PCH_B VDD VSS inv wn=3.00u wp=6.00u
+Xrr act RRST VDD VSS inv wn=0.60u wp=1.20u
 .ends timing_ctrl

@@ -36,6 +36,11 @@ Xbs wpulse_copy bs_late bs_b VDD VSS nand2
 * replica word line, a copy of the row driver
 Xrwd VDD VDD WLEN RWL VDD VSS wl_driver
 
-* replica bitlines precharged while idle and pulled by the data columns' stack, enabled by WDEN at its far end
-Xrpw RBL RBLB rrst_b WDEN VSS VDD VSS precharge_write
+* replica bitlines precharged while idle and pulled by the data columns' stack; WDEN is taken at its far
+* end and through two stages more, so RBL falls after the data bitlines at every corner and sample
+Xrp1 rrst_b rpch VDD VSS inv
+Xrp2 rpch rpch_b VDD VSS inv wn=0.60u wp=1.20u
+Xre1 WDEN rwden_b VDD VSS inv wn=0.60u wp=1.20u
+Xre2 rwden_b rwden VDD VSS inv wn=1.20u wp=2.40u
+Xrpw RBL RBLB rpch_b rwden VSS VDD VSS precharge_write
 .ends write_pulse_gen
