@@ -1,6 +1,6 @@
 welltimed-sram active_0v9: average current, reads and writes alternating
 .include $ROOT/cells/welltimed_sram.spice
-.option reltol=1e-3
+.option reltol=1e-3 noopiter
 
 Vdd vdd 0 {vdd_low}
 * pins through 1 kohm, 50 ps edges

@@ -25,6 +25,9 @@ MODES = {
 
 # whole-macro runs are digital in nature, so a looser tolerance than the block benches
 OPTIONS = ".option reltol=1e-3"
+# plain Newton never finds the powered operating point of the whole macro and spends 100 slow
+# iterations before gmin stepping takes over, so powered runs go to gmin stepping at once
+POWERED_OPTIONS = OPTIONS + " noopiter"
 
 
 def checkerboard(row):
@@ -48,6 +51,11 @@ def expected_reads(ops):
         elif kind == "read":
             reads[index] = memory[row]
     return reads
+
+
+def tran(step, stop, max_step):
+    """ngspice caps the time step at the print step unless a maximum step is given."""
+    return f"tran {step} {stop:.3f}n 0 {max_step}"
 
 
 def pwl(points):
@@ -150,7 +158,8 @@ def defined_start(supply):
 
 def deck(title, mode, body, control, supply_source=None):
     supply = MODES[mode]["supply"]
-    lines = [title, ".include $ROOT/cells/welltimed_sram.spice", OPTIONS, ""]
+    options = OPTIONS if supply_source else POWERED_OPTIONS
+    lines = [title, ".include $ROOT/cells/welltimed_sram.spice", options, ""]
     lines.append(supply_source or f"Vdd vdd 0 {{{supply}}}")
     lines += body
     lines += ["", instance(), "", ".control", "option num_threads=1"] + control
@@ -205,6 +214,7 @@ def pattern(mode):
     body = sources(timeline, mode) + [""] + defined_start(setting["supply"])
     saves = " ".join(f"v(Q{bit})" for bit in range(BITS))
     saves += " " + " ".join(f"v(xsram.WL{row})" for row in range(ROWS)) + " v(xsram.PCH_B) v(vdd)"
+    # print step as maximum step, since 1 ns moved overlap_ns by 2% and 2 ns stopped pattern_0v9 at ff
     control = [f"save {saves}", f"tran {setting['step']} {timeline.stop:.3f}n",
                "let supply = v(vdd)[0]", "let errors = 0"]
     control += read_checks(ops, timeline)
@@ -215,17 +225,19 @@ def pattern(mode):
 
 
 def read_access():
-    """Far cell (row 15, bit 15) read after a read of the opposite data, both output edges timed."""
+    """Far cell (row 15, bit 15) read after a read of the opposite data, both output edges timed, each on
+    both phases of the dummy register, whose toggle makes alternate accesses start at different times."""
     mode = "1v2"
-    ops = [("write", 0, 0x0000), ("write", 15, 0xFFFF), ("read", 0, None), ("read", 15, None), ("read", 0, None)]
+    ops = [("write", 0, 0x0000), ("write", 15, 0xFFFF), ("read", 0, None), ("read", 15, None), ("read", 0, None),
+           ("read", 15, None), ("read", 0, None)]
     timeline = Timeline(ops, mode)
     body = sources(timeline, mode) + [""] + defined_start("vdd")
     saves = " ".join(f"v(Q{bit})" for bit in range(BITS))
-    control = [f"save {saves} v(CLK) v(vdd)", f"tran 0.05n {timeline.stop:.3f}n",
+    control = [f"save {saves} v(CLK) v(vdd)", tran("0.05n", timeline.stop, "0.5n"),
                "let supply = v(vdd)[0]", "let errors = 0"]
     control += read_checks(ops, timeline)
     control.append("let access = 0")
-    for index, edge in ((3, "rise"), (4, "fall")):
+    for index, edge in ((3, "rise"), (4, "fall"), (5, "rise"), (6, "fall")):
         begin = timeline.edge(index) - 0.2
         for bit in (0, 15):
             clock, data = f"clk_{index}_{bit}", f"q_{index}_{bit}_at"
@@ -297,7 +309,8 @@ def startup(kind):
         supply_source = f"Vdd vdd 0 PWL(0 0 {ramp:.1f}n {{vdd}})"
         body = sources(timeline, mode)
         title = "welltimed-sram startup_ramp: supply ramped from 0 V in 1 us, CLK low"
-        step = "1n"
+        # a 5 ns maximum step stopped the ramp at 0.66 V on 'timestep too small'
+        step, max_step = "1n", "1n"
     else:
         ready = 0.0
         timeline = Timeline(ops, mode, start_ns=20.0)
@@ -307,10 +320,10 @@ def startup(kind):
                                           ".ic v(xsram.xwpg.wpulse_b)=0 v(xsram.xwpg.pulse_int)={vdd} v(xsram.WPULSE)={vdd}",
                                           ".ic v(xsram.WL7)={vdd}"]
         title = "welltimed-sram startup_flip: full supply, replica flipped, WPULSE and one word line high"
-        step = "0.1n"
+        step, max_step = "0.1n", "1n"
     nodes, checks = idle_checks(ready + 20.0)
     saves = " ".join(f"v(Q{bit})" for bit in range(BITS)) + " " + " ".join(f"v({node})" for node in nodes)
-    control = [f"save {saves} v(vdd)", f"tran {step} {timeline.stop:.3f}n",
+    control = [f"save {saves} v(vdd)", tran(step, timeline.stop, max_step),
                f"let supply = v(vdd)[length(v(vdd)) - 1]", "let errors = 0"]
     control += checks + read_checks(ops, timeline)
     control += ['echo "idle_faults = $&idle_faults"', 'echo "errors = $&errors"']
@@ -327,7 +340,9 @@ def hazard(mode):
     bitlines = [f"xsram.BL{bit}" for bit in range(BITS)] + [f"xsram.BLB{bit}" for bit in range(BITS)]
     saves = " ".join(f"v(Q{bit})" for bit in range(BITS)) + " " + " ".join(f"v({node})" for node in bitlines)
     saves += " " + " ".join(f"v(xsram.WL{row})" for row in range(ROWS)) + " v(vdd)"
-    control = [f"save {saves}", f"tran {setting['step']} {timeline.stop:.3f}n",
+    # the 0.9 V mode keeps the print step as its maximum, as in pattern_0v9
+    max_step = "1n" if mode == "1v2" else setting["step"]
+    control = [f"save {saves}", tran(setting["step"], timeline.stop, max_step),
                "let supply = v(vdd)[0]", "let errors = 0"]
     control += read_checks(ops, timeline)
     control += ["let droop = 0", "let stray = 0"]

@@ -1,22 +1,22 @@
 welltimed-sram read_access: far cell, clock rise to Q, both edges
 .include $ROOT/cells/welltimed_sram.spice
-.option reltol=1e-3
+.option reltol=1e-3 noopiter
 
 Vdd vdd 0 {vdd}
 * pins through 1 kohm, 50 ps edges
-Vclk clk_src 0 PWL(0 {0} 2.500n {0} 2.550n {vdd} 5.000n {vdd} 5.050n {0} 7.500n {0} 7.550n {vdd} 10.000n {vdd} 10.050n {0} 12.500n {0} 12.550n {vdd} 15.000n {vdd} 15.050n {0} 17.500n {0} 17.550n {vdd} 20.000n {vdd} 20.050n {0} 22.500n {0} 22.550n {vdd} 25.000n {vdd} 25.050n {0} 27.500n {0} 27.550n {vdd} 30.000n {vdd} 30.050n {0} 32.500n {0} 32.550n {vdd} 35.000n {vdd} 35.050n {0} 37.500n {0} 37.550n {vdd} 40.000n {vdd} 40.050n {0})
+Vclk clk_src 0 PWL(0 {0} 2.500n {0} 2.550n {vdd} 5.000n {vdd} 5.050n {0} 7.500n {0} 7.550n {vdd} 10.000n {vdd} 10.050n {0} 12.500n {0} 12.550n {vdd} 15.000n {vdd} 15.050n {0} 17.500n {0} 17.550n {vdd} 20.000n {vdd} 20.050n {0} 22.500n {0} 22.550n {vdd} 25.000n {vdd} 25.050n {0} 27.500n {0} 27.550n {vdd} 30.000n {vdd} 30.050n {0} 32.500n {0} 32.550n {vdd} 35.000n {vdd} 35.050n {0} 37.500n {0} 37.550n {vdd} 40.000n {vdd} 40.050n {0} 42.500n {0} 42.550n {vdd} 45.000n {vdd} 45.050n {0} 47.500n {0} 47.550n {vdd} 50.000n {vdd} 50.050n {0})
 Rclk clk_src CLK 1k
-Vce ce_src 0 PWL(0 {0} 10.000n {0} 10.050n {vdd} 35.000n {vdd} 35.050n {0})
+Vce ce_src 0 PWL(0 {0} 10.000n {0} 10.050n {vdd} 45.000n {vdd} 45.050n {0})
 Rce ce_src CE 1k
 Vwe we_src 0 PWL(0 {0} 10.000n {0} 10.050n {vdd} 20.000n {vdd} 20.050n {0})
 Rwe we_src WE 1k
-Va0 a0_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0})
+Va0 a0_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0} 35.000n {0} 35.050n {vdd} 40.000n {vdd} 40.050n {0})
 Ra0 a0_src A0 1k
-Va1 a1_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0})
+Va1 a1_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0} 35.000n {0} 35.050n {vdd} 40.000n {vdd} 40.050n {0})
 Ra1 a1_src A1 1k
-Va2 a2_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0})
+Va2 a2_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0} 35.000n {0} 35.050n {vdd} 40.000n {vdd} 40.050n {0})
 Ra2 a2_src A2 1k
-Va3 a3_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0})
+Va3 a3_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0} 35.000n {0} 35.050n {vdd} 40.000n {vdd} 40.050n {0})
 Ra3 a3_src A3 1k
 Vd0 d0_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
 Rd0 d0_src D0 1k
@@ -187,7 +187,7 @@ Xsram CLK CE WE A0 A1 A2 A3
 .control
 option num_threads=1
 save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(CLK) v(vdd)
-tran 0.05n 38.000n
+tran 0.05n 48.000n 0 0.5n
 let supply = v(vdd)[0]
 let errors = 0
 let q_2_b0 = -1
@@ -430,6 +430,166 @@ meas tran q_4_b15 find v(Q15) at=37.400n
 if (q_4_b15 > 0.3 * supply) | (q_4_b15 < -0.5)
   let errors = errors + 1
 end
+let q_5_b0 = -1
+meas tran q_5_b0 find v(Q0) at=42.400n
+if q_5_b0 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b1 = -1
+meas tran q_5_b1 find v(Q1) at=42.400n
+if q_5_b1 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b2 = -1
+meas tran q_5_b2 find v(Q2) at=42.400n
+if q_5_b2 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b3 = -1
+meas tran q_5_b3 find v(Q3) at=42.400n
+if q_5_b3 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b4 = -1
+meas tran q_5_b4 find v(Q4) at=42.400n
+if q_5_b4 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b5 = -1
+meas tran q_5_b5 find v(Q5) at=42.400n
+if q_5_b5 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b6 = -1
+meas tran q_5_b6 find v(Q6) at=42.400n
+if q_5_b6 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b7 = -1
+meas tran q_5_b7 find v(Q7) at=42.400n
+if q_5_b7 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b8 = -1
+meas tran q_5_b8 find v(Q8) at=42.400n
+if q_5_b8 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b9 = -1
+meas tran q_5_b9 find v(Q9) at=42.400n
+if q_5_b9 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b10 = -1
+meas tran q_5_b10 find v(Q10) at=42.400n
+if q_5_b10 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b11 = -1
+meas tran q_5_b11 find v(Q11) at=42.400n
+if q_5_b11 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b12 = -1
+meas tran q_5_b12 find v(Q12) at=42.400n
+if q_5_b12 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b13 = -1
+meas tran q_5_b13 find v(Q13) at=42.400n
+if q_5_b13 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b14 = -1
+meas tran q_5_b14 find v(Q14) at=42.400n
+if q_5_b14 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_5_b15 = -1
+meas tran q_5_b15 find v(Q15) at=42.400n
+if q_5_b15 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_6_b0 = -1
+meas tran q_6_b0 find v(Q0) at=47.400n
+if (q_6_b0 > 0.3 * supply) | (q_6_b0 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b1 = -1
+meas tran q_6_b1 find v(Q1) at=47.400n
+if (q_6_b1 > 0.3 * supply) | (q_6_b1 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b2 = -1
+meas tran q_6_b2 find v(Q2) at=47.400n
+if (q_6_b2 > 0.3 * supply) | (q_6_b2 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b3 = -1
+meas tran q_6_b3 find v(Q3) at=47.400n
+if (q_6_b3 > 0.3 * supply) | (q_6_b3 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b4 = -1
+meas tran q_6_b4 find v(Q4) at=47.400n
+if (q_6_b4 > 0.3 * supply) | (q_6_b4 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b5 = -1
+meas tran q_6_b5 find v(Q5) at=47.400n
+if (q_6_b5 > 0.3 * supply) | (q_6_b5 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b6 = -1
+meas tran q_6_b6 find v(Q6) at=47.400n
+if (q_6_b6 > 0.3 * supply) | (q_6_b6 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b7 = -1
+meas tran q_6_b7 find v(Q7) at=47.400n
+if (q_6_b7 > 0.3 * supply) | (q_6_b7 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b8 = -1
+meas tran q_6_b8 find v(Q8) at=47.400n
+if (q_6_b8 > 0.3 * supply) | (q_6_b8 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b9 = -1
+meas tran q_6_b9 find v(Q9) at=47.400n
+if (q_6_b9 > 0.3 * supply) | (q_6_b9 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b10 = -1
+meas tran q_6_b10 find v(Q10) at=47.400n
+if (q_6_b10 > 0.3 * supply) | (q_6_b10 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b11 = -1
+meas tran q_6_b11 find v(Q11) at=47.400n
+if (q_6_b11 > 0.3 * supply) | (q_6_b11 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b12 = -1
+meas tran q_6_b12 find v(Q12) at=47.400n
+if (q_6_b12 > 0.3 * supply) | (q_6_b12 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b13 = -1
+meas tran q_6_b13 find v(Q13) at=47.400n
+if (q_6_b13 > 0.3 * supply) | (q_6_b13 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b14 = -1
+meas tran q_6_b14 find v(Q14) at=47.400n
+if (q_6_b14 > 0.3 * supply) | (q_6_b14 < -0.5)
+  let errors = errors + 1
+end
+let q_6_b15 = -1
+meas tran q_6_b15 find v(Q15) at=47.400n
+if (q_6_b15 > 0.3 * supply) | (q_6_b15 < -0.5)
+  let errors = errors + 1
+end
 let access = 0
 let clk_3_0 = -1
 let q_3_0_at = -1
@@ -475,6 +635,54 @@ if (clk_4_15 < 0) | (q_4_15_at < 0)
   let access = 99
 else
   let delay = (q_4_15_at - clk_4_15) * 1e9
+  if delay > access
+    let access = delay
+  end
+end
+let clk_5_0 = -1
+let q_5_0_at = -1
+meas tran clk_5_0 when v(CLK)=0.5*supply rise=1 from=37.300n
+meas tran q_5_0_at when v(Q0)=0.5*supply rise=1 from=37.300n
+if (clk_5_0 < 0) | (q_5_0_at < 0)
+  let access = 99
+else
+  let delay = (q_5_0_at - clk_5_0) * 1e9
+  if delay > access
+    let access = delay
+  end
+end
+let clk_5_15 = -1
+let q_5_15_at = -1
+meas tran clk_5_15 when v(CLK)=0.5*supply rise=1 from=37.300n
+meas tran q_5_15_at when v(Q15)=0.5*supply rise=1 from=37.300n
+if (clk_5_15 < 0) | (q_5_15_at < 0)
+  let access = 99
+else
+  let delay = (q_5_15_at - clk_5_15) * 1e9
+  if delay > access
+    let access = delay
+  end
+end
+let clk_6_0 = -1
+let q_6_0_at = -1
+meas tran clk_6_0 when v(CLK)=0.5*supply rise=1 from=42.300n
+meas tran q_6_0_at when v(Q0)=0.5*supply fall=1 from=42.300n
+if (clk_6_0 < 0) | (q_6_0_at < 0)
+  let access = 99
+else
+  let delay = (q_6_0_at - clk_6_0) * 1e9
+  if delay > access
+    let access = delay
+  end
+end
+let clk_6_15 = -1
+let q_6_15_at = -1
+meas tran clk_6_15 when v(CLK)=0.5*supply rise=1 from=42.300n
+meas tran q_6_15_at when v(Q15)=0.5*supply fall=1 from=42.300n
+if (clk_6_15 < 0) | (q_6_15_at < 0)
+  let access = 99
+else
+  let delay = (q_6_15_at - clk_6_15) * 1e9
   if delay > access
     let access = delay
   end

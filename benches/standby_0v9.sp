@@ -1,6 +1,6 @@
 welltimed-sram standby_0v9: supply current with the clock stopped, from a transient
 .include $ROOT/cells/welltimed_sram.spice
-.option reltol=1e-3
+.option reltol=1e-3 noopiter
 
 Vdd vdd 0 {vdd_low}
 * pins through 1 kohm, 50 ps edges

@@ -1,6 +1,6 @@
 welltimed-sram standby_1v2: supply current with the clock stopped, from a transient
 .include $ROOT/cells/welltimed_sram.spice
-.option reltol=1e-3
+.option reltol=1e-3 noopiter
 
 Vdd vdd 0 {vdd}
 * pins through 1 kohm, 50 ps edges
