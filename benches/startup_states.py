@@ -97,9 +97,10 @@ def deck(mode):
         one = column % 2 == 1
         lines.append(f".ic v(xrow{column}.q)={'{supply}' if one else 0} v(xrow{column}.qb)={0 if one else '{supply}'}")
 
-    # a held-high clock differs from a held-low one only while an access is set, so it runs with act set
-    cases = [case for case in itertools.product((0, 1), repeat=len(FORCED))
-             if not (case[FORCED.index("clock")] and not case[FORCED.index("act")])]
+    # every combination of the latches with the clock held low; with the clock held high, which only keeps
+    # the registers from changing, each latch both ways in four cases
+    cases = [latches + (0,) for latches in itertools.product((0, 1), repeat=len(FORCED) - 1)]
+    cases += [(0, 0, 0, 0, 0, 1), (1, 1, 1, 1, 1, 1), (1, 0, 0, 1, 1, 1), (1, 1, 1, 0, 0, 1)]
     lines += ["",
               ".control",
               "set num_threads=1",

@@ -99,7 +99,7 @@ A 40-sample run of the sa_offset bench at tt gave an input-referred offset of 27
 1.2 V mode and 21.3 mV in the 0.9 V mode, against the plan's 12 mV. A 10 mV threshold shift moved the
 offset by 15.7 mV for a cross-coupled NMOS (0.80/0.20 um) and by 10.0 mV for an input device, so the
 latch and not the input pair dominated. The NAND SR latch also loaded out_t and out_b according to its
-state, which favoured the previous result by 27 mV. Two attempts followed, each checked with 40 samples at tt.
+state, which favoured the previous result by 27 mV. Three attempts followed, each checked with 40 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -128,12 +128,108 @@ state, which favoured the previous result by 27 mV. Two attempts followed, each 
      - 4.00 um
      - 17.8 mV
      - 11.7 mV
+   * - 3
+     - 7.80/0.15 um
+     - 3.00/0.25 um
+     - 3.00 um
+     - 8.5 mV
+     - 6.3 mV
 
 Both attempts also make out_t and out_b drive equal inverters into a NOR latch, which removed the
+hysteresis (under 0.2 mV). Both attempts also make out_t and out_b drive equal inverters into a NOR latch, which removed the
 hysteresis (under 0.2 mV). The second attempt gained nothing in the 1.2 V mode, so the estimate that
-the latch NMOS dominates does not hold there, and the cell keeps the sizes of the first attempt. The
-1.2 V figure stays unmet and pending, and the next step is a sensitivity run of each device at 1.2 V
-before any further sizing.
+the latch NMOS dominates did not hold there.
+
+A sensitivity run explained the 1.2 V result. On a copy of the cell each device's threshold was
+shifted by 10 mV through a source in series with its gate, and the threshold was bisected again.
+In the 1.2 V mode x_t and x_b fell to about 20 mV within 80 ps of SAE, so the input pair was in its
+linear region before the latch fired and the cross-coupled NMOS set the current. Their shift
+reached the input 1.8 times at tt and 2.0 times at ff, against 1.5 times in the 0.9 V mode, where
+the lower bitline level leaves the pair less overdrive. The lower thresholds at ff add overdrive,
+which also doubled the weight of the cross-coupled PMOS. Summed over the kit's threshold,
+mobility, width and length terms, the sensitivities predicted 15.3 mV at tt and 19.3 mV at ff,
+close to the 16.9 mV and 21.4 mV of the 40-sample runs.
+
+.. list-table:: Threshold change for 10 mV on one device, 1.2 V mode (mV)
+   :header-rows: 1
+
+   * - Device
+     - Attempt 1, tt
+     - Attempt 1, ff
+     - Attempt 3, tt
+     - Attempt 3, ff
+   * - input pair
+     - 10.0
+     - 10.0
+     - 10.0
+     - 10.0
+   * - cross-coupled NMOS
+     - 18.1
+     - 20.4
+     - 7.3
+     - 9.1
+   * - cross-coupled PMOS
+     - 4.8
+     - 8.1
+     - 0.8
+     - 1.4
+   * - out_t and out_b reset
+     - 0.4
+     - 0.6
+     - 0.1
+     - 0.15
+   * - inverter PMOS
+     - 1.0
+     - 1.4
+     - 0.2
+     - 0.3
+   * - x capacitor
+     -
+     -
+     - 0.5
+     - 0.4
+
+The third cell keeps the StrongARM topology and lets the pair integrate longer before the latch
+fires. The input devices are 7.80/0.15 um (1.17 um2 each), whose large W/L keeps their overdrive
+low, and NMOS gate capacitors of 4.00/0.50 um load x_t and x_b. The tail and reset devices are
+unchanged, so the load on SAE stays at 10.2 fF a unit. The hold_b pull-up and the Q driver are
+wider to recover the time. An unequal gate load on set_t and set_b moved the mean threshold by
+1.1 mV at ff, so rt_p1 matches st_p1.
+
+.. list-table:: Offset of the third cell, one sigma of 40 samples (mV)
+   :header-rows: 1
+
+   * - Corner
+     - 1.2 V mode
+     - 0.9 V mode
+   * - tt
+     - 8.46
+     - 6.30
+   * - ss
+     - 8.14
+     - 5.86
+   * - ff
+     - 8.88
+     - 7.13
+   * - sf
+     - 8.26
+     - 5.96
+   * - fs
+     - 8.58
+     - 6.42
+
+With 100 mV between BL and BLB and the bitlines 0.1 V below the supply, Q follows SAE after at
+most 0.56 ns at ss, 1.08 V and 85 C, and after 1.67 ns at ss, 0.81 V and 0 C. The hysteresis
+stays below 0.1 mV. The cell remains sensitive to unequal wiring. At ff in the 1.2 V mode, 0.1 fF
+more on out_t moves the threshold by 3.4 mV (13.6 mV in the first attempt), and 3 fF more on BL
+than on BLB moves it by 3.2 mV, so out_t and out_b must be matched closely in the layout.
+
+The sa_offset testbench bisects inside +-60 mV and fails unless both edges resolve fully. Nine
+steps after a previous 1 leave 0.23 mV. A second pass after a previous 0, inside +-2 mV of the
+first threshold, leaves 0.25 mV and bounds the hysteresis below 1 mV. Trials move the bitline
+sources with alter, and each transient stops at 1.45 ns with a 25 ps print step. Against a 10 ps
+step to 2.25 ns the figure moved by at most 0.23 mV a sample at all five corners, and a sample
+costs 1.8 s of CPU instead of 7.1 s.
 
 The write access ended before its word line rose at ss in the 0.9 V mode
 -----------------------------------------------------------------------
@@ -206,6 +302,23 @@ stage at tt. Each chain now hangs on a small inverter of its own. WPULSE sits ne
 the pull-up of the WLEN gate, so the stack above it is already high when a pulse ends. At tt the
 loop from RQB to the far word line falling is 0.59 ns in the 1.2 V mode.
 
+P stays about six times T_CRIT-RAW
+----------------------------------
+
+The plan aims at a nominal P of at most about four times the nominal T_CRIT-RAW, so that the pulse
+follows the cell rather than the logic around it. The retimed control gives 6.4 (1.2 V mode, ss),
+6.2 (1.2 V mode, sf), 6.2 (0.9 V mode, ss) and 5.7 (0.9 V mode, sf) at the nominal sample, down from
+7 to 11 in the first cut (write_margin, schematic). T_CRIT-RAW is 0.13 ns to 0.15 ns in the 1.2 V
+mode, about two gate delays at those corners, while the loop from RQB to the far word line falling
+passes seven gates: the detector, the pulse latch and its buffer, the WLEN gate and its driver, and
+the row driver's NAND3 and inverter. Its rising edges are PMOS-limited, which costs most at 0.81 V
+and ss. A ratio of four would need that loop in about half its present time, which no sizing tried
+here reached without slowing another edge (a wider word-line driver gained 0.03 ns on the rise and
+lost 0.15 ns on the fall). The margin that the locked row asks for is met with room: over 40 samples
+the shortest P is 5.7 (1.2 V mode, ss), 5.6 (1.2 V mode, sf), 5.3 (0.9 V mode, ss) and 5.0 (0.9 V
+mode, sf) times the worst T_CRIT-RAW, against the 1.8 that the schematic is designed to and the
+locked 1.5.
+
 The backstop overran the 1.2 V cycle at ss
 ------------------------------------------
 
@@ -215,6 +328,19 @@ is now two delay pairs in the 1.2 V mode and four in the 0.9 V mode, about twice
 of a flipping replica at ss. The backstop benches show WPULSE ended 0.2 to 0.5 ns (1.2 V mode) and
 0.4 to 1.4 ns (0.9 V mode) after the backstop delay, and the control idle before the next edge, at
 tt, ss and ff.
+
+The replica's bitline fell with the data bitlines
+-------------------------------------------------
+
+With the replica's own precharge and write unit on the WDEN net itself, RBL fell within 0.03 ns of
+the far data bitline, and before it in the 0.9 V mode (rbl_lag_ns of -0.011 ns at ss and -0.004 ns
+at sf). Once precharge was released two stages from the access latch, RBL led by 0.2 ns at sf and
+0.81 V, because the replica's precharge, on a lightly loaded line, let go before the data columns'.
+A longer delay on the replica's precharge alone did not help, since the write stack overpowers the
+precharge device. The replica's stack is now enabled by WDEN through two inverters, so RBL falls
+0.08 to 0.11 ns (1.2 V mode) and 0.21 to 0.33 ns (0.9 V mode) after the far data bitline at ss and
+sf (write_margin, nominal sample, schematic). This lengthens P by the same small amount, which is
+the safe direction.
 
 Bitline swing at sense enable
 -----------------------------
@@ -229,14 +355,77 @@ Timestep too small at ff
 ------------------------
 
 The first whole sign-off run lost pattern_0v9 at ff (at 416 ns) and one of 200 read_margin_1v2 samples
-at ff to 'timestep too small' on the clock node, with reltol at 1e-3. The failing sample ran through
-with reltol 1e-4 (1334 mV), with trapezoidal integration (1246 mV), and with abstol 1e-10 and vntol
-1e-5 at reltol 1e-3 (1318 mV). The last did not carry pattern_0v9 at ff, which then stopped at 616 ns,
-and in a second whole run it stopped two read_margin_0v9 samples at ff that had passed before, so it
-was taken back. Trapezoidal integration stopped pattern_0v9 at 311 ns, and 10 fF more on the clock
-node at 335 ns. With reltol 1e-4 the deck ran through with no wrong bit, in 1366 s of CPU against
-about 600 s at 1e-3. Both rows stay open until the tolerance of the whole-macro and read-margin decks
-is settled with the corners.
+at ff to 'timestep too small' on the clock node, with reltol at 1e-3. Raising the clock load, abstol,
+vntol or the integration method moved the failure without removing it, and reltol 1e-4 ran through at
+2.3 times the CPU.
+
+ngspice names, after 'trouble with node', the first node of the matrix that failed its convergence
+test, in the order in which the nodes were read. In every whole-macro deck that is clk, the third
+node after vdd and clk_src, so the message names the clock pin whatever the cause. With the retimed
+control, pattern_0v9 at ff runs through at reltol 1e-3 with the print step as maximum step. With a
+2 ns maximum step it stopped at 552.4 ns, 2.4 ns after the clock edge of the read of row 7. The last
+accepted steps had grown to 100 ps to 150 ps while the sense-enable delay chain switched (saed2 of
+timing_ctrl moved 0.45 V in the last step), and no shorter step from that point converged.
+startup_ramp stopped in the same way at 500 ns, halfway up the supply ramp, with a 5 ns maximum
+step. In both cases the run stops when a long step reaches a fast or regenerative edge, so the cause
+lies in the step control of the deck and not at the clock pin. Trapezoidal integration ran
+pattern_1v2 at tt and pattern_0v9 at ff through with 25% less CPU and no wrong bit, but stopped
+pattern_0v9 at tt at 353 ns, so the whole-macro decks keep gear integration.
+
+CPU of the whole-macro benches
+------------------------------
+
+A whole-macro run spends nearly all of its CPU evaluating the 3,100 devices, about 20 ms for each
+transient Newton iteration and about 150 ms for each iteration of the operating point. The number of
+transient iterations follows the switching of the pattern and hardly the tolerance. On the first 40 ns
+of pattern_1v2 at tt, reltol 3e-3 cut the time points from 679 to 404 but took 3,414 iterations
+against 3,471, and vntol 1e-5 or abstol 1e-10 left the count within 0.2%. The decks therefore keep
+reltol 1e-3.
+
+Plain Newton never converges to the powered operating point of the macro, and its 100 iterations
+cost about 14 s before gmin stepping takes over. Every deck that starts powered sets noopiter, which
+leaves the transient and its figures unchanged. startup_ramp starts from 0 V and keeps plain Newton.
+
+A maximum step longer than the print step is used only where it kept every figure within 1%: 0.5 ns
+in read_access and 1 ns in hazard_1v2, checked at tt and ff, and 1 ns in startup_flip, whose rows are
+at tt alone. The pattern, active, standby and hazard_0v9 decks keep the print step. A 1 ns step moved
+overlap_ns of pattern_1v2 from 0.349 ns to 0.343 ns, because the word-line and precharge crossings are
+sampled at other points, and a 5 ns step moved the standby current by 6%. Against a run at reltol
+1e-4, reltol 1e-3 places every edge of pattern_1v2 at tt 40 ps to 70 ps late and gives overlap_ns 2.3%
+low (0.349 ns against 0.358 ns). Both runs read every bit right.
+
+A pattern run still costs about 420 s of CPU in the 1.2 V mode and 520 s in the 0.9 V mode, against
+the plan's ceiling of 270 s, measured on a shared host at a load of 11 to 13 on 8 threads. No deck
+setting found here reaches the ceiling without moving a figure by more than 1% or stopping a run.
+
+read_access missed its slowest access
+-------------------------------------
+
+read_access timed the rising edge of Q in one cycle and the falling edge in the next. The dummy
+register toggles on every edge, so alternate accesses start through its rising or its falling
+output, which differ by about 0.1 ns. A run with one idle cycle fewer gave 1.546 ns for the rising
+edge and 1.791 ns for the falling one, against 1.664 ns and 1.665 ns, so the bench missed the worst
+case by 0.13 ns. It now reads the far cell twice more and times both edges in both phases.
+
+Margin benches over their CPU budget
+------------------------------------
+
+A write-margin sample cost about 35 s of CPU at ss and a read-margin sample about 3.5 s, against
+ceilings of 12 s and 2 s. Each bisection trial spent half of its 2.2 s reading and expanding 30 idle
+bitcells, and the first search missed its bracket by several steps. Both slices now model the other
+15 cells of the far row and of the far column as one copy each, whose kit devices carry m=15. This is
+exact at the nominal sample because every cell of a group holds one state. Their mismatch is then one
+draw for the group, which exaggerates the spread of the group's summed leakage, the pessimistic side
+for the bitline differential and T_CRIT-RAW. The read-margin slice also models the 15 unaddressed
+word-line drivers as their gate load on WLEN.
+
+The timing slice runs at reltol 1e-3 with trtol 0.7, which keeps the truncation error of reltol 1e-4
+and loosens only the Newton tolerance. It ends the read at 0.45 of the cycle in the 1.2 V mode and
+0.35 in the 0.9 V mode. P and every edge came within 0.9% of a run at reltol 1e-4 with a 10 ps step.
+Trials run at the same tolerances with a step of 0.25 ns (1.2 V) or 1 ns (0.9 V), and gave the same
+verdicts and far word-line widths within 0.1 ps. One line-drive run sets the source leads. A sample
+at ss then cost 13 s (1.2 V mode) and 15.5 s (0.9 V mode) on a loaded host, and a read-margin sample
+1.4 to 1.7 s, with bl_diff_mv within 1.7% of a fine run.
 
 Recovered operating points taken for failed trials
 --------------------------------------------------
