@@ -40,6 +40,36 @@ def pin(name, node, supply, high, toggles=()):
     return [source, f"R{name} {node}_src {node} 1k"]
 
 
+def circuit(replica_reset):
+    """Registers of CE, WE and D, the control, the pulse generator and replica, the far row and column with
+    their periphery, and the other units' load on the shared lines."""
+    lines = ["* registers of CE, WE and the far column's D",
+             "Xrce ce clk ceq vdd 0 input_reg",
+             "Xrwe we clk weq vdd 0 input_reg",
+             "Xrd d clk dq vdd 0 input_reg",
+             "",
+             "* control, pulse generator and replica",
+             "Xctl clk ceq weq lvmode wpulse rwlf pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
+             "Xwpg wstart rrst lvmode wlen wden wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
+             f"Xrep rwl rwlf rbl rblb rqb {replica_reset} vdd 0 replica_column",
+             "",
+             "* far row, the far cell last",
+             "Xdrv vdd vdd wlen wl vdd 0 wl_driver"]
+    lines += [f"Xrow{column} vdd vdd wl vdd 0 bitcell" for column in range(COLUMNS - 1)]
+    lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column"]
+    lines += [f"Xcol{row} bl blb 0 vdd 0 bitcell" for row in range(ROWS - 1)]
+    lines += ["",
+              "* column periphery",
+              "Xpw bl blb pch_b wden dq vdd 0 precharge_write",
+              "Xsa bl blb sae q vdd 0 sense_amp",
+              f"Xload_q q 0 cparasitic c={Q_LOAD}",
+              "",
+              "* other units and wire on the shared lines"]
+    for net, unit in UNIT_LOAD_FF.items():
+        lines.append(f"Xload_{net} {net} 0 cparasitic c={OTHER_UNITS * unit + WIRE_FF:.1f}f")
+    return lines
+
+
 def deck(mode, start, held=False):
     """held: the replica's reset is tied on, so no write can flip it and the backstop must end the pulse."""
     setting = MODES[mode]
@@ -47,7 +77,7 @@ def deck(mode, start, held=False):
     supply = setting["supply"]
     high = "{%s}" % supply
     idle, first, second, after = period, 2 * period, 3 * period, 4 * period
-    # half a cycle past the last edge, so the second write-back can end
+    # half a cycle past the last edge, so the second replica reset can end
     stop = after + period / 2
     flipped = STARTS[start]
 
@@ -68,30 +98,7 @@ def deck(mode, start, held=False):
     lines += pin("lv", "lvmode", supply, setting["lvmode"])
     lines += [f"Xload_clk clk 0 cparasitic c={CLOCK_LOAD}", ""]
 
-    lines += ["* registers of CE, WE and the far column's D",
-              "Xrce ce clk ceq vdd 0 input_reg",
-              "Xrwe we clk weq vdd 0 input_reg",
-              "Xrd d clk dq vdd 0 input_reg",
-              "",
-              "* control, pulse generator and replica",
-              "Xctl clk ceq weq lvmode wpulse rwlf pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
-              "Xwpg wstart rrst lvmode wlen wden wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
-              "Xrep rwl rwlf rbl rblb rqb {} vdd 0 replica_column".format("vdd" if held else "rrst"),
-              "",
-              "* far row, the far cell last",
-              "Xdrv vdd vdd wlen wl vdd 0 wl_driver"]
-    lines += [f"Xrow{column} vdd vdd wl vdd 0 bitcell" for column in range(COLUMNS - 1)]
-    lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column"]
-    lines += [f"Xcol{row} bl blb 0 vdd 0 bitcell" for row in range(ROWS - 1)]
-    lines += ["",
-              "* column periphery",
-              "Xpw bl blb pch_b wden dq vdd 0 precharge_write",
-              "Xsa bl blb sae q vdd 0 sense_amp",
-              f"Xload_q q 0 cparasitic c={Q_LOAD}",
-              "",
-              "* other units and wire on the shared lines"]
-    for net, unit in UNIT_LOAD_FF.items():
-        lines.append(f"Xload_{net} {net} 0 cparasitic c={OTHER_UNITS * unit + WIRE_FF:.1f}f")
+    lines += circuit("vdd" if held else "rrst")
     lines.append("")
 
     # every latch gets a defined start, because a failed operating point leaves them metastable

@@ -4,15 +4,8 @@ with the clock held low or high, then one write and one read of the far cell."""
 import itertools
 from pathlib import Path
 
-EDGE_NS = 0.05
-ROWS = 16
-COLUMNS = 16
-OTHER_UNITS = 15
-# gate load of one unit on each shared line in fF, as in the back_to_back decks
-UNIT_LOAD_FF = {"wlen": 3.7, "pch_b": 4.4, "wden": 6.2, "sae": 10.6}
-WIRE_FF = 16 * 0.45
-CLOCK_LOAD = "60f"
-Q_LOAD = "10f"
+from back_to_back import CLOCK_LOAD, COLUMNS, EDGE_NS, ROWS, circuit
+
 IDLE_NS = 20.0
 
 MODES = {
@@ -59,29 +52,8 @@ def deck(mode):
               "Vlv lv_src 0 " + ("{supply}" if setting["lvmode"] else "0"),
               "Rlv lv_src lvmode 1k",
               f"Xload_clk clk 0 cparasitic c={CLOCK_LOAD}",
-              "",
-              "* registers of CE, WE and the far column's D",
-              "Xrce ce clk ceq vdd 0 input_reg",
-              "Xrwe we clk weq vdd 0 input_reg",
-              "Xrd d clk dq vdd 0 input_reg",
-              "",
-              "* control, pulse generator and replica",
-              "Xctl clk ceq weq lvmode wpulse rwlf pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
-              "Xwpg wstart rrst lvmode wlen wden wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
-              "Xrep rwl rwlf rbl rblb rqb rrst vdd 0 replica_column",
-              "",
-              "* far row, the far cell last",
-              "Xdrv vdd vdd wlen wl vdd 0 wl_driver"]
-    lines += [f"Xrow{column} vdd vdd wl vdd 0 bitcell" for column in range(COLUMNS - 1)]
-    lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column"]
-    lines += [f"Xcol{row} bl blb 0 vdd 0 bitcell" for row in range(ROWS - 1)]
-    lines += ["", "* column periphery",
-              "Xpw bl blb pch_b wden dq vdd 0 precharge_write",
-              "Xsa bl blb sae q vdd 0 sense_amp",
-              f"Xload_q q 0 cparasitic c={Q_LOAD}",
-              "", "* other units and wire on the shared lines"]
-    for net, unit in UNIT_LOAD_FF.items():
-        lines.append(f"Xload_{net} {net} 0 cparasitic c={OTHER_UNITS * unit + WIRE_FF:.1f}f")
+              ""]
+    lines += circuit("rrst")
 
     lines += ["",
               "* forced state; CE captured high, the far cell and Q holding 0",

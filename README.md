@@ -12,9 +12,9 @@ supply and temperature. There is no column multiplexer: each column is one data 
    |
  +-v---------+ AQ DQ WEQ CEQ +-------------+ WSTART RRST +-----------------+ RWL RBL RBLB RQB +----------------+
  | input_reg |-------------->| timing_ctrl |------------>| write_pulse_gen |<---------------->| replica_column |
- | x22       |               | PCH_B WLEN  |<------------| edge start,     |   RWLF (far end) |                |
- +-----------+               | WDEN SAE    |   WPULSE    | detector, margin|                  +----------------+
-                             +--+-------+--+             | stages, reset   |
+ | x22       |               | PCH_B WLEN  |<------------| edge start,     |   RWLF (far end) | reset on RQB   |
+ +-----------+               | WDEN SAE    |   WPULSE    | detector,       |      RRST        +----------------+
+                             +--+-------+--+             | backstop        |
                                 |AQ WLEN|PCH_B WDEN SAE  +-----------------+
  +------------------------+     |       |
  | row_decoder            |<----+       v
@@ -114,8 +114,40 @@ From the whole `signoff run` of `.ci/run` on a clean clone of commit 712be2d (ve
 | LVMODE | input | 1 selects the 0.9 V timing, static during operation |
 | VDD, VSS | supply | one supply, 0.81 to 1.32 V |
 
-The macro has no reset pin. From any power-up state with CLK low, the control reaches idle
-(precharge on, every word line and WPULSE low, replica reset) within 20 ns.
+The macro has no reset pin. From any power-up state, with CLK held low or high, the control reaches
+idle (precharge on, every word line and WPULSE low, replica reset) within 20 ns.
+
+## Operation
+
+Each rising clock edge toggles a dummy register clocked with the input registers, and its edge sets
+the access latch when CE was high. The latch releases precharge and raises WLEN in one gate, on a
+read and a write alike, so the addressed word line rises together with WDEN on a write. A read
+holds the word line until SAE, which follows the far word line by its own buffer in the 1.2 V mode
+and by two stages more in the 0.9 V mode. The StrongARM latches resolve and Q is held by an SR
+latch until the next read.
+
+A write sets the pulse latch on the rising edge of WSTART. The replica column's four joined cells
+are written through a copy of the data columns' driver, enabled by WDEN taken after the last column
+and two stages more, so the replica's bitline falls after the data bitlines. When RQB rises through
+the detector's threshold the pulse latch clears, WPULSE falls, and WLEN and the word line follow.
+Precharge and WDEN return only once the far end of the replica word line is below 10% of VDD, and
+RRST then resets the replica through an NMOS on RQB until the next access. RRST clears the pulse
+latch with priority, and a backstop delay started by WPULSE itself, two delay pairs in the 1.2 V
+mode and four in the 0.9 V mode, ends any pulse whose replica does not flip.
+
+Edge times at ss on the shared control lines, from the rising clock edge, on the schematic at the
+nominal sample (the timing slice of the write-margin bench, as run by `make tcrit`):
+
+| Event | 1.2 V mode, 1.08 V | 0.9 V mode, 0.81 V |
+|---|---|---|
+| precharge released, write | 0.83 ns | 2.17 ns |
+| WDEN rises | 0.86 ns | 2.26 ns |
+| WLEN rises, write | 0.89 ns | 2.33 ns |
+| WLEN rises, read | 1.01 ns | 2.71 ns |
+| SAE rises | 1.60 ns | 4.66 ns |
+| WLEN falls, write | 1.94 ns | 5.28 ns |
+| generated pulse P, far word line | 0.98 ns | 2.67 ns |
+| precharge returns, write | 2.94 ns | 8.18 ns |
 
 ## Setting up and running
 
