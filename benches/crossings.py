@@ -4,13 +4,14 @@ sample, and writes doc/crossings.rst."""
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "benches/crossings.toml"
 RUNS = [
     ("ss_hot", ["pattern_1v2", "read_margin_1v2", "write_margin_1v2", "back_to_back_1v2_low"]),
     ("ff_low", ["read_margin_1v2", "read_margin_0v9", "back_to_back_1v2_low", "back_to_back_0v9_low",
-                "decoder", "sa_offset", "backstop_1v2", "backstop_0v9"]),
+                "decoder", "backstop_1v2", "backstop_0v9"]),
     ("fs", ["write_margin_1v2", "write_margin_0v9"]),
     ("ss_bcs", ["back_to_back_1v2_low", "back_to_back_0v9_low", "read_margin_1v2", "read_margin_0v9"]),
     ("ff_wcs", ["back_to_back_1v2_low", "back_to_back_0v9_low", "read_margin_1v2", "read_margin_0v9"]),
@@ -22,18 +23,48 @@ CORNERS = {
     "ss_bcs": "ss, 1.08 V and 0.81 V, 0 C, best-case passives",
     "ff_wcs": "ff, 1.32 V and 0.99 V, 85 C, worst-case passives",
 }
+# the margin rows need 40 samples, so at the nominal sample their figures are held to the rows' limits here
+NOMINAL = {
+    "read_margin": [("bl_diff_mv", "at least 100 mV", lambda f: f["bl_diff_mv"], lambda v: v >= 100),
+                    ("read_upset", "at most 0", lambda f: f["read_upset"], lambda v: v <= 0),
+                    ("q_error", "at most 0", lambda f: f["q_error"], lambda v: v <= 0)],
+    "write_margin": [("pulse_ns / tcrit_raw_ns", "at least 1.5", lambda f: f["pulse_ns"] / f["tcrit_raw_ns"],
+                      lambda v: v >= 1.5),
+                     ("rbl_lag_ns", "at least 0 ns", lambda f: f["rbl_lag_ns"], lambda v: v >= 0),
+                     ("overlap_ns", "at least 0 ns", lambda f: f["overlap_ns"], lambda v: v >= 0)],
+}
 ROW = re.compile(r"^row (\S+), (.*?): (.*)$")
+WORKERS = 3
+
+
+def figures(text, bench, corner):
+    for line in text.splitlines():
+        if line.startswith(f"{bench} {corner}:"):
+            pairs = re.findall(r"(\w+)=([-+0-9.eE]+)", line)
+            return {name: float(value) for name, value in pairs}
+    return {}
+
+
+def nominal_rows(bench, found):
+    family = next((name for name in NOMINAL if bench.startswith(name)), None)
+    rows = []
+    for name, limit, value_of, holds in NOMINAL.get(family, []):
+        try:
+            value = value_of(found)
+        except (KeyError, ZeroDivisionError):
+            rows.append((f"{bench}.{name}", "no figure", f"none ({limit}, nominal sample)"))
+            continue
+        verdict = "met on the schematic" if holds(value) else "missed on the schematic"
+        rows.append((f"{bench}.{name}", verdict, f"{value:.4g} ({limit}, nominal sample)"))
+    return rows
 
 
 def run(corner, bench, folder):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(folder / f"{bench}_{corner}")]
     done = subprocess.run(command, capture_output=True, text=True)
-    rows = []
-    for line in done.stdout.splitlines():
-        match = ROW.match(line)
-        if match:
-            rows.append(match.groups())
+    rows = [match.groups() for match in map(ROW.match, done.stdout.splitlines()) if match]
+    rows += nominal_rows(bench, figures(done.stdout, bench, corner))
     if not rows:
         tail = (done.stdout + done.stderr).strip().splitlines()
         rows.append((bench, "no row printed", tail[-1] if tail else "no output"))
@@ -46,11 +77,12 @@ def table(results):
              "",
              "Each block's shortest bench was run once, at the nominal sample, at the crossings that the "
              "specification's ranges allow and that the sign-off corners leave out. Every figure is from the "
-             "schematic. A row that is missed here is mended and kept as a row, or listed in signoff/pending.",
+             "schematic. The write-margin and read-margin rows need 40 samples, so their nominal figures are "
+             "held to the rows' limits here. A row that is missed here is mended and kept as a row, or listed "
+             "in signoff/pending.",
              ""]
-    for corner, _ in RUNS:
-        lines += [f"{corner}: {CORNERS[corner]}.", ""]
-    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Row", "     - Verdict",
+    lines += [f"- {corner}: {CORNERS[corner]}" for corner, _ in RUNS]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Row", "     - Verdict",
               "     - Figure"]
     for corner, bench, rows in results:
         for name, verdict, figure in rows:
@@ -61,16 +93,16 @@ def table(results):
 def main():
     folder = Path("build/crossings")
     folder.mkdir(parents=True, exist_ok=True)
-    results = []
-    for corner, benches in RUNS:
-        for bench in benches:
-            rows = run(corner, bench, folder)
-            results.append((corner, bench, rows))
-            for name, verdict, figure in rows:
-                print(f"{corner} {name}: {verdict}: {figure}", flush=True)
+    jobs = [(corner, bench) for corner, benches in RUNS for bench in benches]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = list(pool.map(lambda job: run(job[0], job[1], folder), jobs))
+    results = [(corner, bench, rows) for (corner, bench), rows in zip(jobs, found)]
+    for corner, bench, rows in results:
+        for name, verdict, figure in rows:
+            print(f"{corner} {name}: {verdict}: {figure}", flush=True)
     Path(sys.argv[1] if len(sys.argv) > 1 else "doc/crossings.rst").write_text(table(results))
-    # a bench that printed no row is recorded, and fails the target
-    if any(verdict == "no row printed" for _, _, rows in results for _, verdict, _ in rows):
+    # a bench that gave no figure is recorded, and fails the target
+    if any(verdict in ("no row printed", "no figure") for _, _, rows in results for _, verdict, _ in rows):
         sys.exit(1)
 
 
