@@ -40,7 +40,8 @@ WORKERS = 3
 def figures(text, bench, corner):
     for line in text.splitlines():
         if line.startswith(f"{bench} {corner}:"):
-            pairs = re.findall(r"(\w+)=([-+0-9.eE]+)", line)
+            # a figure printed as a range (several values under one name) is left out
+            pairs = re.findall(r"(\w+)=(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)(?=,|$)", line)
             return {name: float(value) for name, value in pairs}
     return {}
 

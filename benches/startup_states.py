@@ -69,9 +69,13 @@ def deck(mode):
         one = column % 2 == 1
         lines.append(f".ic v(xrow{column}.q)={'{supply}' if one else 0} v(xrow{column}.qb)={0 if one else '{supply}'}")
 
-    # every combination of the latches with the clock held low; with the clock held high, which only keeps
-    # the registers from changing, each latch both ways in four cases
-    cases = [latches + (0,) for latches in itertools.product((0, 1), repeat=len(FORCED) - 1)]
+    # with the clock held low: every combination of the latches while an access is set, and with act clear,
+    # where idle clears the pulse-seen latch and WE no longer matters, the pulse and replica latches both
+    # ways; with the clock held high, which only keeps the registers from changing, each latch both ways in
+    # four cases
+    act, seen, pulse, replica, weq = range(5)
+    cases = [latches + (0,) for latches in itertools.product((0, 1), repeat=len(FORCED) - 1)
+             if latches[act] or not (latches[seen] or latches[weq])]
     cases += [(0, 0, 0, 0, 0, 1), (1, 1, 1, 1, 1, 1), (1, 0, 0, 1, 1, 1), (1, 1, 1, 0, 0, 1)]
     lines += ["",
               ".control",

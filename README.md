@@ -160,7 +160,10 @@ installed), the main job and the tests are:
 `.ci/run` installs what it uses, runs the tests, regenerates the array netlist and the whole-macro
 benches from their scripts, runs `signoff run` whole on every configuration in signoff/, and prints
 signoff/pending. `make tcrit` bisects the critical write time T_CRIT at the nominal sample of tt, ss
-and sf in both modes and writes doc/tcrit.rst.
+and sf in both modes and writes doc/tcrit.rst. `make crossings` runs each block's shortest bench once,
+at the nominal sample, at the crossings of the ranges that the sign-off corners leave out (slow and
+hot at 1.08 V, fast and hot at the low end of each range, fs for write margin, and each MOS corner
+against the opposite passives corner, from benches/crossings.toml) and writes doc/crossings.rst.
 
 The project needs `signoff`, the sign-off command installed on this machine, which holds every figure
 to the specification's limits. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that
@@ -201,5 +204,5 @@ That is about 53 minutes on six cores, against the 30 minutes that the specifica
 | benches/ | ngspice decks, and the scripts that type out the whole-macro and slice benches |
 | margin/ | the T_CRIT and T_CRIT-RAW bisection, the write-margin benches and the waveform reading |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| tests/ | pytest, with the inputs written for it in tests/cases/ |
-| doc/ | design review, design notes |
+| tests/ | pytest, with the inputs written for it in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, design notes, the T_CRIT table and the crossings |
