@@ -264,15 +264,17 @@ write alike, so the write word line rises with WDEN instead of after it. A write
 WPULSE has come and gone, and a latch of the pulse having been seen, cleared while idle, ends it as
 soon as WPULSE falls. The replica's completion detector drives the clear of the pulse latch
 directly, with no margin stages, and the replica is reset by an NMOS on RQB while RRST is high, so
-there is no write-back. At ss and 1.08 V the far word line of a write now rises 1.07 to 1.20 ns
-after the clock and falls 2.34 to 2.45 ns after it, read data is valid at 2.05 ns, and precharge
-and the replica reset are done 1.34 ns before the next edge (back_to_back_1v2_low at ss, schematic).
+there is no write-back. Precharge and WDEN are released two stages from the access latch. At ss and
+1.08 V the far word line of a write now rises 1.17 to 1.30 ns after the clock and falls 2.15 to
+2.27 ns after it, and precharge and the replica reset are done 1.48 ns before the next edge
+(back_to_back_1v2_low at ss, schematic). Read access is 2.21 ns at ss and 1.08 V (read_access).
 
-The plan budgets the far word line at 1.0 ns from the clock at ss. The control reaches 1.07 ns on a
-write after a rising dummy register and 1.20 ns after a falling one, because the dummy register's
-output and WLEN, which carries 16 word-line drivers, are each about 0.25 ns. A wider word-line
-driver gained 0.03 ns on the rise but lengthened P by 0.15 ns, so it was not kept. The budget is a
-planning figure with no row of its own, and read access is 2.05 ns against its 3.5 ns limit.
+The plan budgets the far word line at 1.0 ns from the clock at ss. The control reaches 1.17 ns on a
+write after one edge of the dummy register and 1.30 ns after the other, because the dummy register's
+output and WLEN, which carries 16 word-line drivers, each take about 0.25 ns. A wider word-line
+driver gained 0.03 ns on the rise but lengthened P by 0.15 ns in a control slice, so it was not kept.
+The budget is a planning figure with no row of its own, so it stands in signoff/pending, and read
+access is 2.21 ns against its 3.5 ns limit.
 
 No WPULSE from the first retimed control
 ----------------------------------------
@@ -299,8 +301,7 @@ The replica loop slowed by its own loads
 The margin delay pair on the detector and the backstop chain on the latch node each added about
 5 fF of long-channel gate to nodes in the loop from RQB to the word line, which cost about 0.1 ns a
 stage at tt. Each chain now hangs on a small inverter of its own. WPULSE sits next to the output in
-the pull-up of the WLEN gate, so the stack above it is already high when a pulse ends. At tt the
-loop from RQB to the far word line falling is 0.59 ns in the 1.2 V mode.
+the pull-up of the WLEN gate, so the stack above it is already high when a pulse ends.
 
 P stays about six times T_CRIT-RAW
 ----------------------------------

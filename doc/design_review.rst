@@ -112,10 +112,10 @@ it. A row whose covering run is not met yet stands in signoff/pending.
      - serious
      - RRST clears the pulse latch with priority, and a backstop delay started by WPULSE's own
        level, switched by LVMODE, ends any pulse whose replica does not flip.
-     - startup_states_1v2 at tt and ff, startup_states_0v9 at tt and ss (every forced state of the
+     - startup_states_1v2 at tt and ff and startup_states_0v9 at ss (24 forced states of the
        access, pulse-seen, pulse and replica latches and the WE register, clock held low or high,
-       then a write and a read); backstop_1v2 and backstop_0v9 at tt, ss and ff with the replica
-       held in reset
+       then a write and a read); startup_ramp and startup_flip on the whole macro at tt;
+       backstop_1v2 and backstop_0v9 at tt, ss and ff with the replica held in reset
    * - DR12
      - The lone bitcell and the replica column had no substrate ties or well taps of their own.
      - serious
