@@ -343,6 +343,19 @@ precharge device. The replica's stack is now enabled by WDEN through two inverte
 sf (write_margin, nominal sample, schematic). This lengthens P by the same small amount, which is
 the safe direction.
 
+The write-margin slice against the whole macro
+----------------------------------------------
+
+The edges that the write-margin timing slice gives on the shared lines were compared once with a
+write of row 15 in the whole macro (the read_access deck with WLEN, PCH_B, WDEN and WL15 saved), at
+the nominal sample of tt, ss and ff in the 1.2 V mode, each from the 50% point of the clock source.
+Every edge of the whole macro came later by a nearly constant 0.07 to 0.12 ns at tt, 0.13 to 0.17 ns
+at ss and 0.04 to 0.07 ns at ff, because its clock pin carries all 23 registers through 1 kohm and
+the deck runs at reltol 1e-3. The order and spacing of the edges held: the WLEN pulse of a write was
+0.665, 1.063 and 0.487 ns in the whole macro against 0.658, 1.050 and 0.480 ns in the slice (within
+1.5%), and WLEN followed WDEN by 0.035, 0.042 and 0.030 ns against 0.022, 0.030 and 0.019 ns. The
+bisection slice is driven at the slice's own edges, so only their spacing enters T_CRIT-RAW.
+
 Bitline swing at sense enable
 -----------------------------
 

@@ -105,7 +105,8 @@ it. A row whose covering run is not met yet stands in signoff/pending.
      - serious
      - The replica's bitline is pulled by a copy of the data column's precharge and write unit,
        enabled by WDEN taken after the last column.
-     - rbl_lag_ns of the write-margin timing slice, which must not be negative
+     - rbl_lag_ns of the write-margin timing slice, which must not be negative; the slice's edges
+       compared once with a whole-macro write at tt, ss and ff (design notes)
    * - DR11
      - With WPULSE set and the replica held in reset at power-up, the detector never fired and a
        stopped clock brought no edge, so a word line could stay high for ever.
