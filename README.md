@@ -29,30 +29,36 @@ supply and temperature. There is no column multiplexer: each column is one data 
 
 ## Results
 
-From the whole `signoff run` of `.ci/run` on a clean clone of commit 712be2d (verdict SIGNOFF OPEN). Every figure is from the schematic, with the estimated wire loads; nothing is drawn or extracted yet. Worst is the worst value over the row's corners and samples, and Where says where it fell. A row that is not met stands in signoff/pending with its reason.
+From the whole `signoff run` of `.ci/run` on a clean clone of commit f9f5efd (verdict SIGNOFF OPEN).
+Every figure is from the schematic, with the estimated wire loads; nothing is drawn or extracted
+yet. Worst is the worst value over the row's corners and samples, and Where says where it fell. A
+row that is not met stands in signoff/pending with its reason. The pulse-margin goals, the shortest
+generated pulse of 40 samples over the worst T_CRIT-RAW of 40, came out at 5.73 (1.2 V mode, ss),
+5.57 (1.2 V mode, sf), 5.26 (0.9 V mode, ss) and 4.97 (0.9 V mode, sf), against 1.5. The planted
+fault (tests/faults/detector_on_bitline.patch) was caught by pulse_count_1v2_low.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | pattern read-back errors, 1.2 V mode at 200 MHz, typical | at most 0 bits | 0 | tt | met on the schematic |
 | pattern read-back errors, 0.9 V mode at 50 MHz, typical | at most 0 bits | 0 | tt | met on the schematic |
 | pattern read-back errors, 1.2 V mode at 200 MHz | at most 0 bits | 0 | tt | met on the schematic |
-| pattern read-back errors, 0.9 V mode at 50 MHz | at most 0 bits |  |  | not measured |
+| pattern read-back errors, 0.9 V mode at 50 MHz | at most 0 bits | 0 | tt | met on the schematic |
 | pattern read-back errors, 0.9 V mode at 50 MHz with a 0.8 V supply | at most 0 bits | 0 | tt vdd_low=0.8 | met on the schematic (stretch) |
-| read access time at 1.08 V | at most 3.5 ns | 3.6597 | ss temp=85 vdd=1.08 | missed on the schematic |
-| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, ss | at least 0 ns |  |  | not measured |
-| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, ss | at most 5 ns |  |  | not measured |
-| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, sf | at least 0 ns | 1.3604 | sf sample 30 | met on the schematic |
-| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, sf | at most 5 ns | 0.2148 | sf sample 18 | met on the schematic |
-| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, ss | at least 0 ns | 6.5128 | ss sample 30 | met on the schematic |
-| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, ss | at most 20 ns | 0.87565 | ss sample 1 | met on the schematic |
-| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, sf | at least 0 ns | 4.7054 | sf sample 32 | met on the schematic |
-| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, sf | at most 20 ns | 0.60448 | sf sample 25 | met on the schematic |
+| read access time at 1.08 V | at most 3.5 ns | 2.2113 | ss temp=0 vdd=1.08 | met on the schematic |
+| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, ss | at least 0 ns | 0.95917 | ss sample 28 | met on the schematic |
+| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, ss | at most 5 ns | 0.16738 | ss sample 27 | met on the schematic |
+| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, sf | at least 0 ns | 0.75523 | sf sample 28 | met on the schematic |
+| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, sf | at most 5 ns | 0.13558 | sf sample 27 | met on the schematic |
+| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, ss | at least 0 ns | 2.5908 | ss sample 29 | met on the schematic |
+| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, ss | at most 20 ns | 0.493 | ss sample 27 | met on the schematic |
+| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, sf | at least 0 ns | 1.7604 | sf sample 29 | met on the schematic |
+| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, sf | at most 20 ns | 0.35415 | sf sample 27 | met on the schematic |
 | VWL, mean minus 3 sigma of 40 samples, at 0.81 V | at least 80 mV | 129.36 | ss temp=0 vdd=0.81, 3sigma of 40 samples | met on the schematic |
-| bitline differential at sense enable, 1.2 V mode, worst of 40 samples | at least 100 mV |  |  | not measured |
-| bitline differential at sense enable, 0.9 V mode, worst of 40 samples | at least 100 mV | 820.26 | fs sample 33 | met on the schematic |
-| standby current, clock stopped, word lines low, 0.9 V, 85 C | at most 0.6 uA | 0.18338 | tt temp=85 | met on the schematic |
-| standby current, clock stopped, word lines low, 1.2 V, 85 C | at most 1.5 uA | 0.24326 | tt temp=85 | met on the schematic |
-| average current, 0.9 V mode at 50 MHz, reads and writes alternating | at most 150 uA | 148.92 | tt | met on the schematic |
+| bitline differential at sense enable, 1.2 V mode, worst of 40 samples | at least 100 mV | 341.12 | sf sample 38 | met on the schematic |
+| bitline differential at sense enable, 0.9 V mode, worst of 40 samples | at least 100 mV | 219.16 | sf sample 12 | met on the schematic |
+| standby current, clock stopped, word lines low, 0.9 V, 85 C | at most 0.6 uA | 0.204 | tt temp=85 | met on the schematic |
+| standby current, clock stopped, word lines low, 1.2 V, 85 C | at most 1.5 uA | 0.3022 | tt temp=85 | met on the schematic |
+| average current, 0.9 V mode at 50 MHz, reads and writes alternating | at most 150 uA | 106.05 | tt | met on the schematic |
 | model read access time against the transistors, 1.2 V mode | at most 10 % |  |  | not measured |
 | model read access time against the transistors, 0.9 V mode | at most 10 % |  |  | not measured |
 | self-checking march bench around the model | at most 0 checks |  |  | not measured |
@@ -67,39 +73,49 @@ From the whole `signoff run` of `.ci/run` on a clean clone of commit 712be2d (ve
 | wrong bits in the first writes and reads after the supply ramp | at most 0 bits | 0 | tt | met on the schematic |
 | control nodes not idle 20 ns after a power-up with the replica flipped, WPULSE and a word line high | at most 0 nodes | 0 | tt | met on the schematic |
 | wrong bits in the first writes and reads after that power-up | at most 0 bits | 0 | tt | met on the schematic |
-| largest bitline droop below VDD before a read's word line rises, 1.2 V mode | at most 50 mV | 1084.8 | ss | missed on the schematic |
-| highest unaddressed word line, in percent of VDD, 1.2 V mode | at most 10 % | 2.1758 | ff | met on the schematic |
-| largest bitline droop below VDD before a read's word line rises, 0.9 V mode | at most 50 mV | 0.5858 | ff | met on the schematic |
-| highest unaddressed word line, in percent of VDD, 0.9 V mode | at most 10 % | 1.892 | ff | met on the schematic |
-| precharge fall after the word line falls through 10%, shortest over the pattern, 1.2 V mode | at least 0 ns | -4.336 | ss | missed on the schematic |
-| precharge fall after the word line falls through 10%, shortest over the pattern, 0.9 V mode | at least 0 ns |  |  | not measured |
-| StrongARM input-referred offset, one sigma of 40 samples, 1.2 V mode | at most 12 mV | 21.403 | ff, sigma of 40 samples | missed on the schematic |
-| StrongARM input-referred offset, one sigma of 40 samples, 0.9 V mode | at most 12 mV | 15.036 | ff, sigma of 40 samples | missed on the schematic |
+| largest bitline droop below VDD before a read's word line rises, 1.2 V mode | at most 50 mV | 0.91 | ff | met on the schematic |
+| highest unaddressed word line, in percent of VDD, 1.2 V mode | at most 10 % | 0.85969 | ff | met on the schematic |
+| largest bitline droop below VDD before a read's word line rises, 0.9 V mode | at most 50 mV | 0.5313 | ss | met on the schematic |
+| highest unaddressed word line, in percent of VDD, 0.9 V mode | at most 10 % | 0.81543 | ff | met on the schematic |
+| precharge fall after the word line falls through 10%, shortest over the pattern, 1.2 V mode | at least 0 ns | 0.3429 | ff | met on the schematic |
+| precharge fall after the word line falls through 10%, shortest over the pattern, 0.9 V mode | at least 0 ns | 0.5851 | ff | met on the schematic |
+| StrongARM input-referred offset, one sigma of 40 samples, 1.2 V mode | at most 12 mV | 8.8783 | ff, sigma of 40 samples | met on the schematic |
+| StrongARM input-referred offset, one sigma of 40 samples, 0.9 V mode | at most 12 mV | 7.1314 | ff, sigma of 40 samples | met on the schematic |
 | word lines wrongly above 50% or below 10% of VDD over all 16 addresses, 1.2 V mode | at most 0 faults | 0 | tt | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting low | at most 0 cycles | 0 | tt | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting low | at most 5 % | 2.1812 | ss | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting low | at most 5 % | 0.64878 | tt | met on the schematic |
 | far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting low | at most 0 bits | 0 | tt | met on the schematic |
-| replica write-back start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting low | at least 0 ns | -1.6366 | ss | missed on the schematic |
-| end of the replica write-back before the next clock edge, 1.2 V mode at 200 MHz, RQB starting low | at least 1 ns | -1.6903 | ss | missed on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting low | at least 0 ns | 0.38658 | tt | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting low | at least 1 ns | 1.4831 | ss | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting high | at most 0 cycles | 0 | tt | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting high | at most 5 % | 1.6111 | ss | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting high | at most 5 % | 0.64877 | tt | met on the schematic |
 | far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting high | at most 0 bits | 0 | tt | met on the schematic |
-| replica write-back start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting high | at least 0 ns | -1.6366 | ss | missed on the schematic |
-| end of the replica write-back before the next clock edge, 1.2 V mode at 200 MHz, RQB starting high | at least 1 ns | -1.6903 | ss | missed on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting high | at least 0 ns | 0.38658 | tt | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting high | at least 1 ns | 1.4843 | ss | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting low | at most 0 cycles | 0 | tt | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting low | at most 5 % | 0.30622 | ss | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting low | at most 5 % | 0.10377 | ss | met on the schematic |
 | far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting low | at most 0 bits | 0 | tt | met on the schematic |
-| replica write-back start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting low | at least 0 ns | 0.98161 | tt | met on the schematic |
-| end of the replica write-back before the next clock edge, 0.9 V mode at 50 MHz, RQB starting low | at least 4 ns | -2.4688 | ss | missed on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting low | at least 0 ns | 0.83303 | tt | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting low | at least 4 ns | 9.8125 | ss | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting high | at most 0 cycles | 0 | tt | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting high | at most 5 % | 0.47224 | sf | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting high | at most 5 % | 0.092059 | sf | met on the schematic |
 | far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting high | at most 0 bits | 0 | tt | met on the schematic |
-| replica write-back start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting high | at least 0 ns | 0.97914 | tt | met on the schematic |
-| end of the replica write-back before the next clock edge, 0.9 V mode at 50 MHz, RQB starting high | at least 4 ns | -2.4208 | ss | missed on the schematic |
-| sigma over mean of the generated pulse over 40 samples, 1.2 V mode at 1.08 V | at most 0.05 ratio |  |  | not measured |
-| sigma over mean of the generated pulse over 40 samples, 0.9 V mode at 0.81 V | at most 0.05 ratio | 0.014979 | ss, sigma/mean of 40 samples | met on the schematic |
-| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 1.2 V mode | at least 0 ns |  |  | not measured |
-| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 0.9 V mode | at least 0 ns | 1.354 | sf sample 20 | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting high | at least 0 ns | 0.83294 | tt | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting high | at least 4 ns | 9.811 | ss | met on the schematic |
+| sigma over mean of the generated pulse over 40 samples, 1.2 V mode at 1.08 V | at most 0.05 ratio | 0.0099106 | sf, sigma/mean of 40 samples | met on the schematic |
+| sigma over mean of the generated pulse over 40 samples, 0.9 V mode at 0.81 V | at most 0.05 ratio | 0.016039 | sf, sigma/mean of 40 samples | met on the schematic |
+| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 1.2 V mode | at least 0 ns | 0.59611 | sf sample 20 | met on the schematic |
+| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 0.9 V mode | at least 0 ns | 1.4878 | sf sample 20 | met on the schematic |
+| WPULSE fall after the backstop delay, replica held in reset, 1.2 V mode | at least 0, at most 1 ns | 0.22205 | ff | met on the schematic |
+| word line, WPULSE or precharge not idle before the next edge after a backstop pulse, 1.2 V mode | at most 0 nodes | 0 | tt | met on the schematic |
+| WPULSE fall after the backstop delay, replica held in reset, 0.9 V mode | at least 0, at most 2.5 ns | 0.37078 | ff | met on the schematic |
+| word line, WPULSE or precharge not idle before the next edge after a backstop pulse, 0.9 V mode | at most 0 nodes | 0 | tt | met on the schematic |
+| control nodes not idle 20 ns after any forced power-up state of the control latches, 1.2 V mode | at most 0 nodes | 0 | tt | met on the schematic |
+| forced power-up states whose first write and read of the far cell are wrong, 1.2 V mode | at most 0 cases | 0 | tt | met on the schematic |
+| control nodes not idle 20 ns after any forced power-up state of the control latches, 0.9 V mode | at most 0 nodes | 0 | ss | met on the schematic |
+| forced power-up states whose first write and read of the far cell are wrong, 0.9 V mode | at most 0 cases | 0 | ss | met on the schematic |
+| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 1.2 V mode | at least 0 ns | 0.050831 | sf sample 13 | met on the schematic |
+| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 0.9 V mode | at least 0 ns | 0.11681 | sf sample 13 | met on the schematic |
 
 ## Pins
 
@@ -171,30 +187,44 @@ everything that failed stands in signoff/pending with its reason.
 
 ## Run time
 
-CPU time of one run of each bench at tt, measured with `signoff sim` on this machine,
-and the CPU that the rows imply for a whole `signoff run`. A run of a mismatch row is one sample.
+Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit f9f5efd,
+from the files of its run folder, with eight jobs on this machine's eight threads; each run is one
+ngspice process on one thread, so the time stands for its CPU. A run of a mismatch row is one sample.
 
-| Bench | CPU of one run (s) | Runs in a whole run | CPU in a whole run (min) |
+| Bench | Runs in a whole run | Seconds a run | Minutes in a whole run |
 |---|---|---|---|
-| pattern_1v2 | 530 | 5 | 44 |
-| pattern_0v9 | 595 | 6 (with the 0.8 V stretch run) | 60 |
-| read_access | 107 | 10 | 18 |
-| write_margin_1v2 | 33 | 80 | 44 |
-| write_margin_0v9 | 36 | 80 | 48 |
-| read_margin_1v2 | 5.7 | 200 | 19 |
-| read_margin_0v9 | 7 | 200 | 23 |
-| sa_offset | 6.7 | 200 | 22 |
-| vwl | 0.5 | 400 | 3 |
-| hazard_1v2, hazard_0v9 | 149, 148 | 6 | 15 |
-| back_to_back (four benches) | 20 to 32 | 12 | 6 |
-| decoder | 91 | 2 | 3 |
-| active_0v9 | 357 | 1 | 6 |
-| standby_1v2, standby_0v9 | 65, 75 | 2 | 2 |
-| startup_ramp, startup_flip | 126, 86 | 2 | 4 |
-| total | | | about 317 |
+| active_0v9 | 1 | 290.3 | 4.8 |
+| back_to_back_0v9_high | 3 | 26.9 | 1.3 |
+| back_to_back_0v9_low | 3 | 25.1 | 1.3 |
+| back_to_back_1v2_high | 3 | 19.9 | 1.0 |
+| back_to_back_1v2_low | 3 | 18.9 | 0.9 |
+| backstop_0v9 | 3 | 23.9 | 1.2 |
+| backstop_1v2 | 3 | 15.4 | 0.8 |
+| decoder | 2 | 97.7 | 3.3 |
+| hazard_0v9 | 3 | 125.9 | 6.3 |
+| hazard_1v2 | 3 | 100.0 | 5.0 |
+| pattern_0v9 | 6 | 437.5 | 43.7 |
+| pattern_1v2 | 5 | 380.8 | 31.7 |
+| read_access | 10 | 98.4 | 16.4 |
+| read_margin_0v9 | 200 | 1.6 | 5.4 |
+| read_margin_1v2 | 200 | 1.5 | 5.1 |
+| sa_offset | 200 | 1.7 | 5.8 |
+| standby_0v9 | 1 | 55.7 | 0.9 |
+| standby_1v2 | 1 | 39.8 | 0.7 |
+| startup_flip | 1 | 69.1 | 1.2 |
+| startup_ramp | 1 | 106.4 | 1.8 |
+| startup_states_0v9 | 1 | 267.3 | 4.5 |
+| startup_states_1v2 | 2 | 232.3 | 7.7 |
+| vwl | 400 | 0.2 | 1.4 |
+| write_margin_0v9 | 80 | 15.8 | 21.1 |
+| write_margin_1v2 | 80 | 14.1 | 18.9 |
+| total | | | 192 |
 
-That is about 53 minutes on six cores, against the 30 minutes that the specification aims at and the
-40 minutes that the plan estimated on eight cores. The whole of `.ci/run` on a clean clone of commit 712be2d, with six jobs, took 55 minutes.
+The whole `.ci/run` took 27.3 minutes of wall time and 193 CPU minutes (`/usr/bin/time`: 11,514 s
+user and 56 s system), against the 200 CPU minutes that a two-core CI machine allows. The plan's
+ceilings are not met by every bench: a pattern run costs 381 s (1.2 V mode) and 438 s (0.9 V mode)
+against 270 s, read_access 98 s against 60 s, and a write-margin sample 14 to 16 s against 12 s. The
+design notes say what was tried, and signoff/pending keeps it open.
 
 ## Repository
 
