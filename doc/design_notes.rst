@@ -356,6 +356,15 @@ the deck runs at reltol 1e-3. The order and spacing of the edges held: the WLEN 
 1.5%), and WLEN followed WDEN by 0.035, 0.042 and 0.030 ns against 0.022, 0.030 and 0.019 ns. The
 bisection slice is driven at the slice's own edges, so only their spacing enters T_CRIT-RAW.
 
+A missing pulse voided the back-to-back run
+-------------------------------------------
+
+With the replica detector wired to the wrong node, as the planted fault does, the back-to-back bench
+found no WPULSE edge, and signoff voided the whole run because other figures rest on that measure,
+so the fault showed as a run with no value rather than as a failed row. The deck already falls back
+to sentinels when a pulse is missing, so the bench now lists those measures as ones that may fail,
+and the fault reads as two missing pulses on pulse_count_1v2_low.
+
 Bitline swing at sense enable
 -----------------------------
 

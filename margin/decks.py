@@ -250,7 +250,7 @@ def timing(mode, cells, header_path, netlist_path, output):
     lines += ["", "* other 15 units on the shared lines"] + line_loads(cells, bisection=False)
     lines += ["", "* far cell and latch hold 0, the column 1"] + initial_state(False, True, False)
     # the operating point can leave the access latch set, so the control starts idle after an access,
-    # with the pulse latch clear and the replica written back
+    # with the pulse latch clear and the replica reset
     lines += [".ic v(xctl.act)=0 v(xctl.act_b)={supply}",
               ".ic v(xwpg.pulse_int)=0 v(xwpg.wpulse_b)={supply} v(rqb)=0"]
     lines += ["", ngspice.control(saved, output, plan.stop, mode.max_step_ns, TIMING_STEP_LIMIT), ".end", ""]
