@@ -29,7 +29,7 @@ supply and temperature. There is no column multiplexer: each column is one data 
 
 ## Results
 
-From the whole `signoff run` of `.ci/run` on a clean clone of commit f9f5efd (verdict SIGNOFF OPEN).
+From the whole `signoff run` of `.ci/run` on a clean clone of commit 10c8789 (verdict SIGNOFF OPEN).
 Every figure is from the schematic, with the estimated wire loads; nothing is drawn or extracted
 yet. Worst is the worst value over the row's corners and samples, and Where says where it fell. A
 row that is not met stands in signoff/pending with its reason. The pulse-margin goals, the shortest
@@ -187,44 +187,46 @@ everything that failed stands in signoff/pending with its reason.
 
 ## Run time
 
-Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit f9f5efd,
+Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit 10c8789,
 from the files of its run folder, with eight jobs on this machine's eight threads; each run is one
 ngspice process on one thread, so the time stands for its CPU. A run of a mismatch row is one sample.
 
 | Bench | Runs in a whole run | Seconds a run | Minutes in a whole run |
 |---|---|---|---|
-| active_0v9 | 1 | 290.3 | 4.8 |
-| back_to_back_0v9_high | 3 | 26.9 | 1.3 |
-| back_to_back_0v9_low | 3 | 25.1 | 1.3 |
-| back_to_back_1v2_high | 3 | 19.9 | 1.0 |
-| back_to_back_1v2_low | 3 | 18.9 | 0.9 |
-| backstop_0v9 | 3 | 23.9 | 1.2 |
-| backstop_1v2 | 3 | 15.4 | 0.8 |
-| decoder | 2 | 97.7 | 3.3 |
-| hazard_0v9 | 3 | 125.9 | 6.3 |
-| hazard_1v2 | 3 | 100.0 | 5.0 |
-| pattern_0v9 | 6 | 437.5 | 43.7 |
-| pattern_1v2 | 5 | 380.8 | 31.7 |
-| read_access | 10 | 98.4 | 16.4 |
-| read_margin_0v9 | 200 | 1.6 | 5.4 |
-| read_margin_1v2 | 200 | 1.5 | 5.1 |
-| sa_offset | 200 | 1.7 | 5.8 |
-| standby_0v9 | 1 | 55.7 | 0.9 |
-| standby_1v2 | 1 | 39.8 | 0.7 |
-| startup_flip | 1 | 69.1 | 1.2 |
-| startup_ramp | 1 | 106.4 | 1.8 |
-| startup_states_0v9 | 1 | 267.3 | 4.5 |
-| startup_states_1v2 | 2 | 232.3 | 7.7 |
-| vwl | 400 | 0.2 | 1.4 |
-| write_margin_0v9 | 80 | 15.8 | 21.1 |
-| write_margin_1v2 | 80 | 14.1 | 18.9 |
-| total | | | 192 |
+| active_0v9 | 1 | 307.1 | 5.1 |
+| back_to_back_0v9_high | 3 | 26.3 | 1.3 |
+| back_to_back_0v9_low | 3 | 26.9 | 1.3 |
+| back_to_back_1v2_high | 3 | 21.1 | 1.1 |
+| back_to_back_1v2_low | 3 | 20.8 | 1.0 |
+| backstop_0v9 | 3 | 28.2 | 1.4 |
+| backstop_1v2 | 3 | 17.7 | 0.9 |
+| decoder | 2 | 104.4 | 3.5 |
+| hazard_0v9 | 3 | 135.6 | 6.8 |
+| hazard_1v2 | 3 | 106.3 | 5.3 |
+| pattern_0v9 | 6 | 460.6 | 46.1 |
+| pattern_1v2 | 5 | 373.2 | 31.1 |
+| read_access | 10 | 110.2 | 18.4 |
+| read_margin_0v9 | 200 | 1.7 | 5.6 |
+| read_margin_1v2 | 200 | 1.7 | 5.6 |
+| sa_offset | 200 | 1.9 | 6.2 |
+| standby_0v9 | 1 | 59.1 | 1.0 |
+| standby_1v2 | 1 | 41.1 | 0.7 |
+| startup_flip | 1 | 73.0 | 1.2 |
+| startup_ramp | 1 | 112.8 | 1.9 |
+| startup_states_0v9 | 1 | 311.3 | 5.2 |
+| startup_states_1v2 | 2 | 261.2 | 8.7 |
+| vwl | 400 | 0.2 | 1.5 |
+| write_margin_0v9 | 80 | 17.3 | 23.0 |
+| write_margin_1v2 | 80 | 16.1 | 21.5 |
+| total | | | 205 |
 
-The whole `.ci/run` took 27.3 minutes of wall time and 193 CPU minutes (`/usr/bin/time`: 11,514 s
-user and 56 s system), against the 200 CPU minutes that a two-core CI machine allows. The plan's
-ceilings are not met by every bench: a pattern run costs 381 s (1.2 V mode) and 438 s (0.9 V mode)
-against 270 s, read_access 98 s against 60 s, and a write-margin sample 14 to 16 s against 12 s. The
-design notes say what was tried, and signoff/pending keeps it open.
+The whole `.ci/run` took 29.5 minutes of wall time and 206 CPU minutes (`/usr/bin/time`: 12,314 s
+user and 63 s system), over the 200 CPU minutes that a two-core CI machine allows. An earlier
+clean-clone run of commit f9f5efd, with the same circuits and benches, took 193 CPU minutes, so the
+cost varies by about 7% from run to run on this host. The plan's ceilings are not met by every bench:
+a pattern run costs 373 s (1.2 V mode) and 461 s (0.9 V mode) against 270 s, read_access 110 s
+against 60 s, and a write-margin sample 16 to 17 s against 12 s. The design notes say what was tried,
+and signoff/pending keeps it open.
 
 ## Repository
 
