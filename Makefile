@@ -2,12 +2,23 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff tcrit crossings clean
+DRAWN := bitcell array_16x16 replica_column
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: all layout extracted netlists test rules signoff tcrit crossings clean
 
 all: netlists
 
+# the drawn core, and its extraction for the generated slice decks
+layout:
+	klayout -zz -rd out=build/gds -r layout/draw.py
+
+extracted: layout
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
 # generated netlists and benches, typed out by their scripts
-netlists:
+netlists: extracted
 	$(PYTHON) cells/gen_array.py cells/array_16x16.spice
 	$(PYTHON) benches/gen_benches.py
 	$(PYTHON) benches/read_margin.py 1v2 benches/read_margin_1v2.sp
@@ -16,8 +27,15 @@ netlists:
 	$(PYTHON) benches/decoder.py
 	$(PYTHON) benches/startup_states.py
 
-test:
+test: rules
 	$(PYTHON) -m pytest -q tests
+
+# the project's own LU.b and wide-metal checks on every drawn block
+rules: layout
+	@for cell in $(DRAWN); do \
+		$(PYTHON) layout/lub.py build/gds/$$cell.gds --cell $$cell || exit 1; \
+		$(PYTHON) layout/wide_metal.py build/gds/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 # the main job; each run's time-out is wall time, so JOBS must not exceed the real cores
 signoff: netlists

@@ -1,6 +1,12 @@
 #!/usr/bin/env python3
 """Types out the back_to_back decks: two writes of opposite data, one cycle apart, from each replica state."""
+import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from margin import decks, netlist  # noqa: E402
 
 EDGE_NS = 0.05
 ROWS = 16
@@ -40,6 +46,15 @@ def pin(name, node, supply, high, toggles=()):
     return [source, f"R{name} {node}_src {node} 1k"]
 
 
+def extracted():
+    # the drawn bitcell and array as extracted, for the far lines' wire beyond the lone cells
+    paths = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("bitcell", "array_16x16")]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        sys.exit(f"{Path(sys.argv[0]).name}: no extracted netlist {', '.join(missing)}; run make extracted first")
+    return netlist.parse("".join(path.read_text() for path in paths))
+
+
 def circuit(replica_reset):
     """Registers of CE, WE and D, the control, the pulse generator and replica, the far row and column with
     their periphery, and the other units' load on the shared lines."""
@@ -49,15 +64,19 @@ def circuit(replica_reset):
              "Xrd d clk dq vdd 0 input_reg",
              "",
              "* control, pulse generator and replica",
-             "Xctl clk ceq weq lvmode wpulse rwlf pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
+             "Xctl clk ceq weq lvmode wpulse rwl pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
              "Xwpg wstart rrst lvmode wlen wden wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
-             f"Xrep rwl rwlf rbl rblb rqb {replica_reset} vdd 0 replica_column",
+             f"Xrep rwl rbl rblb rqb {replica_reset} vdd 0 replica_column",
              "",
              "* far row, the far cell last",
              "Xdrv vdd vdd wlen wl vdd 0 wl_driver"]
     lines += [f"Xrow{column} vdd vdd wl vdd 0 bitcell" for column in range(COLUMNS - 1)]
     lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column"]
     lines += [f"Xcol{row} bl blb 0 vdd 0 bitcell" for row in range(ROWS - 1)]
+    excess = decks.array_excess(extracted(), ROWS)
+    if excess:
+        lines += ["* array wire beyond the lone cells, such as the coupling to the next column"]
+        lines += decks.wire_lines(excess, {"bl": "bl", "blb": "blb", "wl": "wl"})
     lines += ["",
               "* column periphery",
               "Xpw bl blb pch_b wden dq vdd 0 precharge_write",
@@ -120,7 +139,7 @@ def deck(mode, start, held=False):
         return "\n".join(lines + backstop_measures(first, second, after))
     lines += [".control",
               "set num_threads=1",
-              "save v(vdd) v(wpulse) v(wl) v(xfar.q) v(rwlf) v(rrst) v(rqb) v(bl) v(blb) v(rbl) v(rblb)",
+              "save v(vdd) v(wpulse) v(wl) v(xfar.q) v(rwl) v(rrst) v(rqb) v(bl) v(blb) v(rbl) v(rblb)",
               f"tran {setting['step']}n {stop:.3f}n 0 {setting['max_step']}n",
               "let supply = v(vdd)[0]",
               "let half = supply / 2",
@@ -185,7 +204,7 @@ def deck(mode, start, held=False):
                   f"let t_reset_on_{write} = -1",
                   f"meas tran t_pulse_on_{write} when v(wpulse)=$&half rise=1 from={begin:.3f}n to={end:.3f}n",
                   f"if t_pulse_on_{write} > 0",
-                  f"  meas tran t_pulse_off_{write} when v(rwlf)=$&low fall=1 from=$&t_pulse_on_{write}",
+                  f"  meas tran t_pulse_off_{write} when v(rwl)=$&low fall=1 from=$&t_pulse_on_{write}",
                   f"  meas tran t_reset_on_{write} when v(rrst)=$&half rise=1 from=$&t_pulse_on_{write}",
                   "end",
                   f"let window_{write} = (time gt t_pulse_on_{write}) and (time lt {end:.3f}e-9)",

@@ -58,7 +58,7 @@ def deck():
         starts = []
         for column in range(COLUMNS):
             q, qb = ("{vdd}", "0") if checkerboard(row, column) else ("0", "{vdd}")
-            starts.append(f"v(xarr.xr{row}c{column}.q)={q} v(xarr.xr{row}c{column}.qb)={qb}")
+            starts.append(f"v(xarr.xr{row}c{column}_q)={q} v(xarr.xr{row}c{column}_qb)={qb}")
         lines.append(".ic " + " ".join(starts))
     lines.append("")
 

@@ -142,7 +142,7 @@ def defined_start(supply):
     high = f"{{{supply}}}"
     lines = ["* defined start: array and latches cleared, replica reset, control idle"]
     for row in range(ROWS):
-        cells = [f"v(xsram.xarr.xr{row}c{column}.q)=0 v(xsram.xarr.xr{row}c{column}.qb)={high}"
+        cells = [f"v(xsram.xarr.xr{row}c{column}_q)=0 v(xsram.xarr.xr{row}c{column}_qb)={high}"
                  for column in range(BITS)]
         for start in range(0, BITS, 4):
             lines.append(".ic " + " ".join(cells[start:start + 4]))

@@ -1,4 +1,3 @@
-* 6T bitcell with estimated wire loads of one cell pitch
 .subckt bitcell BL BLB WL VDD VSS
 * access, kept narrow for word-line load
 Mpg_t BL WL q VSS sg13_lv_nmos w=0.20u l=0.13u
@@ -9,8 +8,4 @@ Mpd_b qb q VSS VSS sg13_lv_nmos w=0.32u l=0.13u
 * long pull-up, pull-up ratio 0.24 for VWL at sf and 0.81 V
 Mpu_t q qb VDD VDD sg13_lv_pmos w=0.15u l=0.40u
 Mpu_b qb q VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-* wire loads, 2.6 um of metal2 bitline and metal3 word line a pitch
-Xcbl BL VSS cparasitic c=0.35f
-Xcblb BLB VSS cparasitic c=0.35f
-Xcwl WL VSS cparasitic c=0.45f
 .ends bitcell

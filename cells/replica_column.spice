@@ -1,56 +1,46 @@
 * replica write-completion column
-.subckt replica_column RWL RWLF RBL RBLB RQB RRST VDD VSS
-* replica word line, a row of 16 gates with its wire resistance as an estimate
-Rw1 RWL rw1 8
-Rw2 rw1 rw2 8
-Rw3 rw2 rw3 8
-Rw4 rw3 RWLF 8
+.subckt replica_column RWL RBL RBLB RQB RRST VDD VSS
+* replica word line loaded like a data word line, by a column of twelve cells
 Xl0 VDD VDD RWL VDD VSS bitcell
 Xl1 VDD VDD RWL VDD VSS bitcell
 Xl2 VDD VDD RWL VDD VSS bitcell
-Xl3 VDD VDD rw1 VDD VSS bitcell
-Xl4 VDD VDD rw1 VDD VSS bitcell
-Xl5 VDD VDD rw1 VDD VSS bitcell
-Xl6 VDD VDD rw2 VDD VSS bitcell
-Xl7 VDD VDD rw2 VDD VSS bitcell
-Xl8 VDD VDD rw2 VDD VSS bitcell
-Xl9 VDD VDD rw3 VDD VSS bitcell
-Xl10 VDD VDD rw3 VDD VSS bitcell
-Xl11 VDD VDD rw3 VDD VSS bitcell
+Xl3 VDD VDD RWL VDD VSS bitcell
+Xl4 VDD VDD RWL VDD VSS bitcell
+Xl5 VDD VDD RWL VDD VSS bitcell
+Xl6 VDD VDD RWL VDD VSS bitcell
+Xl7 VDD VDD RWL VDD VSS bitcell
+Xl8 VDD VDD RWL VDD VSS bitcell
+Xl9 VDD VDD RWL VDD VSS bitcell
+Xl10 VDD VDD RWL VDD VSS bitcell
+Xl11 VDD VDD RWL VDD VSS bitcell
 
 * four cells at the far end with joined storage nodes, bitcell sizes
-Mpg_t0 RBL RWLF rq VSS sg13_lv_nmos w=0.20u l=0.13u
-Mpg_b0 RBLB RWLF RQB VSS sg13_lv_nmos w=0.20u l=0.13u
+Mpg_t0 RBL RWL rq VSS sg13_lv_nmos w=0.20u l=0.13u
+Mpg_b0 RBLB RWL RQB VSS sg13_lv_nmos w=0.20u l=0.13u
 Mpd_t0 rq RQB VSS VSS sg13_lv_nmos w=0.32u l=0.13u
 Mpd_b0 RQB rq VSS VSS sg13_lv_nmos w=0.32u l=0.13u
 Mpu_t0 rq RQB VDD VDD sg13_lv_pmos w=0.15u l=0.40u
 Mpu_b0 RQB rq VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-Mpg_t1 RBL RWLF rq VSS sg13_lv_nmos w=0.20u l=0.13u
-Mpg_b1 RBLB RWLF RQB VSS sg13_lv_nmos w=0.20u l=0.13u
+Mpg_t1 RBL RWL rq VSS sg13_lv_nmos w=0.20u l=0.13u
+Mpg_b1 RBLB RWL RQB VSS sg13_lv_nmos w=0.20u l=0.13u
 Mpd_t1 rq RQB VSS VSS sg13_lv_nmos w=0.32u l=0.13u
 Mpd_b1 RQB rq VSS VSS sg13_lv_nmos w=0.32u l=0.13u
 Mpu_t1 rq RQB VDD VDD sg13_lv_pmos w=0.15u l=0.40u
 Mpu_b1 RQB rq VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-Mpg_t2 RBL RWLF rq VSS sg13_lv_nmos w=0.20u l=0.13u
-Mpg_b2 RBLB RWLF RQB VSS sg13_lv_nmos w=0.20u l=0.13u
+Mpg_t2 RBL RWL rq VSS sg13_lv_nmos w=0.20u l=0.13u
+Mpg_b2 RBLB RWL RQB VSS sg13_lv_nmos w=0.20u l=0.13u
 Mpd_t2 rq RQB VSS VSS sg13_lv_nmos w=0.32u l=0.13u
 Mpd_b2 RQB rq VSS VSS sg13_lv_nmos w=0.32u l=0.13u
 Mpu_t2 rq RQB VDD VDD sg13_lv_pmos w=0.15u l=0.40u
 Mpu_b2 RQB rq VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-Mpg_t3 RBL RWLF rq VSS sg13_lv_nmos w=0.20u l=0.13u
-Mpg_b3 RBLB RWLF RQB VSS sg13_lv_nmos w=0.20u l=0.13u
+Mpg_t3 RBL RWL rq VSS sg13_lv_nmos w=0.20u l=0.13u
+Mpg_b3 RBLB RWL RQB VSS sg13_lv_nmos w=0.20u l=0.13u
 Mpd_t3 rq RQB VSS VSS sg13_lv_nmos w=0.32u l=0.13u
 Mpd_b3 RQB rq VSS VSS sg13_lv_nmos w=0.32u l=0.13u
 Mpu_t3 rq RQB VDD VDD sg13_lv_pmos w=0.15u l=0.40u
 Mpu_b3 RQB rq VDD VDD sg13_lv_pmos w=0.15u l=0.40u
 * reset to RQB low while idle; off through the access, so it only adds its junction to RQB
 Mrst RQB RRST VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-Xcw0 RWLF VSS cparasitic c=0.45f
-Xcw1 RWLF VSS cparasitic c=0.45f
-Xcw2 RWLF VSS cparasitic c=0.45f
-Xcw3 RWLF VSS cparasitic c=0.45f
-Xcb RBL VSS cparasitic c=1.40f
-Xcbb RBLB VSS cparasitic c=1.40f
 
 * twelve cells held off, so the replica bitlines match a data column
 Xo0 RBL RBLB VSS VDD VSS bitcell

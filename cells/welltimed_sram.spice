@@ -29,9 +29,9 @@ Xrd14 D14 CLK DQ14 VDD VSS input_reg
 Xrd15 D15 CLK DQ15 VDD VSS input_reg
 
 * control and self-timed write pulse
-Xctl CLK CEQ WEQ LVMODE WPULSE RWLF PCH_B WLEN WDEN SAE WSTART RRST VDD VSS timing_ctrl
+Xctl CLK CEQ WEQ LVMODE WPULSE RWL PCH_B WLEN WDEN SAE WSTART RRST VDD VSS timing_ctrl
 Xwpg WSTART RRST LVMODE WLEN WDEN WPULSE RWL RBL RBLB RQB VDD VSS write_pulse_gen
-Xrep RWL RWLF RBL RBLB RQB RRST VDD VSS replica_column
+Xrep RWL RBL RBLB RQB RRST VDD VSS replica_column
 
 * rows
 Xdec AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9

@@ -151,6 +151,43 @@ def copies(cells, cell, name, nodes, count):
     return lines
 
 
+def array_wire(cells, column=COLUMNS - 1, row=ROWS - 1):
+    """Wire of the far column's bitlines and the far row's word line that the multiplied copies leave out.
+
+    It is the extracted array's capacitance on each net less the far cell's own, which the slice holds
+    in Xfar. A schematic bitcell has no capacitors and takes none; an extracted one needs the extracted array.
+    """
+    if not cells.get("bitcell") or not cells["bitcell"].capacitors:
+        return {}
+    if "array_16x16" not in cells or not cells["array_16x16"].capacitors:
+        raise MarginError("the bitcell is extracted but the netlist has no extracted array_16x16 for the line wire")
+    wire = {}
+    for node, array_net, port in (("bl", f"bl{column}", "bl"), ("blb", f"blb{column}", "blb"), ("wl", f"wl{row}", "wl")):
+        value = (netlist.net_capacitance(cells, "array_16x16", array_net)
+                 - netlist.net_capacitance(cells, "bitcell", port))
+        if value <= 0:
+            raise MarginError(f"the extracted array has no wire on {array_net} beyond the far cell")
+        wire[node] = value
+    return wire
+
+
+def array_excess(cells, drawn, column=COLUMNS - 1, row=ROWS - 1):
+    """Wire of the far lines beyond what drawn lone extracted cells on each line already carry, such as
+    the coupling between neighbouring columns' bitlines; lines where they carry more get none."""
+    wire = array_wire(cells, column, row)
+    excess = {}
+    for node, value in wire.items():
+        # array_wire already left out one far cell
+        extra = value - (drawn - 1) * netlist.net_capacitance(cells, "bitcell", node)
+        if extra > 0:
+            excess[node] = extra
+    return excess
+
+
+def wire_lines(wire, nodes):
+    return [f"Xwire_{name} {nodes[name]} 0 cparasitic c={value * 1e15:.4g}f" for name, value in sorted(wire.items())]
+
+
 def far_row_and_column(cells, data):
     """The far row on wl and the far column on bl and blb, far cell Xfar, with its periphery.
 
@@ -163,6 +200,9 @@ def far_row_and_column(cells, data):
     lines += copies(cells, "bitcell", "row", ["vdd", "vdd", "wl", "vdd", "0"], COLUMNS - 1)
     lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column, word lines held low"]
     lines += copies(cells, "bitcell", "col", ["bl", "blb", "0", "vdd", "0"], ROWS - 1)
+    wire = array_wire(cells)
+    if wire:
+        lines += ["", "* extracted wire of the far column and row"] + wire_lines(wire, {"bl": "bl", "blb": "blb", "wl": "wl"})
     lines += ["", "* column periphery", f"Xpw bl blb pch_b wden {data} vdd 0 precharge_write",
               "Xsa bl blb sae q vdd 0 sense_amp", f"Xcq q 0 cparasitic c={Q_LOAD}"]
     return lines
@@ -243,9 +283,9 @@ def timing(mode, cells, header_path, netlist_path, output):
     lines += ["", "* registers of CE, WE and the far column's D",
               "Xrce ce clk ceq vdd 0 input_reg", "Xrwe we clk weq vdd 0 input_reg", "Xrd d clk dq vdd 0 input_reg"]
     lines += ["", "* control, pulse generator and replica",
-              "Xctl clk ceq weq lvmode wpulse rwlf pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
+              "Xctl clk ceq weq lvmode wpulse rwl pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
               "Xwpg wstart rrst lvmode wlen wden wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
-              "Xrep rwl rwlf rbl rblb rqb rrst vdd 0 replica_column"]
+              "Xrep rwl rbl rblb rqb rrst vdd 0 replica_column"]
     lines += [""] + far_row_and_column(cells, "dq")
     lines += ["", "* other 15 units on the shared lines"] + line_loads(cells, bisection=False)
     lines += ["", "* far cell and latch hold 0, the column 1"] + initial_state(False, True, False)

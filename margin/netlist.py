@@ -27,6 +27,7 @@ class Subckt:
     ports: list
     defaults: dict
     instances: list
+    capacitors: list = dataclasses.field(default_factory=list)
 
 
 def number(text):
@@ -76,12 +77,30 @@ def parse(text):
                 subckts[name] = current
         elif head == ".ends":
             current = None
+        elif current is not None and head[0] == "c":
+            nodes, _ = _split(words[1:])
+            if len(nodes) != 3:
+                raise NetlistError(f"capacitor {words[0]} of {current.name} is not two nodes and a value: {line[:80]!r}")
+            # a capacitor set by a parameter is kept unread, and only refused where a net's total needs it
+            value = None if "{" in nodes[2] else number(nodes[2])
+            current.capacitors.append((nodes[0], nodes[1], value))
         elif current is not None and head[0] in "xm":
             nodes, params = _split(words[1:])
             if len(nodes) < 2:
                 raise NetlistError(f"instance {words[0]} of {current.name} has no cell: {line[:80]!r}")
             current.instances.append(Instance(head, nodes[:-1], nodes[-1], params))
     return subckts
+
+
+def net_capacitance(subckts, cell, net):
+    """Farads of the capacitors of a cell on one net, coupling capacitors counted to ground."""
+    if cell not in subckts:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    net = net.lower()
+    touching = [value for first, second, value in subckts[cell].capacitors if first != second and net in (first, second)]
+    if None in touching:
+        raise NetlistError(f"a capacitor of {cell} on {net} is set by a parameter")
+    return sum(touching)
 
 
 def _value(text, scope):

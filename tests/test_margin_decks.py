@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from margin import MarginError, decks, netlist
+
+EXTRACTED = (Path(__file__).parent / "cases" / "extracted.spice").read_text()
 
 CELLS = netlist.parse("""
 .subckt cell BL WL VDD VSS
@@ -28,3 +32,22 @@ def test_a_copy_multiplies_devices_and_wire():
 def test_only_leaf_cells_with_fixed_sizes_are_copied(cell):
     with pytest.raises(MarginError):
         decks.copies(CELLS, cell, "x", ["a", "vdd", "0"], 2)
+
+
+def test_the_far_lines_take_the_array_wire_less_the_far_cell():
+    cells = netlist.parse(EXTRACTED)
+    wire = decks.array_wire(cells)
+    assert wire["bl"] == pytest.approx(8e-15 - 0.4e-15)
+    assert wire["blb"] == pytest.approx(14e-15 - 0.4e-15)
+    assert wire["wl"] == pytest.approx(21e-15 - 1.1e-15)
+
+
+def test_an_extracted_bitcell_without_its_array_is_refused():
+    cells = netlist.parse(EXTRACTED.split(".subckt array_16x16")[0])
+    with pytest.raises(MarginError):
+        decks.array_wire(cells)
+
+
+def test_a_schematic_bitcell_takes_no_wire():
+    cells = netlist.parse(".subckt bitcell BL BLB WL VDD VSS\nM1 q WL BL VSS sg13_lv_nmos w=0.2u l=0.13u\n.ends bitcell\n")
+    assert decks.array_wire(cells) == {}

@@ -58,3 +58,19 @@ def test_numbers_with_suffixes(text, value):
 def test_a_word_is_not_a_number():
     with pytest.raises(netlist.NetlistError):
         netlist.number("wide")
+
+
+EXTRACTED = (Path(__file__).parent / "cases" / "extracted.spice").read_text()
+
+
+def test_capacitors_are_summed_on_a_net_with_coupling_to_ground():
+    cells = netlist.parse(EXTRACTED)
+    assert netlist.net_capacitance(cells, "array_16x16", "BLB15") == pytest.approx(14e-15)
+    assert netlist.net_capacitance(cells, "bitcell", "bl") == pytest.approx(0.4e-15)
+
+
+def test_a_capacitor_set_by_a_parameter_is_refused_where_a_total_needs_it():
+    cells = netlist.parse(".subckt c1 A B D\nC1 A B {cload}\nC2 D 0 1f\n.ends c1\n")
+    assert netlist.net_capacitance(cells, "c1", "D") == pytest.approx(1e-15)
+    with pytest.raises(netlist.NetlistError):
+        netlist.net_capacitance(cells, "c1", "A")
