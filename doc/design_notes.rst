@@ -463,3 +463,99 @@ read_access measured bits that it did not save
 
 The first read_access deck saved only Q0 and Q15 while its read checks measured every bit, so both runs
 stopped on 'no such vector'. The deck now saves all sixteen outputs.
+
+Where the CPU of the heavy benches goes
+---------------------------------------
+
+Measured at ss on the schematic core, one ngspice process on one thread. A read_access run at 0 C cost
+98 s of analysis: 9 s of parsing, about 13 s for the 117 gmin-stepping iterations of the operating point
+(110 ms each) and 85 s for 4,094 transient iterations at 20 ms. It took 654 accepted and 164 rejected time
+points. Raising itl4 to 30 left every count unchanged, so the rejections come from the truncation error
+and not from Newton failures. A 1 ns maximum step instead of 0.5 ns removed 3 of the 654 points, so the
+maximum step does not bind in this deck. Trapezoidal integration cut the CPU by 17% but moved access_ns
+from 2.211 ns to 2.327 ns. Starting the transient from the .ic values with uic stopped at once on
+'timestep too small'. One idle cycle instead of two saved no CPU and moved access_ns from 2.211 ns to
+2.254 ns at 0 C and from 2.156 ns to 2.195 ns at 85 C, so the decks keep two.
+
+pattern_0v9 takes 4,467 accepted points over 730 ns against 3,650 at its 0.2 ns maximum step, so there the
+step does bind. On its first 130 ns a 1 ns maximum step cut the points from 772 to 430 but the iterations
+only from 2,921 to 2,594.
+
+In a write-margin sample the timing slice costs about 8.5 s and each bisection trial about 0.7 s. At ss in the
+1.2 V mode, trtol 1 instead of 0.7 took a seventh fewer iterations in the timing slice and kept P within 0.1%
+of a run at reltol 1e-4 with a 10 ps step; in the 0.9 V mode it saved 8% and moved overlap_ns by 1.5%. On the
+schematic core the critical WLEN pulse was 1.26 to 1.46 times the WLEN rise time in the 1.2 V mode and 1.58
+to 1.93 times in the 0.9 V mode (40 samples at each of ss and sf), and a first guess of 1.37 and 1.77 cut the
+trials of a sample from about 10 to 5.5. On the extracted core the ratio is about 1.66 and 2.18 (two
+samples at ss), so the first guess must be taken again whenever the core changes.
+
+The first drawn tile against the kit's rules
+--------------------------------------------
+
+The first tile from layout/draw.py passed LVS at once and failed six rules of the kit's DRC deck. The
+ties were 0.3 um squares, under the minimum Activ area (Act.d), with a pSD patch under its minimum area
+(pSD.k). The bitline landing pad under Via1 was under the Metal1 minimum area (M1.d). The Via1 of each
+Metal2 supply line sat at the line's end with no end enclosure (M2.c1). The word-line strap's poly pad
+stood 0.07 um from the access gate (Gat.b), and a 0.05 um notch was left between a storage-node line
+and the pull-up drain pad (M1.b). The ties are now 0.5 by 0.3 um with a 0.64 by 0.4 um pSD patch, the
+landing pad is 0.48 um tall, the supply lines run 0.15 um past the tile, the strap moved inwards to
+0.655 um from the centre with a narrow Metal1 and a tall Metal2 pad, and the storage-node line covers
+the notch. The tile grew 0.08 um in height for the strap, to 3.18 by 3.315 um.
+
+The replica column then failed twice: the Metal4 word line ended at its last Via3 with no end
+enclosure, and the via stack on the joined qb nodes left a 0.15 um notch against the qb line of the
+tile. The line runs 0.1 um further, and the qb pad reaches down to the qb line.
+
+Storage nodes renamed by the extraction
+---------------------------------------
+
+Magic's netlist of the array is flat, so a storage node that the schematic names xr0c0.q inside the
+array is xr0c0_q in the extracted array. The whole-macro benches, whose .ic lines give every cell a
+defined start, stopped on a syntax error. The benches now name the nodes as the extracted array does,
+so they run only on the extracted core. The lone bitcell and the replica column keep q, qb and rq, which
+are nets of their own top cell.
+
+The slices lost their wire with the estimated loads
+---------------------------------------------------
+
+Once the bitcell lost its estimated wire loads, the write-margin and read-margin slices, which model the
+other 15 cells of the far row and column as one multiplied copy, lost every picofarad of bitline and
+word-line wire. The slices now read the extracted array from the netlist that they simulate and put on
+BL15, BLB15 and WL15 the array's capacitance on that net less the far cell's own, coupling counted to
+ground. The extracted bitcell is refused without its extracted array. The back-to-back slice holds 31
+extracted cells, which already carry their own wire, and takes only the array's wire beyond them.
+
+That excess is not small. Neighbouring columns are mirrored, so BLB of one column runs 0.31 um from BLB
+of the next, and the extracted BLB carries 14.5 fF of wire against 7.7 fF on BL, whose neighbour lies a
+whole tile away. BLB15 takes 6.6 fF more than its 16 lone cells give.
+
+RWLF is the replica word line
+-----------------------------
+
+The schematic's replica word line ran through four resistors of 8 ohm to its far end, RWLF, which the
+control watches before it releases precharge. The extraction holds capacitance only, so the drawn column
+cannot keep two nets joined by a wire, and LVS cannot match resistors that were never drawn. The
+replica column now has one port RWL, and timing_ctrl's RWLF input is wired to it. The 32 ohm that was
+modelled is under 1 ps against the word line's 28 fF.
+
+The replica flips slower on the drawn column
+--------------------------------------------
+
+The replica_flip bench gave 0.70 ns from RWL to RQB at ss and 0.81 V on the extracted column, against
+0.38 ns on the schematic, and 0.53 ns against 0.29 ns at sf. The four replica cells lie in four rows, and
+their storage nodes are joined on Metal4 through a via stack in each cell, so rq carries 6.1 fF and RQB
+6.6 fF of wire, against about 1 fF for a data cell's storage node. The slower flip lengthens the
+generated pulse, which is the safe side for the write margin. It is kept, and its effect on the pulse
+and reset rows is in the README's results.
+
+The kit's wide-metal rules pass equally wide lines
+--------------------------------------------------
+
+The project's own wide-metal check (layout/wide_metal.py) was first run on a small case, two 0.4 um
+Metal2 lines 2 um long at 0.22 um. It refuses the case, and the kit's KLayout deck, run on it once by
+hand with one thread, reported nothing under M2.e. The same held for M1.e with two 0.4 um Metal1 lines
+at 0.2 um, and for M3.f and the TopMetal2 rule. A 0.2 um line beside a 0.4 um one at 0.22 um did give
+M2.e, so the deck's run was sound. Its checks compare a wide line with the rest of the layer with
+KLayout's default shielding, under which the line's own edge hides an equally wide neighbour. The
+project's check turns shielding off. The drawn blocks pass both checks, so nothing of the macro
+depends on the difference.

@@ -120,9 +120,11 @@ it. A row whose covering run is not met yet stands in signoff/pending.
    * - DR12
      - The lone bitcell and the replica column had no substrate ties or well taps of their own.
      - serious
-     - Every drawn block carries its own ties and taps.
-     - not built yet: the layout is drawn after the corners are closed, and stands in
-       signoff/pending
+     - Every drawn block carries its own ties and taps. The tile holds a substrate tie on its
+       ground rail and a well tap on its supply rail, both shared with the mirrored row beside it.
+     - DRC and LVS of bitcell, array_16x16 and replica_column in their own sign-off
+       configurations; layout/lub.py run by `make test` on each drawn block, and its test
+       (tests/test_layout_rules.py) with an N+ area 25 um from its tie that the check must refuse
    * - DR13
      - The plan's own ceilings summed to about 288 CPU minutes before any layout check, past the
        200-minute budget of a two-core CI machine.

@@ -19,6 +19,10 @@ LAYERS = {
     "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.label": (50, 25),
 }
 
+# access, pull-down and pull-up of the left half, by the outer end of each PCell
+DEVICES = (("nmos", "0.2u", "0.13u", 1485, 10), ("nmos", "0.32u", "0.13u", 915, 0),
+           ("pmos", "0.15u", "0.4u", 1215, 1360))
+
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
@@ -69,18 +73,11 @@ def draw_tile():
         def sx(a, b):
             return (side * a, side * b) if side > 0 else (side * b, side * a)
 
-        # access and pull-down share the storage-node diffusion; the pull-down sits at the tile centre
-        if side < 0:
-            device(tile, "nmos", "0.2u", "0.13u", -1485, 10)
-            device(tile, "nmos", "0.32u", "0.13u", -915, 0)
-            device(tile, "pmos", "0.15u", "0.4u", -1215, 1360)
-        else:
-            # mirrored copies keep the left-to-right order of the PCell
-            for kind, w, l, x, y, span in (("nmos", "0.2u", "0.13u", 1485, 10, 870),
-                                          ("nmos", "0.32u", "0.13u", 915, 0, 810),
-                                          ("pmos", "0.15u", "0.4u", 1215, 1360, 1140)):
-                pcell = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": "1"})
-                tile.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(pya.Trans.M90, x, y)))
+        # access and pull-down share the storage-node diffusion; the right half is the left mirrored
+        for kind, w, l, x, y in DEVICES:
+            pcell = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": "1"})
+            trans = pya.Trans(pya.Trans.M90, x, y) if side > 0 else pya.Trans(-x, y)
+            tile.insert(pya.CellInstArray(pcell.cell_index(), trans))
 
         # gate columns from pull-down to pull-up, and access gates down to the word-line poly
         x1, x2 = sx(445, 575)

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import sys
 
 import klayout.db as db
 
-from rules import RuleError, box_text, kit_layers, load, region
+from rules import box_text, kit_layers, load, region, run
 
 RULE = "LU.b"
 REACH_UM = 20.0
@@ -53,21 +52,5 @@ def check(paths, cell_name):
     return 1
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Checks the latch-up rule LU.b on a layout.")
-    parser.add_argument("gds", nargs="+", help="GDS files, read into one layout")
-    parser.add_argument("--cell", help="top cell (needed when there are several)")
-    args = parser.parse_args()
-    try:
-        return check(args.gds, args.cell)
-    except RuleError as error:
-        print(f"{RULE}: ERROR {error}")
-        return 2
-    # a crash must not exit 1, which stands for a violation
-    except Exception as error:
-        print(f"{RULE}: ERROR {type(error).__name__}: {error}")
-        return 2
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run(RULE, "Checks the latch-up rule LU.b on a layout.", check))

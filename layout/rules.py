@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import xml.etree.ElementTree as ElementTree
@@ -76,3 +77,20 @@ def region(layout, cell, layer):
 def box_text(box, dbu):
     return (f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) "
             f"({box.right * dbu:.3f}, {box.top * dbu:.3f}) um")
+
+
+def run(rule, description, check):
+    """Command line of a rule check: 0 passes, 1 is a violation, 2 is any error."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds", nargs="+", help="GDS files, read into one layout")
+    parser.add_argument("--cell", help="top cell (needed when there are several)")
+    args = parser.parse_args()
+    try:
+        return check(args.gds, args.cell)
+    except RuleError as error:
+        print(f"{rule}: ERROR {error}")
+        return 2
+    # a crash must not exit 1, which stands for a violation
+    except Exception as error:
+        print(f"{rule}: ERROR {type(error).__name__}: {error}")
+        return 2

@@ -12,7 +12,7 @@ supply and temperature. There is no column multiplexer: each column is one data 
    |
  +-v---------+ AQ DQ WEQ CEQ +-------------+ WSTART RRST +-----------------+ RWL RBL RBLB RQB +----------------+
  | input_reg |-------------->| timing_ctrl |------------>| write_pulse_gen |<---------------->| replica_column |
- | x22       |               | PCH_B WLEN  |<------------| edge start,     |   RWLF (far end) | reset on RQB   |
+ | x22       |               | PCH_B WLEN  |<------------| edge start,     |   RWL as RWLF    | reset on RQB   |
  +-----------+               | WDEN SAE    |   WPULSE    | detector,       |      RRST        +----------------+
                              +--+-------+--+             | backstop        |
                                 |AQ WLEN|PCH_B WDEN SAE  +-----------------+
@@ -165,13 +165,46 @@ nominal sample (the timing slice of the write-margin bench, as run by `make tcri
 | generated pulse P, far word line | 0.98 ns | 2.67 ns |
 | precharge returns, write | 2.94 ns | 8.18 ns |
 
+## Layout
+
+The bitcell, the array and the replica column are drawn by layout/draw.py, a KLayout script that
+places the kit's SG13_dev nmos and pmos PCells and types in the metal, contacts, ties and labels.
+`make layout` writes build/gds/, and `make extracted` has signoff extract each block with Magic. Each
+block is signed off in its own configuration of kind analog (signoff/bitcell.toml,
+signoff/array_16x16.toml, signoff/replica_column.toml) with DRC, LVS, extraction and one row on the
+block alone, and every bench of the macro simulates the extracted netlists. The periphery remains a
+schematic with estimated wire loads.
+
+The tile is 3.18 by 3.315 um (10.5 um2 a bit). The NMOS devices share one diffusion row from BL to BLB
+and the two long pull-ups sit above them in the NWell. BL and BLB run on Metal2 at the tile edges, two
+Metal2 lines in the middle join the ground and supply rails of every row pair, and WL runs on Metal3,
+strapped to the word-line poly on both sides of the cell. The ground rail carries a substrate tie and
+the supply rail a well tap, each shared with the mirrored row beside it, so every drawn block has its
+own ties (the design review, DR12). The array steps the tile 16 by 16 and mirrors odd rows and columns,
+so rows share rails and ties. The replica column holds 16 tiles for RBL and RBLB, with the four
+replica cells at the far end of RWL, whose storage nodes are joined on Metal4, and twelve cells held
+off. A column of twelve more tiles, its bitlines on the supply, loads RWL like a data word line, and
+the reset NMOS sits above the last replica cell. doc/layout.png (doc/plot_layout.py) shows the three
+blocks.
+
+| Block | Size | Devices |
+|---|---|---|
+| bitcell | 3.18 x 3.315 um | 6 |
+| array_16x16 | 50.9 x 53.0 um | 1,536 |
+| replica_column | 7.4 x 53.6 um, with the reset device | 169 |
+
+The project's own checks of two kit rules run on every drawn block in `make test`: layout/lub.py for
+LU.b (every N+ area outside an NWell within 20 um of a substrate tie) and layout/wide_metal.py for the
+wide-metal spacing rules. tests/test_layout_rules.py gives each a layout that it must refuse, one that
+it must pass, and a missing and an unreadable file.
+
 ## Setting up and running
 
 On a fresh machine of this kind (ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and `signoff`
 installed), the main job and the tests are:
 
     sh .ci/run
-    python3 -m pip install numpy pytest && make test
+    python3 -m pip install numpy pytest klayout && make test
 
 `.ci/run` installs what it uses, runs the tests, regenerates the array netlist and the whole-macro
 benches from their scripts, runs `signoff run` whole on every configuration in signoff/, and prints
