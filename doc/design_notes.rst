@@ -559,3 +559,12 @@ M2.e, so the deck's run was sound. Its checks compare a wide line with the rest 
 KLayout's default shielding, under which the line's own edge hides an equally wide neighbour. The
 project's check turns shielding off. The drawn blocks pass both checks, so nothing of the macro
 depends on the difference.
+
+Timestep too small in the 0.9 V read-margin slice at ff
+-------------------------------------------------------
+
+On the extracted core, two of the 200 read_margin_0v9 samples at ff (samples 10 and 37) stopped on
+'timestep too small' 2.4 ns and 2.6 ns after the clock edge, while the sense-enable chain switched,
+the failure already met in the whole-macro decks. The slice's maximum step is now 0.2 ns, as in the
+1.2 V mode, instead of 0.4 ns. Both samples then ran through in 1.6 s, and bl_diff_mv of samples at
+ss, sf and tt moved by at most 0.6% at the same CPU.
