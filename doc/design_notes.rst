@@ -568,3 +568,13 @@ On the extracted core, two of the 200 read_margin_0v9 samples at ff (samples 10 
 the failure already met in the whole-macro decks. The slice's maximum step is now 0.2 ns, as in the
 1.2 V mode, instead of 0.4 ns. Both samples then ran through in 1.6 s, and bl_diff_mv of samples at
 ss, sf and tt moved by at most 0.6% at the same CPU.
+
+CPU of the whole run on the extracted core
+------------------------------------------
+
+The clean-clone .ci/run of commit 8fb204d, the first on the extracted core, took 208 CPU minutes
+against the 200-minute budget, against 193 to 206 on the schematic core. The extracted blocks cost
+little themselves: the three drawn configurations took under a minute each, and a write-margin sample
+13 to 15 s. The whole-macro pattern runs (429 s and 503 s) and read_access (110 s) stay the largest
+part, and the measurements recorded above found no setting that cuts them without moving a figure, so
+the budget stays open in signoff/pending.

@@ -29,93 +29,119 @@ supply and temperature. There is no column multiplexer: each column is one data 
 
 ## Results
 
-From the whole `signoff run` of `.ci/run` on a clean clone of commit 10c8789 (verdict SIGNOFF OPEN).
-Every figure is from the schematic, with the estimated wire loads; nothing is drawn or extracted
-yet. Worst is the worst value over the row's corners and samples, and Where says where it fell. A
-row that is not met stands in signoff/pending with its reason. The pulse-margin goals, the shortest
-generated pulse of 40 samples over the worst T_CRIT-RAW of 40, came out at 5.73 (1.2 V mode, ss),
-5.57 (1.2 V mode, sf), 5.26 (0.9 V mode, ss) and 4.97 (0.9 V mode, sf), against 1.5. The planted
-fault (tests/faults/detector_on_bitline.patch) was caught by pulse_count_1v2_low.
+From the whole `signoff run` of `.ci/run` on a clean clone of commit 8fb204d (verdict SIGNOFF OPEN
+for the macro, SIGNOFF PASS for bitcell, array_16x16 and replica_column). Every bench but sa_offset
+simulates the extracted bitcell, array and replica column from Magic, with capacitance only, beside a
+periphery that is still a schematic with estimated wire loads; the Netlist column says which. signoff
+writes 'met on the schematic' for such a row because part of its circuit is not drawn. Worst is the
+worst value over the row's corners and samples, and Where says where it fell. A row that is not met
+stands in signoff/pending with its reason.
 
-| Row | Limit | Worst | Where | Status |
+The pulse-margin goals, the shortest generated pulse of 40 samples over the worst T_CRIT-RAW of 40,
+came out at 5.10 (1.2 V mode, ss), 5.05 (1.2 V mode, sf), 4.41 (0.9 V mode, ss) and 4.36 (0.9 V mode,
+sf), against 1.5. On the schematic they were 5.73, 5.57, 5.26 and 4.97: the drawn bitlines carry more
+wire than was estimated, which lengthens T_CRIT-RAW, and the drawn replica flips later, which
+lengthens the pulse. The extraction also took 0.33 ns off the 1.2 V mode's margin for the replica
+reset and bitline restore, now 1.14 ns before the next edge at ss against 1.0 ns. The planted faults
+were caught: tests/faults/detector_on_bitline.patch by pulse_count_1v2_low, and
+tests/faults/blb_via_missing.patch (a missing BLB via in the tile) by LVS of array_16x16.
+
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| pattern read-back errors, 1.2 V mode at 200 MHz, typical | at most 0 bits | 0 | tt | extracted core | met on the schematic |
+| pattern read-back errors, 0.9 V mode at 50 MHz, typical | at most 0 bits | 0 | tt | extracted core | met on the schematic |
+| pattern read-back errors, 1.2 V mode at 200 MHz | at most 0 bits | 0 | tt | extracted core | met on the schematic |
+| pattern read-back errors, 0.9 V mode at 50 MHz | at most 0 bits | 0 | tt | extracted core | met on the schematic |
+| pattern read-back errors, 0.9 V mode at 50 MHz with a 0.8 V supply | at most 0 bits | 0 | tt vdd_low=0.8 | extracted core | met on the schematic (stretch) |
+| read access time at 1.08 V | at most 3.5 ns | 2.1962 | ss temp=0 vdd=1.08 | extracted core | met on the schematic |
+| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, ss | at least 0 ns | 1.1454 | ss sample 28 | extracted core | met on the schematic |
+| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, ss | at most 5 ns | 0.22476 | ss sample 23 | extracted core | met on the schematic |
+| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, sf | at least 0 ns | 0.90101 | sf sample 28 | extracted core | met on the schematic |
+| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, sf | at most 5 ns | 0.17854 | sf sample 23 | extracted core | met on the schematic |
+| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, ss | at least 0 ns | 3.1055 | ss sample 28 | extracted core | met on the schematic |
+| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, ss | at most 20 ns | 0.70412 | ss sample 23 | extracted core | met on the schematic |
+| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, sf | at least 0 ns | 2.0961 | sf sample 28 | extracted core | met on the schematic |
+| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, sf | at most 20 ns | 0.48109 | sf sample 23 | extracted core | met on the schematic |
+| VWL, mean minus 3 sigma of 40 samples, at 0.81 V | at least 80 mV | 117.87 | ss temp=0 vdd=0.81, 3sigma of 40 samples | extracted core | met |
+| bitline differential at sense enable, 1.2 V mode, worst of 40 samples | at least 100 mV | 271.73 | sf sample 28 | extracted core | met on the schematic |
+| bitline differential at sense enable, 0.9 V mode, worst of 40 samples | at least 100 mV | 184.1 | sf sample 29 | extracted core | met on the schematic |
+| standby current, clock stopped, word lines low, 0.9 V, 85 C | at most 0.6 uA | 0.20933 | tt temp=85 | extracted core | met on the schematic |
+| standby current, clock stopped, word lines low, 1.2 V, 85 C | at most 1.5 uA | 0.30971 | tt temp=85 | extracted core | met on the schematic |
+| average current, 0.9 V mode at 50 MHz, reads and writes alternating | at most 150 uA | 112.2 | tt | extracted core | met on the schematic |
+| model read access time against the transistors, 1.2 V mode | at most 10 % |  |  |  | not measured |
+| model read access time against the transistors, 0.9 V mode | at most 10 % |  |  |  | not measured |
+| self-checking march bench around the model | at most 0 checks |  |  |  | not measured |
+| outputs left unknown after reset, in Icarus | at most 0 outputs |  |  |  | not measured |
+| violations after detailed routing of the march self-test | at most 0 violations |  |  |  | not measured |
+| setup slack at the slow corner, 5% derate | at least 0 ns |  |  |  | not measured |
+| hold slack at the slow corner, 5% derate | at least 0 ns |  |  |  | not measured |
+| setup slack at the fast corner, 5% derate | at least 0 ns |  |  |  | not measured |
+| hold slack at the fast corner, 5% derate | at least 0 ns |  |  |  | not measured |
+| lowest supply at which the generated pulse still exceeds T_CRIT, 0.9 V mode | at most 0.8 V |  |  |  | not measured (stretch) |
+| control nodes not idle 20 ns after the supply reaches 90%, supply ramped from 0 V in 1 us | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
+| wrong bits in the first writes and reads after the supply ramp | at most 0 bits | 0 | tt | extracted core | met on the schematic |
+| control nodes not idle 20 ns after a power-up with the replica flipped, WPULSE and a word line high | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
+| wrong bits in the first writes and reads after that power-up | at most 0 bits | 0 | tt | extracted core | met on the schematic |
+| largest bitline droop below VDD before a read's word line rises, 1.2 V mode | at most 50 mV | 0.727 | ff | extracted core | met on the schematic |
+| highest unaddressed word line, in percent of VDD, 1.2 V mode | at most 10 % | 1.4378 | ff | extracted core | met on the schematic |
+| largest bitline droop below VDD before a read's word line rises, 0.9 V mode | at most 50 mV | 0.534 | ss | extracted core | met on the schematic |
+| highest unaddressed word line, in percent of VDD, 0.9 V mode | at most 10 % | 1.3037 | ff | extracted core | met on the schematic |
+| precharge fall after the word line falls through 10%, shortest over the pattern, 1.2 V mode | at least 0 ns | 0.3475 | ff | extracted core | met on the schematic |
+| precharge fall after the word line falls through 10%, shortest over the pattern, 0.9 V mode | at least 0 ns | 0.59591 | ff | extracted core | met on the schematic |
+| StrongARM input-referred offset, one sigma of 40 samples, 1.2 V mode | at most 12 mV | 8.8783 | ff, sigma of 40 samples | schematic | met on the schematic |
+| StrongARM input-referred offset, one sigma of 40 samples, 0.9 V mode | at most 12 mV | 7.1314 | ff, sigma of 40 samples | schematic | met on the schematic |
+| word lines wrongly above 50% or below 10% of VDD over all 16 addresses, 1.2 V mode | at most 0 faults | 0 | tt | extracted core | met on the schematic |
+| cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting low | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting low | at most 5 % | 1.7209 | tt | extracted core | met on the schematic |
+| far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting low | at most 0 bits | 0 | tt | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting low | at least 0 ns | 0.37915 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting low | at least 1 ns | 1.1533 | ss | extracted core | met on the schematic |
+| cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting high | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting high | at most 5 % | 1.793 | tt | extracted core | met on the schematic |
+| far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting high | at most 0 bits | 0 | tt | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting high | at least 0 ns | 0.37976 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting high | at least 1 ns | 1.1378 | ss | extracted core | met on the schematic |
+| cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting low | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting low | at most 5 % | 0.32367 | tt | extracted core | met on the schematic |
+| far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting low | at most 0 bits | 0 | tt | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting low | at least 0 ns | 0.82719 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting low | at least 4 ns | 8.6007 | ss | extracted core | met on the schematic |
+| cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting high | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting high | at most 5 % | 0.28312 | tt | extracted core | met on the schematic |
+| far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting high | at most 0 bits | 0 | tt | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting high | at least 0 ns | 0.82723 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting high | at least 4 ns | 8.6086 | ss | extracted core | met on the schematic |
+| sigma over mean of the generated pulse over 40 samples, 1.2 V mode at 1.08 V | at most 0.05 ratio | 0.012634 | sf, sigma/mean of 40 samples | extracted core | met on the schematic |
+| sigma over mean of the generated pulse over 40 samples, 0.9 V mode at 0.81 V | at most 0.05 ratio | 0.022435 | sf, sigma/mean of 40 samples | extracted core | met on the schematic |
+| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 1.2 V mode | at least 0 ns | 0.59876 | sf sample 20 | extracted core | met on the schematic |
+| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 0.9 V mode | at least 0 ns | 1.5065 | sf sample 20 | extracted core | met on the schematic |
+| WPULSE fall after the backstop delay, replica held in reset, 1.2 V mode | at least 0, at most 1 ns | 0.22222 | ff | extracted core | met on the schematic |
+| word line, WPULSE or precharge not idle before the next edge after a backstop pulse, 1.2 V mode | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
+| WPULSE fall after the backstop delay, replica held in reset, 0.9 V mode | at least 0, at most 2.5 ns | 0.37024 | ff | extracted core | met on the schematic |
+| word line, WPULSE or precharge not idle before the next edge after a backstop pulse, 0.9 V mode | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
+| control nodes not idle 20 ns after any forced power-up state of the control latches, 1.2 V mode | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
+| forced power-up states whose first write and read of the far cell are wrong, 1.2 V mode | at most 0 cases | 0 | tt | extracted core | met on the schematic |
+| control nodes not idle 20 ns after any forced power-up state of the control latches, 0.9 V mode | at most 0 nodes | 0 | ss | extracted core | met on the schematic |
+| forced power-up states whose first write and read of the far cell are wrong, 0.9 V mode | at most 0 cases | 0 | ss | extracted core | met on the schematic |
+| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 1.2 V mode | at least 0 ns | 0.048015 | sf sample 13 | extracted core | met on the schematic |
+| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 0.9 V mode | at least 0 ns | 0.11618 | sf sample 13 | extracted core | met on the schematic |
+| BLB15 with the extracted array, precharge, write driver and sense amplifier, in the top 0.2 V of its swing | at most 35 fF | 29.105 | tt | extracted core | met on the schematic |
+| WL15 across the extracted array, 10% to 90% of the supply, without its driver | at most 40 fF | 30.008 | tt | extracted core | met on the schematic |
+
+Rows on the drawn blocks alone, from the same run:
+
+| Block | Row | Limit | Worst | Where |
 |---|---|---|---|---|
-| pattern read-back errors, 1.2 V mode at 200 MHz, typical | at most 0 bits | 0 | tt | met on the schematic |
-| pattern read-back errors, 0.9 V mode at 50 MHz, typical | at most 0 bits | 0 | tt | met on the schematic |
-| pattern read-back errors, 1.2 V mode at 200 MHz | at most 0 bits | 0 | tt | met on the schematic |
-| pattern read-back errors, 0.9 V mode at 50 MHz | at most 0 bits | 0 | tt | met on the schematic |
-| pattern read-back errors, 0.9 V mode at 50 MHz with a 0.8 V supply | at most 0 bits | 0 | tt vdd_low=0.8 | met on the schematic (stretch) |
-| read access time at 1.08 V | at most 3.5 ns | 2.2113 | ss temp=0 vdd=1.08 | met on the schematic |
-| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, ss | at least 0 ns | 0.95917 | ss sample 28 | met on the schematic |
-| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, ss | at most 5 ns | 0.16738 | ss sample 27 | met on the schematic |
-| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, sf | at least 0 ns | 0.75523 | sf sample 28 | met on the schematic |
-| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, sf | at most 5 ns | 0.13558 | sf sample 27 | met on the schematic |
-| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, ss | at least 0 ns | 2.5908 | ss sample 29 | met on the schematic |
-| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, ss | at most 20 ns | 0.493 | ss sample 27 | met on the schematic |
-| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, sf | at least 0 ns | 1.7604 | sf sample 29 | met on the schematic |
-| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, sf | at most 20 ns | 0.35415 | sf sample 27 | met on the schematic |
-| VWL, mean minus 3 sigma of 40 samples, at 0.81 V | at least 80 mV | 129.36 | ss temp=0 vdd=0.81, 3sigma of 40 samples | met on the schematic |
-| bitline differential at sense enable, 1.2 V mode, worst of 40 samples | at least 100 mV | 341.12 | sf sample 38 | met on the schematic |
-| bitline differential at sense enable, 0.9 V mode, worst of 40 samples | at least 100 mV | 219.16 | sf sample 12 | met on the schematic |
-| standby current, clock stopped, word lines low, 0.9 V, 85 C | at most 0.6 uA | 0.204 | tt temp=85 | met on the schematic |
-| standby current, clock stopped, word lines low, 1.2 V, 85 C | at most 1.5 uA | 0.3022 | tt temp=85 | met on the schematic |
-| average current, 0.9 V mode at 50 MHz, reads and writes alternating | at most 150 uA | 106.05 | tt | met on the schematic |
-| model read access time against the transistors, 1.2 V mode | at most 10 % |  |  | not measured |
-| model read access time against the transistors, 0.9 V mode | at most 10 % |  |  | not measured |
-| self-checking march bench around the model | at most 0 checks |  |  | not measured |
-| outputs left unknown after reset, in Icarus | at most 0 outputs |  |  | not measured |
-| violations after detailed routing of the march self-test | at most 0 violations |  |  | not measured |
-| setup slack at the slow corner, 5% derate | at least 0 ns |  |  | not measured |
-| hold slack at the slow corner, 5% derate | at least 0 ns |  |  | not measured |
-| setup slack at the fast corner, 5% derate | at least 0 ns |  |  | not measured |
-| hold slack at the fast corner, 5% derate | at least 0 ns |  |  | not measured |
-| lowest supply at which the generated pulse still exceeds T_CRIT, 0.9 V mode | at most 0.8 V |  |  | not measured (stretch) |
-| control nodes not idle 20 ns after the supply reaches 90%, supply ramped from 0 V in 1 us | at most 0 nodes | 0 | tt | met on the schematic |
-| wrong bits in the first writes and reads after the supply ramp | at most 0 bits | 0 | tt | met on the schematic |
-| control nodes not idle 20 ns after a power-up with the replica flipped, WPULSE and a word line high | at most 0 nodes | 0 | tt | met on the schematic |
-| wrong bits in the first writes and reads after that power-up | at most 0 bits | 0 | tt | met on the schematic |
-| largest bitline droop below VDD before a read's word line rises, 1.2 V mode | at most 50 mV | 0.91 | ff | met on the schematic |
-| highest unaddressed word line, in percent of VDD, 1.2 V mode | at most 10 % | 0.85969 | ff | met on the schematic |
-| largest bitline droop below VDD before a read's word line rises, 0.9 V mode | at most 50 mV | 0.5313 | ss | met on the schematic |
-| highest unaddressed word line, in percent of VDD, 0.9 V mode | at most 10 % | 0.81543 | ff | met on the schematic |
-| precharge fall after the word line falls through 10%, shortest over the pattern, 1.2 V mode | at least 0 ns | 0.3429 | ff | met on the schematic |
-| precharge fall after the word line falls through 10%, shortest over the pattern, 0.9 V mode | at least 0 ns | 0.5851 | ff | met on the schematic |
-| StrongARM input-referred offset, one sigma of 40 samples, 1.2 V mode | at most 12 mV | 8.8783 | ff, sigma of 40 samples | met on the schematic |
-| StrongARM input-referred offset, one sigma of 40 samples, 0.9 V mode | at most 12 mV | 7.1314 | ff, sigma of 40 samples | met on the schematic |
-| word lines wrongly above 50% or below 10% of VDD over all 16 addresses, 1.2 V mode | at most 0 faults | 0 | tt | met on the schematic |
-| cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting low | at most 0 cycles | 0 | tt | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting low | at most 5 % | 0.64878 | tt | met on the schematic |
-| far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting low | at most 0 bits | 0 | tt | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting low | at least 0 ns | 0.38658 | tt | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting low | at least 1 ns | 1.4831 | ss | met on the schematic |
-| cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting high | at most 0 cycles | 0 | tt | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting high | at most 5 % | 0.64877 | tt | met on the schematic |
-| far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting high | at most 0 bits | 0 | tt | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting high | at least 0 ns | 0.38658 | tt | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting high | at least 1 ns | 1.4843 | ss | met on the schematic |
-| cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting low | at most 0 cycles | 0 | tt | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting low | at most 5 % | 0.10377 | ss | met on the schematic |
-| far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting low | at most 0 bits | 0 | tt | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting low | at least 0 ns | 0.83303 | tt | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting low | at least 4 ns | 9.8125 | ss | met on the schematic |
-| cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting high | at most 0 cycles | 0 | tt | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting high | at most 5 % | 0.092059 | sf | met on the schematic |
-| far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting high | at most 0 bits | 0 | tt | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting high | at least 0 ns | 0.83294 | tt | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting high | at least 4 ns | 9.811 | ss | met on the schematic |
-| sigma over mean of the generated pulse over 40 samples, 1.2 V mode at 1.08 V | at most 0.05 ratio | 0.0099106 | sf, sigma/mean of 40 samples | met on the schematic |
-| sigma over mean of the generated pulse over 40 samples, 0.9 V mode at 0.81 V | at most 0.05 ratio | 0.016039 | sf, sigma/mean of 40 samples | met on the schematic |
-| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 1.2 V mode | at least 0 ns | 0.59611 | sf sample 20 | met on the schematic |
-| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 0.9 V mode | at least 0 ns | 1.4878 | sf sample 20 | met on the schematic |
-| WPULSE fall after the backstop delay, replica held in reset, 1.2 V mode | at least 0, at most 1 ns | 0.22205 | ff | met on the schematic |
-| word line, WPULSE or precharge not idle before the next edge after a backstop pulse, 1.2 V mode | at most 0 nodes | 0 | tt | met on the schematic |
-| WPULSE fall after the backstop delay, replica held in reset, 0.9 V mode | at least 0, at most 2.5 ns | 0.37078 | ff | met on the schematic |
-| word line, WPULSE or precharge not idle before the next edge after a backstop pulse, 0.9 V mode | at most 0 nodes | 0 | tt | met on the schematic |
-| control nodes not idle 20 ns after any forced power-up state of the control latches, 1.2 V mode | at most 0 nodes | 0 | tt | met on the schematic |
-| forced power-up states whose first write and read of the far cell are wrong, 1.2 V mode | at most 0 cases | 0 | tt | met on the schematic |
-| control nodes not idle 20 ns after any forced power-up state of the control latches, 0.9 V mode | at most 0 nodes | 0 | ss | met on the schematic |
-| forced power-up states whose first write and read of the far cell are wrong, 0.9 V mode | at most 0 cases | 0 | ss | met on the schematic |
-| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 1.2 V mode | at least 0 ns | 0.050831 | sf sample 13 | met on the schematic |
-| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 0.9 V mode | at least 0 ns | 0.11681 | sf sample 13 | met on the schematic |
+| bitcell | VWL of the extracted bitcell, mean minus 3 sigma of 40 samples, at 0.81 V | at least 80 mV | 120.11 | sf, 0 C |
+| array_16x16 | read current of the cell in row 15, column 15, 0.9 V mode | at least 5.1 uA | 6.92 | ss |
+| replica_column | RWL at 50% to RQB at 50%, RBL pulled low first, 0.9 V mode | at most 1.0 ns | 0.698 | ss |
+
+The line_caps bench measures the far column and row of the extracted array at tt, by the time a
+5 uA current takes over the top 0.2 V of a bitline or from 10% to 90% of a word line. BLB15, with
+its precharge, write driver and sense amplifier, has 29.1 fF against the plan's 35 fF, and WL15
+across the 16 cells 30.0 fF against 40 fF, without its driver. BL15 gave 22.3 fF in the same run.
+BLB is the larger line because mirrored neighbouring columns put two BLB lines 0.31 um apart. The drawn bitcell is 10.5 um2 at its pitch (12.4 um2 over its
+bounding box, which takes in the rails and well shared with its neighbours).
 
 ## Pins
 
@@ -206,8 +232,9 @@ installed), the main job and the tests are:
     sh .ci/run
     python3 -m pip install numpy pytest klayout && make test
 
-`.ci/run` installs what it uses, runs the tests, regenerates the array netlist and the whole-macro
-benches from their scripts, runs `signoff run` whole on every configuration in signoff/, and prints
+`.ci/run` installs what it uses, runs the tests and the rule checks of the drawn blocks, draws and
+extracts the core, regenerates the array netlist and the whole-macro and slice benches from their
+scripts, runs `signoff run` whole on every configuration in signoff/, and prints
 signoff/pending. `make tcrit` bisects the critical write time T_CRIT at the nominal sample of tt, ss
 and sf in both modes and writes doc/tcrit.rst. `make crossings` runs each block's shortest bench once,
 at the nominal sample, at the crossings of the ranges that the sign-off corners leave out (slow and
@@ -220,52 +247,54 @@ everything that failed stands in signoff/pending with its reason.
 
 ## Run time
 
-Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit 10c8789,
+Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit 8fb204d,
 from the files of its run folder, with eight jobs on this machine's eight threads; each run is one
 ngspice process on one thread, so the time stands for its CPU. A run of a mismatch row is one sample.
 
 | Bench | Runs in a whole run | Seconds a run | Minutes in a whole run |
 |---|---|---|---|
-| active_0v9 | 1 | 307.1 | 5.1 |
-| back_to_back_0v9_high | 3 | 26.3 | 1.3 |
-| back_to_back_0v9_low | 3 | 26.9 | 1.3 |
-| back_to_back_1v2_high | 3 | 21.1 | 1.1 |
-| back_to_back_1v2_low | 3 | 20.8 | 1.0 |
-| backstop_0v9 | 3 | 28.2 | 1.4 |
-| backstop_1v2 | 3 | 17.7 | 0.9 |
-| decoder | 2 | 104.4 | 3.5 |
-| hazard_0v9 | 3 | 135.6 | 6.8 |
-| hazard_1v2 | 3 | 106.3 | 5.3 |
-| pattern_0v9 | 6 | 460.6 | 46.1 |
-| pattern_1v2 | 5 | 373.2 | 31.1 |
-| read_access | 10 | 110.2 | 18.4 |
-| read_margin_0v9 | 200 | 1.7 | 5.6 |
-| read_margin_1v2 | 200 | 1.7 | 5.6 |
-| sa_offset | 200 | 1.9 | 6.2 |
-| standby_0v9 | 1 | 59.1 | 1.0 |
-| standby_1v2 | 1 | 41.1 | 0.7 |
-| startup_flip | 1 | 73.0 | 1.2 |
-| startup_ramp | 1 | 112.8 | 1.9 |
-| startup_states_0v9 | 1 | 311.3 | 5.2 |
-| startup_states_1v2 | 2 | 261.2 | 8.7 |
-| vwl | 400 | 0.2 | 1.5 |
-| write_margin_0v9 | 80 | 17.3 | 23.0 |
-| write_margin_1v2 | 80 | 16.1 | 21.5 |
-| total | | | 205 |
+| active_0v9 | 1 | 288.9 | 4.8 |
+| back_to_back_0v9_high | 3 | 23.7 | 1.2 |
+| back_to_back_0v9_low | 3 | 23.4 | 1.2 |
+| back_to_back_1v2_high | 3 | 18.3 | 0.9 |
+| back_to_back_1v2_low | 3 | 18.0 | 0.9 |
+| backstop_0v9 | 3 | 24.3 | 1.2 |
+| backstop_1v2 | 3 | 14.9 | 0.7 |
+| decoder | 2 | 109.2 | 3.6 |
+| hazard_0v9 | 3 | 124.5 | 6.2 |
+| hazard_1v2 | 3 | 100.6 | 5.0 |
+| line_caps | 1 | 86.6 | 1.4 |
+| pattern_0v9 | 6 | 503.2 | 50.3 |
+| pattern_1v2 | 5 | 428.8 | 35.7 |
+| read_access | 10 | 109.7 | 18.3 |
+| read_margin_0v9 | 200 | 1.6 | 5.3 |
+| read_margin_1v2 | 200 | 1.6 | 5.2 |
+| sa_offset | 200 | 1.6 | 5.3 |
+| standby_0v9 | 1 | 58.1 | 1.0 |
+| standby_1v2 | 1 | 40.5 | 0.7 |
+| startup_flip | 1 | 66.9 | 1.1 |
+| startup_ramp | 1 | 101.0 | 1.7 |
+| startup_states_0v9 | 1 | 275.4 | 4.6 |
+| startup_states_1v2 | 2 | 237.5 | 7.9 |
+| vwl | 400 | 0.2 | 1.4 |
+| write_margin_0v9 | 80 | 15.0 | 20.0 |
+| write_margin_1v2 | 80 | 13.3 | 17.8 |
+| total | | | 204 |
 
-The whole `.ci/run` took 29.5 minutes of wall time and 206 CPU minutes (`/usr/bin/time`: 12,314 s
-user and 63 s system), over the 200 CPU minutes that a two-core CI machine allows. An earlier
-clean-clone run of commit f9f5efd, with the same circuits and benches, took 193 CPU minutes, so the
-cost varies by about 7% from run to run on this host. The plan's ceilings are not met by every bench:
-a pattern run costs 373 s (1.2 V mode) and 461 s (0.9 V mode) against 270 s, read_access 110 s
-against 60 s, and a write-margin sample 16 to 17 s against 12 s. The design notes say what was tried,
-and signoff/pending keeps it open.
+The three drawn blocks' configurations (DRC, LVS, extraction, their rows and the layout fault) took
+under a minute each. The whole `.ci/run` took 29.6 minutes of wall time and 208 CPU minutes
+(`/usr/bin/time`: 12,394 s user and 63 s system), over the 200 CPU minutes that a two-core CI machine
+allows. The same circuits cost 193 to 206 CPU minutes on the schematic core (commits f9f5efd and
+10c8789), so the extracted core adds little: a pattern run now costs 429 s (1.2 V mode) and 503 s
+(0.9 V mode) against the plan's 270 s, read_access 110 s against 60 s, and a write-margin sample 13
+to 15 s against 12 s. The design notes say what was tried, and signoff/pending keeps it open.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file, and the script that types out the array |
+| layout/ | the drawing script of the core, and the LU.b and wide-metal checks |
 | benches/ | ngspice decks, and the scripts that type out the whole-macro and slice benches |
 | margin/ | the T_CRIT and T_CRIT-RAW bisection, the write-margin benches and the waveform reading |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
