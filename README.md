@@ -172,7 +172,7 @@ A write sets the pulse latch on the rising edge of WSTART. The replica column's 
 are written through a copy of the data columns' driver, enabled by WDEN taken after the last column
 and two stages more, so the replica's bitline falls after the data bitlines. When RQB rises through
 the detector's threshold the pulse latch clears, WPULSE falls, and WLEN and the word line follow.
-Precharge and WDEN return only once the far end of the replica word line is below 10% of VDD, and
+Precharge and WDEN return only once the replica word line is below 10% of VDD, and
 RRST then resets the replica through an NMOS on RQB until the next access. RRST clears the pulse
 latch with priority, and a backstop delay started by WPULSE itself, two delay pairs in the 1.2 V
 mode and four in the 0.9 V mode, ends any pulse whose replica does not flip.
