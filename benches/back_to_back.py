@@ -46,15 +46,6 @@ def pin(name, node, supply, high, toggles=()):
     return [source, f"R{name} {node}_src {node} 1k"]
 
 
-def extracted():
-    # the drawn bitcell and array as extracted, for the far lines' wire beyond the lone cells
-    paths = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("bitcell", "array_16x16")]
-    missing = [str(path) for path in paths if not path.exists()]
-    if missing:
-        sys.exit(f"{Path(sys.argv[0]).name}: no extracted netlist {', '.join(missing)}; run make extracted first")
-    return netlist.parse("".join(path.read_text() for path in paths))
-
-
 def circuit(replica_reset):
     """Registers of CE, WE and D, the control, the pulse generator and replica, the far row and column with
     their periphery, and the other units' load on the shared lines."""
@@ -73,10 +64,11 @@ def circuit(replica_reset):
     lines += [f"Xrow{column} vdd vdd wl vdd 0 bitcell" for column in range(COLUMNS - 1)]
     lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column"]
     lines += [f"Xcol{row} bl blb 0 vdd 0 bitcell" for row in range(ROWS - 1)]
-    excess = decks.array_excess(extracted(), ROWS)
+    cells = netlist.parse(netlist.read_extracted(ROOT / "build" / "extracted", ("bitcell", "array_16x16")))
+    excess = decks.array_wire(cells, drawn=ROWS)
     if excess:
         lines += ["* array wire beyond the lone cells, such as the coupling to the next column"]
-        lines += decks.wire_lines(excess, {"bl": "bl", "blb": "blb", "wl": "wl"})
+        lines += decks.wire_lines(excess)
     lines += ["",
               "* column periphery",
               "Xpw bl blb pch_b wden dq vdd 0 precharge_write",

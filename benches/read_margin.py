@@ -39,12 +39,8 @@ def row_data(column):
 
 def cells():
     # the drawn bitcell and array as extracted, for the devices of the copies and the far lines' wire
-    extracted = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("bitcell", "array_16x16")]
-    missing = [str(path) for path in extracted if not path.exists()]
-    if missing:
-        sys.exit(f"read_margin.py: no extracted netlist {', '.join(missing)}; run make extracted first")
     return netlist.parse((ROOT / "cells" / "wl_driver.spice").read_text()
-                         + "".join(path.read_text() for path in extracted))
+                         + netlist.read_extracted(ROOT / "build" / "extracted", ("bitcell", "array_16x16")))
 
 
 def deck(mode):
@@ -104,7 +100,7 @@ def deck(mode):
     lines.append("* far column, the other rows with their word lines low, in one multiplied copy")
     lines += decks.copies(library, "bitcell", "col", [f"BL{FAR}", f"BLB{FAR}", "0", "vdd", "0"], ROWS - 1)
     lines.append("* extracted wire of the far column and row")
-    lines += decks.wire_lines(decks.array_wire(library, FAR, FAR), {"bl": f"BL{FAR}", "blb": f"BLB{FAR}", "wl": f"WL{FAR}"})
+    lines += decks.wire_lines(decks.array_wire(library, column=FAR, row=FAR), {"bl": f"BL{FAR}", "blb": f"BLB{FAR}", "wl": f"WL{FAR}"})
     lines.append("")
     lines.append("* far column periphery")
     lines.append(f"Xpw{FAR} BL{FAR} BLB{FAR} PCH_B WDEN 0 vdd 0 precharge_write")

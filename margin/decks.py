@@ -151,41 +151,34 @@ def copies(cells, cell, name, nodes, count):
     return lines
 
 
-def array_wire(cells, column=COLUMNS - 1, row=ROWS - 1):
-    """Wire of the far column's bitlines and the far row's word line that the multiplied copies leave out.
+def array_wire(cells, drawn=1, column=COLUMNS - 1, row=ROWS - 1):
+    """Wire of the far column's bitlines and the far row's word line beyond the drawn lone cells on them.
 
-    It is the extracted array's capacitance on each net less the far cell's own, which the slice holds
-    in Xfar. A schematic bitcell has no capacitors and takes none; an extracted one needs the extracted array.
+    It is the extracted array's capacitance on each net less that of the extracted cells that the slice
+    holds on the line: the far cell where the others are multiplied copies, or every cell of the line.
+    A schematic bitcell has no capacitors and takes none; an extracted one needs the extracted array.
+    With several lone cells a line that they already load as much as the array gets nothing.
     """
     if not cells.get("bitcell") or not cells["bitcell"].capacitors:
         return {}
     if "array_16x16" not in cells or not cells["array_16x16"].capacitors:
         raise MarginError("the bitcell is extracted but the netlist has no extracted array_16x16 for the line wire")
     wire = {}
-    for node, array_net, port in (("bl", f"bl{column}", "bl"), ("blb", f"blb{column}", "blb"), ("wl", f"wl{row}", "wl")):
+    for node, array_net in (("bl", f"bl{column}"), ("blb", f"blb{column}"), ("wl", f"wl{row}")):
         value = (netlist.net_capacitance(cells, "array_16x16", array_net)
-                 - netlist.net_capacitance(cells, "bitcell", port))
-        if value <= 0:
+                 - drawn * netlist.net_capacitance(cells, "bitcell", node))
+        if value > 0:
+            wire[node] = value
+        elif drawn == 1:
             raise MarginError(f"the extracted array has no wire on {array_net} beyond the far cell")
-        wire[node] = value
     return wire
 
 
-def array_excess(cells, drawn, column=COLUMNS - 1, row=ROWS - 1):
-    """Wire of the far lines beyond what drawn lone extracted cells on each line already carry, such as
-    the coupling between neighbouring columns' bitlines; lines where they carry more get none."""
-    wire = array_wire(cells, column, row)
-    excess = {}
-    for node, value in wire.items():
-        # array_wire already left out one far cell
-        extra = value - (drawn - 1) * netlist.net_capacitance(cells, "bitcell", node)
-        if extra > 0:
-            excess[node] = extra
-    return excess
-
-
-def wire_lines(wire, nodes):
-    return [f"Xwire_{name} {nodes[name]} 0 cparasitic c={value * 1e15:.4g}f" for name, value in sorted(wire.items())]
+def wire_lines(wire, nodes=None):
+    """One kit capacitor to ground a line, on the slice's node of each name (the name itself by default)."""
+    nodes = nodes or {}
+    return [f"Xwire_{name} {nodes.get(name, name)} 0 cparasitic c={value * 1e15:.4g}f"
+            for name, value in sorted(wire.items())]
 
 
 def far_row_and_column(cells, data):
@@ -202,7 +195,7 @@ def far_row_and_column(cells, data):
     lines += copies(cells, "bitcell", "col", ["bl", "blb", "0", "vdd", "0"], ROWS - 1)
     wire = array_wire(cells)
     if wire:
-        lines += ["", "* extracted wire of the far column and row"] + wire_lines(wire, {"bl": "bl", "blb": "blb", "wl": "wl"})
+        lines += ["", "* extracted wire of the far column and row"] + wire_lines(wire)
     lines += ["", "* column periphery", f"Xpw bl blb pch_b wden {data} vdd 0 precharge_write",
               "Xsa bl blb sae q vdd 0 sense_amp", f"Xcq q 0 cparasitic c={Q_LOAD}"]
     return lines

@@ -92,6 +92,15 @@ def parse(text):
     return subckts
 
 
+def read_extracted(folder, cells):
+    """Text of the extracted netlists of the drawn cells, which make extracted writes."""
+    paths = [folder / f"{cell}.spice" for cell in cells]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise NetlistError(f"no extracted netlist {', '.join(missing)}; run make extracted first")
+    return "".join(path.read_text() for path in paths)
+
+
 def net_capacitance(subckts, cell, net):
     """Farads of the capacitors of a cell on one net, coupling capacitors counted to ground."""
     if cell not in subckts:

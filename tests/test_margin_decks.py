@@ -51,3 +51,10 @@ def test_an_extracted_bitcell_without_its_array_is_refused():
 def test_a_schematic_bitcell_takes_no_wire():
     cells = netlist.parse(".subckt bitcell BL BLB WL VDD VSS\nM1 q WL BL VSS sg13_lv_nmos w=0.2u l=0.13u\n.ends bitcell\n")
     assert decks.array_wire(cells) == {}
+
+
+def test_lone_cells_on_every_line_leave_only_the_wire_beyond_them():
+    cells = netlist.parse(EXTRACTED)
+    # 20 lone cells carry all of BL's 8 fF and more than WL's 21 fF, but not BLB's 14 fF
+    wire = decks.array_wire(cells, drawn=20)
+    assert wire == {"blb": pytest.approx(14e-15 - 20 * 0.4e-15)}
