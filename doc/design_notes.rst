@@ -578,3 +578,14 @@ little themselves: the three drawn configurations took under a minute each, and 
 13 to 15 s. The whole-macro pattern runs (429 s and 503 s) and read_access (110 s) stay the largest
 part, and the measurements recorded above found no setting that cuts them without moving a figure, so
 the budget stays open in signoff/pending.
+
+The line-capacitance bench at its first runs
+--------------------------------------------
+
+The first line_caps deck stopped at its first time point on 'timestep too small' at pch_b. It ran
+once the far column's precharge_write was taken out, and also with it in place under the Sparse
+solver instead of KLU, which no change of source, initial condition or step had mended. The deck
+selects the Sparse solver for itself. Its first BLB figure, 79 fF, was a measuring fault: when
+precharge returned between the two bitlines, the equaliser pulled BLB briefly below the first
+threshold, and the measure took that dip for the start of the discharge. Both BLB thresholds and
+the word line's are now taken only after their own current starts, which gave 29.1 fF.
