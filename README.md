@@ -284,7 +284,8 @@ ngspice process on one thread, so the time stands for its CPU. A run of a mismat
 The three drawn blocks' configurations (DRC, LVS, extraction, their rows and the layout fault) took
 under a minute each. The whole `.ci/run` took 29.6 minutes of wall time and 208 CPU minutes
 (`/usr/bin/time`: 12,394 s user and 63 s system), over the 200 CPU minutes that a two-core CI machine
-allows. The same circuits cost 193 to 206 CPU minutes on the schematic core (commits f9f5efd and
+allows. A second clean-clone run, of commit 1b337a1 (the same circuits and generated benches, with the
+slice code tidied), took 29.4 minutes and 206 CPU minutes. The macro cost 193 to 206 CPU minutes on the schematic core (commits f9f5efd and
 10c8789), so the extracted core adds little: a pattern run now costs 429 s (1.2 V mode) and 503 s
 (0.9 V mode) against the plan's 270 s, read_access 110 s against 60 s, and a write-margin sample 13
 to 15 s against 12 s. The design notes say what was tried, and signoff/pending keeps it open.
