@@ -6,7 +6,7 @@ DRAWN := bitcell array_16x16 replica_column
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all layout extracted netlists test rules signoff tcrit crossings clean
+.PHONY: all layout extracted netlists test rules signoff tcrit crossings model-params bist flow clean
 
 all: netlists
 
@@ -49,6 +49,20 @@ tcrit:
 # each block's shortest bench once at the crossings of the ranges, into doc/crossings.rst
 crossings: netlists
 	$(PYTHON) benches/crossings.py doc/crossings.rst
+
+# the model's parameters at typical, from its bench, for the self-test's benches
+model-params: netlists
+	rm -rf build/model-params
+	signoff sim signoff/welltimed_sram.toml model --corner tt --samples 0 --out build/model-params
+	cp build/model-params/spec/model/tt/model.params model/typical.params
+
+# the march self-test against the model, its reset test, and its stock flow
+bist:
+	sh tb/bist.sh
+	sh tb/bist_reset.sh
+
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build

@@ -137,5 +137,6 @@ it. A row whose covering run is not met yet stands in signoff/pending.
      - moderate
      - At each supply step the timing slice gives the pulse and the bisection gives T_CRIT, and
        the bench says whether the replica or the backstop ended the pulse.
-     - not built yet: the vmin bench belongs to the model and logic work, and stands in
-       signoff/pending
+     - the vmin bench (margin/vmin.py) at sf, which names for each supply step whether the
+       replica, the backstop, the access reset or the write window ended WPULSE, and counts a step
+       only when the replica ended it; tests/test_margin_vmin.py

@@ -1,4 +1,4 @@
-"""python3 -m margin write_margin MODE | tcrit MODE | table"""
+"""python3 -m margin write_margin MODE | tcrit MODE | vmin | table"""
 
 import argparse
 import os
@@ -14,6 +14,7 @@ def main(argv=None):
                        ("tcrit", "P and T_CRIT of one sample")):
         command = commands.add_parser(name, help=text)
         command.add_argument("mode", choices=["1v2", "0v9"])
+    commands.add_parser("vmin", help="lowest supply of the 0.9 V mode at which P still exceeds T_CRIT")
     table = commands.add_parser("table", help="T_CRIT at the nominal sample of each corner, into doc/tcrit.rst")
     table.add_argument("--config", default="signoff/welltimed_sram.toml")
     table.add_argument("--output", default="doc/tcrit.rst")
@@ -23,6 +24,9 @@ def main(argv=None):
         if arguments.command == "table":
             from . import table as tcrit_table
             tcrit_table.write(arguments.config, arguments.output)
+        elif arguments.command == "vmin":
+            from . import vmin
+            bench.report(vmin.run(), os.environ.get("MARGIN_RESULT"))
         else:
             figures = bench.write_margin(arguments.mode, settle=arguments.command == "tcrit")
             bench.report(figures, os.environ.get("MARGIN_RESULT"))

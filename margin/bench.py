@@ -116,29 +116,44 @@ def learn(delays, errors):
         delays[("wlen", 0)] += errors[("wlen", 2)]
 
 
-def polarity(mode, timing_result, cells, delays, paths, new, settle, hint, step):
-    """The critical pulse of one polarity, bracketed between the generated pulse and the shortest one.
+class NoWrite(search.SearchError):
+    """A search whose longest pulse does not write either."""
 
-    Returns the bracket, the far WL width of its passing end and the number of runs.
+
+def critical_widths(mode, timing_result, cells, paths, settle, hint, longest=None):
+    """The far WL width of the critical pulse in each polarity, bracketed between the shortest pulse and the
+    generated WLEN pulse (or longest, in ns).
+
+    Returns the widths by polarity, the passing end of the last bracket and the number of runs.
     """
-    trials = Trials(mode, timing_result.timing, cells, delays, paths, new, settle)
-    try:
-        bracket = search.critical_pulse(trials, SHORTEST_NS, timing_result.wlen_ns, hint, step)
-    except search.SearchError as error:
-        raise search.SearchError(f"writing {int(new)}: {error}") from None
-    return bracket, trials.results[bracket.passing].wl_ns, trials.runs
+    first = decks.bisection_plan(mode, timing_result.timing, timing_result.wlen_ns, settle)
+    delays = {(node, index): timing_result.delays[node][index]
+              for node, targets in first.targets.items() for index in range(len(targets))}
+    calibrate(mode, timing_result, cells, delays, paths, settle)
+    upper = longest or timing_result.wlen_ns
+    critical, runs, step = {}, 1, FIRST_STEP
+    for new in (False, True):
+        trials = Trials(mode, timing_result.timing, cells, delays, paths, new, settle)
+        try:
+            bracket = search.critical_pulse(trials, SHORTEST_NS, upper, hint, step)
+        except search.SearchError as error:
+            if upper in trials.results and not trials.results[upper].passed:
+                raise NoWrite(f"writing {int(new)}: no WLEN pulse up to {upper:.4g} ns writes") from None
+            raise search.SearchError(f"writing {int(new)}: {error}") from None
+        width = trials.results[bracket.passing].wl_ns
+        critical[f"write{int(new)}"] = width
+        runs += trials.runs
+        note(f"writing {int(new)}: WLEN bracket {bracket.failing:.4f} to {bracket.passing:.4f} ns "
+             f"in {bracket.trials} trials, far WL {width:.4f} ns")
+        # the second polarity starts from the first one's answer, which it seldom misses by much
+        hint, step = bracket.passing, search.RELATIVE
+    return critical, hint, runs
 
 
-def write_margin(mode_name, settle=False):
-    """Run the bench and return its figures by name."""
-    if mode_name not in decks.MODES:
-        raise MarginError(f"the mode is one of {', '.join(decks.MODES)}, not {mode_name}")
-    mode = decks.MODES[mode_name]
-    folder, header, netlist_path = environment()
-    cells = netlist.parse(netlist_path.read_text())
-    paths = (folder, header, netlist_path)
-
-    plan, saved, text = decks.timing(mode, cells, header, netlist_path, "timing.txt")
+def timing_slice(mode, cells, paths, extra=()):
+    """The timing slice's figures and its waveform."""
+    folder, header, netlist_path = paths
+    plan, saved, text = decks.timing(mode, cells, header, netlist_path, "timing.txt", extra)
     before = cpu_seconds()
     started, _ = ngspice.run(folder, "timing", text, ["timing.txt"])
     note(f"timing slice: {cpu_seconds() - before:.1f} s of CPU")
@@ -156,30 +171,27 @@ def write_margin(mode_name, settle=False):
                           f"{timing.write_wden_fall:.4g} ns after the clock, before WLEN falls at "
                           f"{timing.write_wlen_fall:.4g} ns, so there is no release order for the bisection "
                           f"slice to follow (overlap {result.overlap_ns:.4g} ns)")
+    return plan, wave, result
 
-    # a source leads each edge by the delay of the same edge in the timing slice, to begin with
-    first = decks.bisection_plan(mode, result.timing, result.wlen_ns, settle)
-    delays = {(node, index): result.delays[node][index]
-              for node, targets in first.targets.items() for index in range(len(targets))}
-    calibrate(mode, result, cells, delays, paths, settle)
-    # the timing slice and the line drives
-    critical, runs = {}, 2
-    hint, step = FIRST_GUESS[mode.name] * result.wlen_rise_ns, FIRST_STEP
-    for new in (False, True):
-        bracket, width, count = polarity(mode, result, cells, delays, paths, new, settle, hint, step)
-        # the second polarity starts from the first one's answer, which it seldom misses by much
-        hint, step = bracket.passing, search.RELATIVE
-        critical[f"write{int(new)}"] = width
-        runs += count
-        note(f"writing {int(new)}: WLEN bracket {bracket.failing:.4f} to {bracket.passing:.4f} ns "
-             f"in {bracket.trials} trials, far WL {width:.4f} ns")
+
+def write_margin(mode_name, settle=False):
+    """Run the bench and return its figures by name."""
+    if mode_name not in decks.MODES:
+        raise MarginError(f"the mode is one of {', '.join(decks.MODES)}, not {mode_name}")
+    mode = decks.MODES[mode_name]
+    folder, header, netlist_path = environment()
+    cells = netlist.parse(netlist_path.read_text())
+    paths = (folder, header, netlist_path)
+
+    _, _, result = timing_slice(mode, cells, paths)
+    critical, _, runs = critical_widths(mode, result, cells, paths, settle, FIRST_GUESS[mode.name] * result.wlen_rise_ns)
 
     name = "tcrit" if settle else "tcrit_raw"
     _, longest = worst.worst_polarity(critical)
     figures = {"pulse_ns": result.pulse_ns, "pulse_first_ns": result.first_pulse_ns,
                "overlap_ns": result.overlap_ns, "rbl_lag_ns": result.rbl_lag_ns, f"{name}_ns": longest,
                f"{name}_write0_ns": critical["write0"], f"{name}_write1_ns": critical["write1"]}
-    note(f"{runs} ngspice runs, {cpu_seconds():.1f} s of CPU")
+    note(f"{runs + 1} ngspice runs, {cpu_seconds():.1f} s of CPU")
     return figures
 
 

@@ -250,14 +250,17 @@ def timing_plan(mode):
     return TimingPlan(edges, edges[2] + mode.read_window * period)
 
 
-def timing(mode, cells, header_path, netlist_path, output):
-    """Two writes of opposite data to the far cell and a read, driven at the pins of the control blocks."""
+def timing(mode, cells, header_path, netlist_path, output, extra=()):
+    """Two writes of opposite data to the far cell and a read, driven at the pins of the control blocks.
+
+    extra names more vectors to save, after the usual ones.
+    """
     plan = timing_plan(mode)
     period = mode.period_ns
     clock = [edge + offset for edge in plan.edges for offset in (0.0, period / 2)]
     first, second, _ = plan.edges
     title = f"welltimed-sram write margin, timing slice, {mode.name} mode"
-    saved = TIMING_SAVED + sorted(set(driver_inputs(cells).values()))
+    saved = TIMING_SAVED + sorted(set(driver_inputs(cells).values())) + list(extra)
 
     lines = header(title, mode, header_path, netlist_path)
     # trapezoidal integration here only: a quarter less CPU, and P moves by 0.2%. With the looser Newton

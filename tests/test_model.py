@@ -1,0 +1,96 @@
+import math
+import subprocess
+
+import numpy
+import pytest
+
+from benches import gen_benches
+from margin import MarginError
+from margin.waveform import Waveform
+from model import blocks, macro
+from model.bench import figures_of
+from model.macro import ROOT
+
+NS = 1e-9
+VDD = 1.2
+
+
+def read(differential_mv, development_ns, sense_ns):
+    return blocks.Read(differential_mv / 1000, development_ns, sense_ns)
+
+
+def latch_delay(offset, regeneration, differential_v):
+    return offset + regeneration * math.log(blocks.REFERENCE_V / differential_v)
+
+
+def test_fit_recovers_a_known_latch():
+    late = read(300, 0.2, latch_delay(0.30, 0.05, 0.3))
+    early = read(120, 0.1, latch_delay(0.30, 0.05, 0.12))
+    sense = blocks.fit(True, late, early)
+    assert sense.regeneration_ns == pytest.approx(0.05, rel=1e-9)
+    assert sense.sense_ns == pytest.approx(0.30, rel=1e-9)
+    assert sense.slew_v_per_ns == pytest.approx(1.5)
+    assert sense.resolve_ns(0.2) == pytest.approx(late.sense_ns)
+
+
+def test_fit_refuses_reads_in_the_wrong_order():
+    late = read(300, 0.2, 0.35)
+    early = read(120, 0.1, 0.40)
+    with pytest.raises(MarginError):
+        blocks.fit(False, early, late)
+
+
+def test_fit_keeps_the_slower_delay_without_regeneration():
+    sense = blocks.fit(False, read(400, 0.2, 0.3700), read(170, 0.1, 0.3690))
+    assert sense.regeneration_ns == 0
+    assert sense.sense_ns == pytest.approx(0.3700)
+
+
+def macro_wave(rise_ns, fall_ns, missing=False):
+    """Two reads of the whole macro, Q rising rise_ns after the first clock edge and falling fall_ns after the second."""
+    timeline = gen_benches.Timeline([("read", row, None) for row in macro.READS], "1v2")
+    time = numpy.arange(0, timeline.stop + 0.05, 0.01) * NS
+    clock = numpy.zeros_like(time)
+    for index in range(len(macro.READS) + 1):
+        edge = timeline.edge(index) * NS
+        clock[(time >= edge) & (time < edge + 2.5 * NS)] = VDD
+    q = numpy.zeros_like(time)
+    if not missing:
+        q[(time >= (timeline.edge(0) + rise_ns) * NS) & (time < (timeline.edge(1) + fall_ns) * NS)] = VDD
+    signals = {"v(vdd)": numpy.full_like(time, VDD), "v(clk)": clock, "v(q0)": q, "v(q15)": q}
+    return Waveform(time, signals), timeline
+
+
+@pytest.mark.parametrize("rise, fall, longest", [(1.30, 1.40, 1.40), (1.40, 1.30, 1.40)])
+def test_macro_access_is_the_later_edge(rise, fall, longest):
+    wave, timeline = macro_wave(rise, fall)
+    assert macro.longest_access(wave, timeline, "test") == pytest.approx(longest, abs=0.02)
+
+
+def test_macro_access_fails_without_an_output_edge():
+    wave, timeline = macro_wave(1.3, 1.4, missing=True)
+    with pytest.raises(MarginError):
+        macro.longest_access(wave, timeline, "test")
+
+
+def test_model_log_needs_every_figure():
+    log = "access_ns = 1.4\npulse_ns = 0.75\npulse_margin = 6.3\ndifferential_mv = 370\n$finish called at 1\n"
+    assert figures_of(log, 0)["access_ns"] == 1.4
+    with pytest.raises(MarginError):
+        figures_of(log.replace("pulse_ns = 0.75\n", ""), 0)
+    with pytest.raises(MarginError):
+        figures_of("FATAL: welltimed_sram: unknown parameter x\n$finish called at 1\n", 0)
+
+
+def test_model_refuses_a_parameter_file_with_a_gap(tmp_path):
+    lines = (ROOT / "model" / "typical.params").read_text().splitlines()
+    short = tmp_path / "short.params"
+    short.write_text("\n".join(line for line in lines if not line.startswith("loop_ns_0v9")) + "\n")
+    binary = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "access_tb.sv"),
+                    str(ROOT / "model" / "welltimed_sram.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+model_params={short}", "+mode=0"], capture_output=True,
+                          text=True)
+    assert "misses parameters" in done.stdout + done.stderr
+    with pytest.raises(MarginError):
+        figures_of(done.stdout + done.stderr, 0)
