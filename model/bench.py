@@ -21,7 +21,7 @@ def parameters(mode, cells, paths):
     slice_figures, result = blocks.timing(mode, cells, paths)
     reads = [blocks.sense(mode, cells, result, slice_figures, one, paths) for one in (False, True)]
     development = slice_figures.sense_enable_ns - slice_figures.wordline_ns
-    slowest = max(reads, key=lambda read: read.resolve_ns(development))
+    slowest = blocks.slowest(reads, development)
     bench.note(f"{mode.name}: reading {int(slowest.one)} resolves last, {slowest.resolve_ns(development):.4f} ns "
                f"after SAE")
 

@@ -103,8 +103,11 @@ def column_read(mode, cells, result, one, strobe_ns, paths, name):
     wave = waveform.read(folder / output, COLUMN_SAVED, started, stop * NS)
     (folder / output).unlink()
 
-    vdd = measure.supply(wave)
-    half = vdd / 2
+    return read_figures(wave, one, stop, name)
+
+
+def read_figures(wave, one, stop, name):
+    half = measure.supply(wave) / 2
     wordline = measure.edge_time(wave, "v(wl)", half, "rise", 0, stop, name)
     sense = measure.edge_time(wave, "v(sae)", half, "rise", wordline, stop, name)
     differential = wave.at("v(bl)", sense * NS) - wave.at("v(blb)", sense * NS)
@@ -131,6 +134,11 @@ class Sense:
 
     def resolve_ns(self, development_ns):
         return self.sense_ns + self.regeneration_ns * math.log(REFERENCE_V / (self.slew_v_per_ns * development_ns))
+
+
+def slowest(senses, development_ns):
+    """The polarity whose latch resolves last after a development of development_ns."""
+    return max(senses, key=lambda sense: sense.resolve_ns(development_ns))
 
 
 def fit(one, late, early):

@@ -1,43 +1,4 @@
 #!/bin/sh
 set -eu
-
-root=$(cd "$(dirname "$0")/.." && pwd)
-cd "$root"
-figure='^[A-Za-z_][A-Za-z0-9_.]* = '
-
-for file in rtl/march_bist.sv tb/bist_reset_tb.sv; do
-    if [ ! -f "$file" ]; then
-        echo "bist_reset: missing $file" >&2
-        exit 2
-    fi
-done
-
-if [ -n "${SIGNOFF_DIR:-}" ]; then
-    work=$SIGNOFF_DIR/bist_reset
-    mkdir -p "$work"
-else
-    work=$(mktemp -d)
-    trap 'rm -rf "$work"' EXIT
-fi
-
-if ! iverilog -g2012 -s bist_reset_tb -o "$work/bist_reset_tb.vvp" rtl/march_bist.sv tb/bist_reset_tb.sv; then
-    echo "bist_reset: compile failed" >&2
-    exit 2
-fi
-
-status=0
-vvp -n "$work/bist_reset_tb.vvp" >"$work/bist_reset_tb.log" 2>&1 || status=$?
-# diagnostics only, so that the figure below is the one line in name = number form
-grep -Ev "$figure" "$work/bist_reset_tb.log" || true
-
-if [ "$status" -ne 0 ]; then
-    echo "bist_reset: simulation exited with status $status" >&2
-    exit 2
-fi
-figures=$(grep -Ec "$figure" "$work/bist_reset_tb.log" || true)
-line=$(grep -E '^unknown_outputs = [0-9]+$' "$work/bist_reset_tb.log" || true)
-if [ "$figures" -ne 1 ] || [ -z "$line" ]; then
-    echo "bist_reset: no single unknown_outputs line in the simulation log" >&2
-    exit 2
-fi
-echo "$line"
+cd "$(dirname "$0")/.."
+exec sh tb/run.sh bist_reset bist_reset_tb unknown_outputs rtl/march_bist.sv tb/bist_reset_tb.sv

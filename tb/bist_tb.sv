@@ -166,29 +166,26 @@ module bist_tb;
     upset_bit = -1;
   endtask
 
+  // one mode: a good run, two stuck bits, an upset before the last element, and a rerun
+  task automatic run_mode(input string mode, input logic low_voltage, input realtime half,
+                          input int row1, input int column1, input logic value1,
+                          input int row2, input int column2, input logic value2, input int upset);
+    lvmode      = low_voltage;
+    half_period = half;
+    reset_bist();
+    run_march(mode, 1'b0, 0);
+    run_stuck(mode, row1, column1, value1);
+    run_stuck(mode, row2, column2, value2);
+    run_upset(mode, upset);
+    run_march({mode, ", rerun"}, 1'b0, 0);
+  endtask
+
   initial begin
     build_reference();
     #1 rst_n = 1'b0;
 
-    // 1.2 V mode at 200 MHz
-    lvmode      = 1'b0;
-    half_period = 2.5;
-    reset_bist();
-    run_march("1.2 V mode", 1'b0, 0);
-    run_stuck("1.2 V mode", 9, 6, 1'b1);
-    run_stuck("1.2 V mode", 2, 15, 1'b0);
-    run_upset("1.2 V mode", 8);
-    run_march("1.2 V mode, rerun", 1'b0, 0);
-
-    // 0.9 V mode at 50 MHz
-    lvmode      = 1'b1;
-    half_period = 10.0;
-    reset_bist();
-    run_march("0.9 V mode", 1'b0, 0);
-    run_stuck("0.9 V mode", 13, 0, 1'b0);
-    run_stuck("0.9 V mode", 4, 11, 1'b1);
-    run_upset("0.9 V mode", 1);
-    run_march("0.9 V mode, rerun", 1'b0, 0);
+    run_mode("1.2 V mode", 1'b0, 2.5, 9, 6, 1'b1, 2, 15, 1'b0, 8);
+    run_mode("0.9 V mode", 1'b1, 10.0, 13, 0, 1'b0, 4, 11, 1'b1, 1);
 
     $display("failures = %0d", failures);
     $finish(0);

@@ -46,6 +46,44 @@ def test_fit_keeps_the_slower_delay_without_regeneration():
     assert sense.sense_ns == pytest.approx(0.3700)
 
 
+def test_slowest_polarity_in_both_orders():
+    quick = blocks.Sense(False, 1.5, 0.30, 0.0)
+    slow = blocks.Sense(True, 1.2, 0.35, 0.0)
+    assert blocks.slowest([quick, slow], 0.2) is slow
+    assert blocks.slowest([slow, quick], 0.2) is slow
+
+
+def column_wave(one, differential_mv=250, sense_ns=0.4, flipped=True):
+    """A column read: WL up at 1 ns, SAE at 1.2 ns with the bitlines apart by differential_mv, Q at 1.2 + sense_ns."""
+    time = numpy.arange(0, 3.0001, 0.001) * NS
+    step = lambda at: numpy.where(time >= at * NS, VDD, 0.0)  # noqa: E731
+    falling = VDD - numpy.clip(time / NS - 1.0, 0, None) * differential_mv / 1000 / 0.2
+    q = step(1.2 + sense_ns) if flipped else numpy.zeros_like(time)
+    signals = {"v(vdd)": numpy.full_like(time, VDD), "v(wl)": step(1.0), "v(sae)": step(1.2),
+               "v(bl)": numpy.full_like(time, VDD) if one else falling,
+               "v(blb)": falling if one else numpy.full_like(time, VDD),
+               "v(q)": q if one else VDD - q}
+    return Waveform(time, signals)
+
+
+@pytest.mark.parametrize("one", [False, True])
+def test_column_read_known_answer(one):
+    read_ = blocks.read_figures(column_wave(one), one, 3.0, "test")
+    assert read_.differential_v == pytest.approx(0.25, abs=0.005)
+    assert read_.development_ns == pytest.approx(0.2, abs=0.002)
+    assert read_.sense_ns == pytest.approx(0.4, abs=0.002)
+
+
+def test_column_read_refuses_the_wrong_polarity():
+    with pytest.raises(MarginError):
+        blocks.read_figures(column_wave(True), False, 3.0, "test")
+
+
+def test_column_read_needs_an_output_edge():
+    with pytest.raises(MarginError):
+        blocks.read_figures(column_wave(True, flipped=False), True, 3.0, "test")
+
+
 def macro_wave(rise_ns, fall_ns, missing=False):
     """Two reads of the whole macro, Q rising rise_ns after the first clock edge and falling fall_ns after the second."""
     timeline = gen_benches.Timeline([("read", row, None) for row in macro.READS], "1v2")
