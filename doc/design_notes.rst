@@ -232,7 +232,7 @@ step to 2.25 ns the figure moved by at most 0.23 mV a sample at all five corners
 costs 1.8 s of CPU instead of 7.1 s.
 
 The write access ended before its word line rose at ss in the 0.9 V mode
------------------------------------------------------------------------
+------------------------------------------------------------------------
 
 The back-to-back bench showed, at ss and 0.81 V, wloff set 0.75 ns after WSTART, while WPULSE needed
 1.52 ns to reach timing_ctrl. Precharge then stayed on through the whole pulse, and the replica
@@ -589,3 +589,76 @@ selects the Sparse solver for itself. Its first BLB figure, 79 fF, was a measuri
 precharge returned between the two bitlines, the equaliser pulled BLB briefly below the first
 threshold, and the measure took that dip for the start of the discharge. Both BLB thresholds and
 the word line's are now taken only after their own current starts, which gave 29.1 fF.
+
+The latch delay of the model would not fit a regeneration term
+---------------------------------------------------------------
+
+The model bench first fitted the sense amplifier's delay from SAE to Q as an offset plus a
+regeneration time constant times the logarithm of the bitline differential, from two reads of the far
+column strobed at the slice's time and halfway through the bitline development. At tt in the 0.9 V
+mode, reading 0, the two reads gave 323 mV and 141 mV at SAE and delays of 0.793 ns and 0.791 ns, so
+the fit came out negative and the bench stopped. Above about 120 mV the StrongARM's delay is set by
+the discharge of its internal nodes and hardly by the differential. The fit now keeps a positive
+regeneration time only, and otherwise takes the slower of the two delays with no regeneration term.
+In the 1.2 V mode at tt it gave 1.6 ps of regeneration time.
+
+The whole-macro read of the model bench stopped in the 0.9 V mode
+------------------------------------------------------------------
+
+The model bench's whole-macro read in the 0.9 V mode, with the pattern benches' 0.2 ns maximum step,
+stopped on 'timestep too small' 5.8 ns after the clock edge of its second read at tt, while the
+output latch switched. Measured at tt on the same deck: a 0.15 ns step ran through in 63 s and gave
+3.017 ns, 0.12 ns gave 2.999 ns in 66 s and 0.1 ns gave 3.000 ns in 113 s, while trapezoidal
+integration at 0.2 ns ran through but gave 3.070 ns. The bench uses 0.12 ns in the 0.9 V mode and
+keeps 0.1 ns in the 1.2 V mode.
+
+The model bench over its CPU ceiling
+------------------------------------
+
+The plan allows the model bench about 2 CPU minutes a corner. It takes 2.6 to 2.8 minutes: about 50 s
+for the whole-macro read in the 1.2 V mode and 65 to 77 s in the 0.9 V mode, 8 s for each timing
+slice, four column reads of under a second each and a T_CRIT-RAW bisection of 6 to 7 s in each mode.
+A first whole-macro read timed both output edges after both phases of the dummy register with five
+reads and cost 82 s at tt in the 1.2 V mode. Two reads, the rising edge after one phase and the
+falling edge after the other, cost 52 s and gave the same longest access at tt (1.3889 ns), because
+the falling edge after the second phase is the slowest of the four. The whole-macro reads cannot be
+shortened further without the idle cycles that settle the control (one idle cycle instead of two moved
+the access by 2% in read_access). The excess stands in the CPU budget of signoff/pending.
+
+Vmin is set by the replica's reset
+----------------------------------
+
+The vmin bench at sf, nominal sample, passes at 0.81 V down to 0.72 V (P 3.66 ns against a T_CRIT of
+0.73 ns at 0.72 V) and fails at 0.69 V. The failure is not P against T_CRIT. At 0.72 V and 0 C the
+reset device of the replica column (0.40/0.13 um) barely overcomes the four joined cells' long
+pull-ups, so RQB stays near 0.4 V for several nanoseconds and clears only about 8 ns after RRST
+rises. At 0.69 V and 0.66 V RQB sticks at 0.45 to 0.49 V, the detector holds the pulse latch cleared,
+and the second write of the timing slice gets no WPULSE. The bench counts a step only when the replica
+ended the pulse, so 0.72 V is the figure. A wider reset device would move Vmin down; it is a stretch
+row and was left as it is.
+
+The first planted detector fault was not caught
+-----------------------------------------------
+
+The circuit fault that has to move a figure of the model was first the detector inverter of
+write_pulse_gen with its NMOS and PMOS widths swapped. It raised the detector's threshold, but at ss
+in the 1.2 V mode the reset slack of back_to_back_1v2_low only fell from 1.14 ns to 1.02 ns, still
+above its 1.0 ns limit, so no row caught it. The planted fault is now the detector drawn as the delay
+chain's long-channel inverter: the slack falls to 0.84 ns at ss, and the model's pulse at tt grows
+from 0.749 ns to 1.013 ns in the 1.2 V mode and from 1.521 ns to 1.874 ns in the 0.9 V mode.
+
+Icarus and the model
+--------------------
+
+The self-checking bench first forced one bit of the model's array stuck with force on dut.mem, which
+Icarus 13 refuses for a word of an unpacked array. The bench instead puts the bit back whenever its
+word changes, in the same time step as the write. The model first scheduled each read's output in a
+fork of an automatic task. Icarus 12, which is what Debian installs, stopped on an assertion in vvp
+there, so Q is now set by two transport assignments, unknown at the hold time and the word at the
+access time.
+
+The clock tree of the self-test over its fanout limit
+-----------------------------------------------------
+
+In the stock flow with clock buffers 100 um apart, the root buffer drove 16 leaf buffers against the
+Liberty fanout limit of 8. At 50 um the tree gains a level and every clock buffer drives 4.

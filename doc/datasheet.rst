@@ -1,0 +1,372 @@
+welltimed-sram datasheet
+========================
+
+welltimed-sram is a single-port static RAM of 16 words by 16 bits in IHP SG13G2, built from sg13_lv
+devices only. It serves as the scratchpad of an accelerator tile at 200 MHz from a 1.2 V supply and,
+with LVMODE high, at 50 MHz from 0.9 V. Every access starts on the rising clock edge and is timed
+inside the macro. The word-line pulse of a write is ended by a replica write-completion cell of four
+joined bitcells, so the pulse follows the critical write time of the array over process, supply and
+temperature. Each of the 16 columns is one data bit, with no column multiplexer.
+
+Figures below name their source: the extracted core (bitcell, array and replica column extracted
+by Magic, with a schematic periphery) in ngspice, the schematic alone, or the real-number model. The
+run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 30f4e5a.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - rising edge starts an access
+   * - CE
+     - input
+     - access enable, sampled at the rising edge; low leaves the macro idle
+   * - WE
+     - input
+     - 1 writes D to row A, 0 reads row A to Q, sampled at the rising edge
+   * - A[3:0]
+     - input
+     - row address, sampled at the rising edge
+   * - D[15:0]
+     - input
+     - write data, sampled at the rising edge
+   * - Q[15:0]
+     - output
+     - read data, valid the access time after the rising edge and held until the next read
+   * - LVMODE
+     - input
+     - 1 selects the timing of the 0.9 V range; static while the macro is clocked
+   * - VDD, VSS
+     - supply
+     - one supply for the array and the periphery
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - LVMODE
+     - VDD
+     - Clock
+     - Temperature
+   * - 1.2 V
+     - 0
+     - 1.08 to 1.32 V
+     - up to 200 MHz
+     - 0 to 85 C
+   * - 0.9 V
+     - 1
+     - 0.81 to 0.99 V
+     - up to 50 MHz
+     - 0 to 85 C
+
+Inputs are specified for a driver of 1 kohm with 50 ps edges from the same supply, and each Q for a
+load of 10 fF. The macro has no reset pin. From any power-up state, with CLK held low or high, the
+control reaches idle (precharge on, every word line low, write pulse low, replica reset) within
+20 ns, and the first access after that is correct.
+
+Operation
+---------
+
+A read raises the addressed word line and the replica word line together. The far cell develops a
+bitline differential until the sense enable, which follows the far end of the replica word line by
+one buffer in the 1.2 V mode and by two stages more in the 0.9 V mode. The StrongARM latch of each
+column resolves, and an SR latch drives Q, which holds the word until the next read. Precharge
+returns once the replica word line has fallen below 10% of VDD.
+
+A write turns on the write drivers and starts the pulse latch on the same edge. The replica's own
+write driver, enabled at the far end of WDEN, flips the replica cells after the slowest data
+column has started. When the replica's storage node crosses the detector threshold the pulse latch
+clears and the word line falls. Precharge and WDEN return only once the replica word line is low,
+and the replica is then reset until the next access. A backstop delay on the pulse's own level ends
+any pulse whose replica does not flip. CE low, or a clock stopped high or low, starts nothing.
+
+Timing of a read and a write at tt, 1.2 V and 25 C. The sketch is not to scale; the times on the
+right are in ns after the rising clock edge, at 50% of VDD, from the model bench at tt in the run of
+record (the edges of its timing slice, and Q from the model and from the whole-macro read)::
+
+   read
+   CLK      ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   WLEN     ________/~~~~~~~~~~~~~~~~~\______________    rises 0.67, falls 1.06
+   far WL   ___________/~~~~~~~~~~~~~~~~~\___________    rises 0.84
+   SAE      ______________________/~~~~~~~~~~~~~~~~~~    rises 1.03
+   Q        xxxxxxxxxxxxxxxxxxxxxxxxxxxx==============    valid 1.40 (model), 1.39 (extracted core)
+
+   write
+   CLK      ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   PCH_B    _______/~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____    rises 0.55, falls 2.05
+   WLEN     ________/~~~~~~~~~~~~~~~~~~~\____________    rises 0.60, falls 1.39
+   far WL   ___________/~~~~~~~~~~~~~~~~~~~\_________    P = 0.75
+   RQB      _______________/~~~~~~~~~~~~~~~~~~~~~~\__    0.24 after the replica word line
+
+Characteristics
+---------------
+
+Worst over the corners (tt, ss, ff, sf and fs, as in the operating conditions, with slow corners
+cold) and over 40 fixed-seed mismatch samples where a row asks for them, from the run of record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14 16 14
+
+   * - Characteristic
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Pattern read-back errors, 1.2 V mode at 200 MHz
+     - 0 bits
+     - 0
+     - every corner
+     - extracted core
+   * - Pattern read-back errors, 0.9 V mode at 50 MHz
+     - 0 bits
+     - 0
+     - every corner
+     - extracted core
+   * - Pattern read-back errors, 0.9 V mode at 50 MHz, 0.80 V (stretch)
+     - 0 bits
+     - 0
+     - tt
+     - extracted core
+   * - Read access at 1.08 V, 1.2 V mode
+     - at most 3.5 ns
+     - 2.196 ns
+     - ss, 0 C
+     - extracted core
+   * - Shortest P over worst T_CRIT-RAW, 1.2 V mode, 1.08 V
+     - at least 1.5
+     - 5.10 (ss), 5.05 (sf)
+     - 40 samples
+     - extracted core
+   * - Shortest P over worst T_CRIT-RAW, 0.9 V mode, 0.81 V
+     - at least 1.5
+     - 4.41 (ss), 4.36 (sf)
+     - 40 samples
+     - extracted core
+   * - Shortest generated pulse P, 1.2 V mode
+     - at least 0 ns
+     - 0.901 ns
+     - sf
+     - extracted core
+   * - Worst T_CRIT-RAW, 1.2 V mode
+     - at most 5 ns
+     - 0.225 ns
+     - ss
+     - extracted core
+   * - Shortest generated pulse P, 0.9 V mode
+     - at least 0 ns
+     - 2.096 ns
+     - sf
+     - extracted core
+   * - Worst T_CRIT-RAW, 0.9 V mode
+     - at most 20 ns
+     - 0.704 ns
+     - ss
+     - extracted core
+   * - VWL at 0.81 V, mean minus 3 sigma of 40 samples
+     - at least 80 mV
+     - 117.9 mV
+     - ss, 0 C
+     - extracted core
+   * - Bitline differential at sense enable, 1.2 V mode, worst of 40
+     - at least 100 mV
+     - 271.7 mV
+     - sf
+     - extracted core
+   * - Bitline differential at sense enable, 0.9 V mode, worst of 40
+     - at least 100 mV
+     - 184.1 mV
+     - sf
+     - extracted core
+   * - StrongARM offset, one sigma of 40 samples
+     - at most 12 mV
+     - 8.88 mV
+     - ff, 1.2 V mode
+     - schematic
+   * - Standby current, 0.9 V, 85 C
+     - at most 0.6 uA
+     - 0.209 uA
+     - tt
+     - extracted core
+   * - Standby current, 1.2 V, 85 C
+     - at most 1.5 uA
+     - 0.310 uA
+     - tt
+     - extracted core
+   * - Average current, 0.9 V mode at 50 MHz, reads and writes alternating
+     - at most 150 uA
+     - 112.2 uA
+     - tt
+     - extracted core
+   * - Model read access against the transistors, 1.2 V mode
+     - at most 10%
+     - 2.36%
+     - ff
+     - model and extracted core
+   * - Model read access against the transistors, 0.9 V mode
+     - at most 10%
+     - 2.84%
+     - fs
+     - model and extracted core
+   * - Minimum supply of a write, 0.9 V mode (stretch)
+     - at most 0.80 V
+     - 0.72 V
+     - sf
+     - extracted core
+   * - Bitline capacitance, BLB15 with its periphery
+     - at most 35 fF
+     - 29.1 fF
+     - tt
+     - extracted core
+   * - Word-line capacitance, WL15 across the array
+     - at most 40 fF
+     - 30.0 fF
+     - tt
+     - extracted core
+
+Write margin
+------------
+
+The generated pulse P is the 50% width of the word line at the far cell's gate. T_CRIT-RAW is the
+shortest such pulse after which a read one cycle later gives the right polarity with 100 mV of
+bitline differential at sense enable, bisected for both polarities on a slice of the far row and
+column driven at the edges of a timing slice of the control, pulse generator and replica. The dots
+are the 40 samples of each at ss and sf on the extracted core, and the open marks the model at the
+nominal sample of every corner (figure: doc/pulse_margin.png). The shortest P over the worst
+T_CRIT-RAW is printed above each group.
+
+.. image:: pulse_margin.png
+
+The minimum supply of a write in the 0.9 V mode, found by stepping the supply down at sf until the
+replica no longer ends a pulse longer than T_CRIT, is 0.72 V (P 3.66 ns against a T_CRIT of 0.73 ns at 0.72 V, nominal sample) (stretch goal 0.80 V). At
+0.69 V the replica's reset device no longer clears the joined cells between writes.
+
+Read access
+-----------
+
+Read access against supply, on the extracted core (whole-macro read of the far cell) and from the
+model, at the supply of each corner (figure: doc/read_access.png). The model stays within
+2.4% (1.2 V mode, ff) and 2.9% (0.9 V mode, fs) of the transistors at every corner in both modes.
+
+.. image:: read_access.png
+
+VWL
+---
+
+VWL is VDD minus the word-line voltage at which the cell flips, with both access devices swept, on
+the extracted bitcell at 0.81 V (figure: doc/vwl.png, 40 samples at each corner and temperature).
+
+.. image:: vwl.png
+
+Real-number model
+-----------------
+
+model/welltimed_sram.sv is a SystemVerilog model of the pins. It reads its timing from a parameter
+file, one set for each mode, that the model bench writes from block runs at one corner;
+model/typical.params holds the set of tt. The read access and the pulse come from these equations:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Equation
+   * - bitline differential at SAE
+     - dV = slew x (t_SAE - t_WL), with the slew of the far cell's read current into its bitline
+   * - latch delay
+     - t_sense + tau x ln(100 mV / dV)
+   * - read access
+     - t_WLEN + t_SAE + latch delay
+   * - generated pulse
+     - P = t_RWL + t_flip + t_loop - t_WL,write
+   * - pulse margin
+     - P / T_CRIT-RAW
+
+t_WLEN is the clock to WLEN, t_WL and t_SAE run from WLEN to the far word line and to SAE, t_RWL
+to the replica word line, t_flip from there to RQB at 50% and t_loop from RQB to the far word line
+falling. A read whose dV is below 100 mV returns an unknown word, and a write whose P is not longer
+than T_CRIT-RAW leaves the row unchanged. Q is unknown from t_WLEN + t_SAE after the clock edge until
+the access time.
+
+The model bench takes the edges from the write-margin bench's timing slice, the slew and the latch
+delay from two reads of the far column strobed at the slice's time and halfway through the
+development, and T_CRIT-RAW from the bisection, then runs the model in Icarus and a whole-macro read
+of the far cell on the same netlist.
+
+March self-test
+---------------
+
+rtl/march_bist.sv runs march C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over the
+16 words, once with data backgrounds 0000/FFFF and once with 5555/AAAA, 320 accesses back to back.
+It drives CE, WE, A and D from registers and compares each read word at the second edge after its
+read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the macro's CLK
+   * - rst_n
+     - input
+     - asynchronous reset, active low; every output is 0 in reset
+   * - start
+     - input
+     - starts a test while busy is low
+   * - ce, we, addr, wdata
+     - output
+     - to CE, WE, A and D of the macro; wdata carries the expected word during a read
+   * - rdata
+     - input
+     - from Q of the macro
+   * - busy
+     - output
+     - high while a test runs
+   * - done, pass, fail
+     - output
+     - set 324 cycles after start is taken and held until the next start
+   * - fail_addr
+     - output
+     - first failing address, valid while fail is high
+
+In the run of record the self-checking testbench found no failed check in either mode, with
+stuck bits and an upset of the last row caught and reported at their addresses, and the reset test
+left no output unknown. The stock OpenROAD flow of the kit routed the self-test at 200 MHz with no
+violation. With a 5% derate, OpenSTA on the routed design gave these slacks (the read data is taken
+3.5 ns after the clock edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty corner
+     - Setup slack
+     - Hold slack
+   * - slow, 1.08 V, 125 C
+     - 1.147 ns
+     - 0.256 ns
+   * - fast, 1.32 V, -40 C
+     - 1.361 ns
+     - 0.108 ns
+
+Layout
+------
+
+The bitcell tile is 3.18 by 3.315 um. The array steps it 16 by 16 with odd rows and columns mirrored
+(50.9 by 53.0 um), and the replica column holds the four joined cells, twelve held-off cells, a
+column of word-line load cells and the reset device (7.4 by 53.6 um). The periphery is not drawn.
+
+.. image:: layout.png
