@@ -10,7 +10,7 @@ temperature. Each of the 16 columns is one data bit, with no column multiplexer.
 
 Figures below name their source: the extracted core (bitcell, array and replica column extracted
 by Magic, with a schematic periphery) in ngspice, the schematic alone, or the real-number model. The
-run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 30f4e5a.
+run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit f806eb0.
 
 Pins
 ----

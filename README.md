@@ -30,14 +30,15 @@ written as a reference manual for integration, is doc/datasheet.rst.
 
 ## Results
 
-From the whole `signoff run` of `.ci/run` on a clean clone of commit 30f4e5a: SIGNOFF PASS for the
+From the whole `signoff run` of `.ci/run` on a clean clone of commit f806eb0: SIGNOFF PASS for the
 macro and for bitcell, array_16x16 and replica_column, with every row, the four pulse-margin goals
 and the three planted faults of the macro passing. Every bench but sa_offset simulates the extracted
 bitcell, array and replica column from Magic, with capacitance only, beside a periphery that is still
 a schematic with estimated wire loads; the Netlist column says which. signoff writes 'met on the
 schematic' for such a row because part of its circuit is not drawn. Worst is the worst value over
-the row's corners and samples, and Where says where it fell. The commits after 30f4e5a change no
-circuit, bench deck or limit.
+the row's corners and samples, and Where says where it fell. A run of commit 30f4e5a, before the
+two self-test scripts were merged into one runner and the model bench's measurements were split into
+tested functions, gave the same table to the last digit.
 
 The pulse-margin goals, the shortest generated pulse of 40 samples over the worst T_CRIT-RAW of 40,
 came out at 5.10 (1.2 V mode, ss), 5.05 (1.2 V mode, sf), 4.41 (0.9 V mode, ss) and 4.36 (0.9 V mode,
@@ -281,56 +282,56 @@ everything that failed stands in signoff/pending with its reason.
 
 ## Run time
 
-Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit 30f4e5a,
+Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit f806eb0,
 from the files of its run folder, with eight jobs on this machine's eight threads; each run is one
 ngspice, Icarus or OpenROAD process on one thread, so the time stands for its CPU. A run of a
 mismatch row is one sample.
 
 | Bench | Runs in a whole run | Seconds a run | Minutes in a whole run |
 |---|---|---|---|
-| active_0v9 | 1 | 273.9 | 4.6 |
-| back_to_back_0v9_high | 3 | 22.1 | 1.1 |
-| back_to_back_0v9_low | 3 | 23.1 | 1.2 |
-| back_to_back_1v2_high | 3 | 16.7 | 0.8 |
-| back_to_back_1v2_low | 3 | 17.2 | 0.9 |
-| backstop_0v9 | 3 | 21.7 | 1.1 |
-| backstop_1v2 | 3 | 14.2 | 0.7 |
+| active_0v9 | 1 | 286.8 | 4.8 |
+| back_to_back_0v9_high | 3 | 23.0 | 1.1 |
+| back_to_back_0v9_low | 3 | 24.3 | 1.2 |
+| back_to_back_1v2_high | 3 | 17.4 | 0.9 |
+| back_to_back_1v2_low | 3 | 16.8 | 0.8 |
+| backstop_0v9 | 3 | 22.1 | 1.1 |
+| backstop_1v2 | 3 | 14.7 | 0.7 |
 | bist | 1 | 0.1 | 0.0 |
-| bist_flow | 1 | 55.8 | 0.9 |
+| bist_flow | 1 | 56.5 | 0.9 |
 | bist_reset | 1 | 0.0 | 0.0 |
-| decoder | 2 | 98.3 | 3.3 |
-| hazard_0v9 | 3 | 121.1 | 6.1 |
-| hazard_1v2 | 3 | 95.9 | 4.8 |
-| line_caps | 1 | 76.1 | 1.3 |
-| model | 5 | 156.4 | 13.0 |
-| pattern_0v9 | 6 | 438.4 | 43.8 |
-| pattern_1v2 | 5 | 356.1 | 29.7 |
-| read_access | 10 | 100.0 | 16.7 |
-| read_margin_0v9 | 200 | 1.6 | 5.2 |
-| read_margin_1v2 | 200 | 1.6 | 5.2 |
-| sa_offset | 200 | 1.6 | 5.2 |
-| standby_0v9 | 1 | 57.1 | 1.0 |
-| standby_1v2 | 1 | 39.9 | 0.7 |
-| startup_flip | 1 | 63.4 | 1.1 |
-| startup_ramp | 1 | 98.2 | 1.6 |
-| startup_states_0v9 | 1 | 261.3 | 4.4 |
-| startup_states_1v2 | 2 | 214.2 | 7.1 |
-| vmin | 1 | 57.4 | 1.0 |
+| decoder | 2 | 98.8 | 3.3 |
+| hazard_0v9 | 3 | 123.9 | 6.2 |
+| hazard_1v2 | 3 | 100.3 | 5.0 |
+| line_caps | 1 | 79.7 | 1.3 |
+| model | 5 | 161.1 | 13.4 |
+| pattern_0v9 | 6 | 455.5 | 45.5 |
+| pattern_1v2 | 5 | 382.5 | 31.9 |
+| read_access | 10 | 101.2 | 16.9 |
+| read_margin_0v9 | 200 | 1.5 | 5.2 |
+| read_margin_1v2 | 200 | 1.5 | 5.1 |
+| sa_offset | 200 | 1.6 | 5.3 |
+| standby_0v9 | 1 | 57.4 | 1.0 |
+| standby_1v2 | 1 | 40.7 | 0.7 |
+| startup_flip | 1 | 66.1 | 1.1 |
+| startup_ramp | 1 | 105.6 | 1.8 |
+| startup_states_0v9 | 1 | 263.3 | 4.4 |
+| startup_states_1v2 | 2 | 218.2 | 7.3 |
+| vmin | 1 | 58.6 | 1.0 |
 | vwl | 400 | 0.2 | 1.3 |
-| write_margin_0v9 | 80 | 14.5 | 19.3 |
-| write_margin_1v2 | 80 | 12.0 | 16.0 |
-| total | | | 199 |
+| write_margin_0v9 | 80 | 14.2 | 19.0 |
+| write_margin_1v2 | 80 | 12.3 | 16.4 |
+| total | | | 205 |
 
 The three drawn blocks' configurations (DRC, LVS, extraction, their rows and the layout fault) took
-under a minute each, and the macro's three planted faults 35 s. The whole `.ci/run` took 29.0
-minutes of wall time and 203 CPU minutes (`/usr/bin/time`: 12,122 s user and 66 s system), against
-the 200 CPU minutes that a two-core CI machine allows. Earlier clean-clone runs of the same benches
-without the model, self-test, flow and Vmin benches took 206 and 208 CPU minutes (commits 8fb204d and
-1b337a1), so the run time of the heavy whole-macro benches moves by several percent with the load of
-the host: a pattern run took 356 s (1.2 V mode) and 438 s (0.9 V mode) here against 429 s and 503 s
-then, against the plan's 270 s. read_access costs 100 s against 60 s, and the model bench 156 s a
-corner against about 120 s, most of it in its two whole-macro reads. The design notes say what was
-tried, and signoff/pending keeps the budget open.
+under a minute each, and the macro's three planted faults 35 s. The whole `.ci/run` took 29.7
+minutes of wall time and 209 CPU minutes (`/usr/bin/time`: 12,483 s user and 64 s system), against
+the 200 CPU minutes that a two-core CI machine allows. The run of commit 30f4e5a, with the same
+benches, took 29.0 minutes and 203 CPU minutes, and earlier runs without the model, self-test, flow
+and Vmin benches took 206 and 208 (commits 8fb204d and 1b337a1), so the run time of the heavy
+whole-macro benches moves by several percent with the load of the host. The pattern runs and
+read_access stay well over the plan's 270 s and 60 s, and the model bench costs about 2.6 minutes a
+corner against about 2, most of it in its two whole-macro reads. The design notes say what was tried,
+and signoff/pending keeps the budget open.
 
 ## Repository
 
