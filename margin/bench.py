@@ -150,14 +150,18 @@ def critical_widths(mode, timing_result, cells, paths, settle, hint, longest=Non
     return critical, hint, runs
 
 
-def timing_slice(mode, cells, paths, extra=()):
-    """The timing slice's figures and its waveform."""
+def run_timing(mode, cells, paths, extra=()):
+    """One run of the timing slice: its plan and waveform."""
     folder, header, netlist_path = paths
     plan, saved, text = decks.timing(mode, cells, header, netlist_path, "timing.txt", extra)
     before = cpu_seconds()
     started, _ = ngspice.run(folder, "timing", text, ["timing.txt"])
     note(f"timing slice: {cpu_seconds() - before:.1f} s of CPU")
-    wave = waveform.read(folder / "timing.txt", saved, started, plan.stop * measure.NS)
+    return plan, waveform.read(folder / "timing.txt", saved, started, plan.stop * measure.NS)
+
+
+def timing_result(mode, cells, plan, wave):
+    """The timing slice's figures, which must leave a release order for the bisection slice."""
     result = measure.timing_figures(wave, plan, mode.period_ns, decks.driver_inputs(cells))
     note(f"timing slice: P {result.pulse_ns:.4f} ns (first write {result.first_pulse_ns:.4f} ns), "
          f"overlap {result.overlap_ns:.4f} ns, RBL lag {result.rbl_lag_ns:.4f} ns, WLEN {result.wlen_ns:.4f} ns, "
@@ -171,7 +175,13 @@ def timing_slice(mode, cells, paths, extra=()):
                           f"{timing.write_wden_fall:.4g} ns after the clock, before WLEN falls at "
                           f"{timing.write_wlen_fall:.4g} ns, so there is no release order for the bisection "
                           f"slice to follow (overlap {result.overlap_ns:.4g} ns)")
-    return plan, wave, result
+    return result
+
+
+def timing_slice(mode, cells, paths, extra=()):
+    """The timing slice's plan, waveform and figures."""
+    plan, wave = run_timing(mode, cells, paths, extra)
+    return plan, wave, timing_result(mode, cells, plan, wave)
 
 
 def write_margin(mode_name, settle=False):
@@ -184,7 +194,8 @@ def write_margin(mode_name, settle=False):
     paths = (folder, header, netlist_path)
 
     _, _, result = timing_slice(mode, cells, paths)
-    critical, _, runs = critical_widths(mode, result, cells, paths, settle, FIRST_GUESS[mode.name] * result.wlen_rise_ns)
+    hint = FIRST_GUESS[mode.name] * result.wlen_rise_ns
+    critical, _, runs = critical_widths(mode, result, cells, paths, settle, hint)
 
     name = "tcrit" if settle else "tcrit_raw"
     _, longest = worst.worst_polarity(critical)

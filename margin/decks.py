@@ -343,11 +343,16 @@ def line_drives(plan, pulse_ns, cells, delays):
             edges[1] = edges[0] + pulse_ns
         if edges and edges[0] < EDGE_NS:
             raise MarginError(f"the source of {node} would have to switch at {edges[0]:.4g} ns, before the run starts")
-        stage = netlist.driver(cells, "timing_ctrl", port)
-        params = " ".join(f"{key}={value}" for key, value in stage.params)
-        lines += driven(node, f"{node}_in", True, edges)
-        lines.append(f"Xdrive_{node} {node}_in {node} vdd 0 {stage.cell} {params}".rstrip())
+        lines += line_drive(cells, node, port, edges)
     return lines
+
+
+def line_drive(cells, node, port, edges):
+    """A bench source toggling at edges in ns into a copy of the output inverter of timing_ctrl on port."""
+    stage = netlist.driver(cells, "timing_ctrl", port)
+    params = " ".join(f"{key}={value}" for key, value in stage.params)
+    instance = f"Xdrive_{node} {node}_in {node} vdd 0 {stage.cell} {params}".rstrip()
+    return driven(node, f"{node}_in", True, edges) + [instance]
 
 
 DRIVES_SAVED = ["v(vdd)"] + [f"v({node})" for node in LINES]

@@ -3,7 +3,7 @@
 import dataclasses
 import os
 
-from . import MarginError, bench, decks, measure, netlist, ngspice, search, waveform, worst
+from . import MarginError, bench, decks, measure, netlist, search, worst
 
 NS = measure.NS
 STEP_V = 0.03
@@ -122,12 +122,8 @@ def step_mode(supply):
 
 def timing_slice(supply, cells, paths):
     """The timing slice at one supply: its plan, waveform and how the second write's pulse ended."""
-    folder, header, netlist_path = paths
     mode = step_mode(supply)
-    plan, saved, text = decks.timing(mode, cells, header, netlist_path, "timing.txt", extra=PULSE_SAVED)
-    before = bench.cpu_seconds()
-    started, _ = ngspice.run(folder, "timing", text, ["timing.txt"])
-    wave = waveform.read(folder / "timing.txt", saved, started, plan.stop * NS)
+    plan, wave = bench.run_timing(mode, cells, paths, PULSE_SAVED)
     vdd = measure.supply(wave)
     if abs(vdd - supply) > 1e-3:
         raise measure.MeasureError(f"the timing slice ran at {vdd:.4g} V, not {supply:.3f} V")
@@ -135,8 +131,7 @@ def timing_slice(supply, cells, paths):
     _, second, read = plan.edges
     ending = pulse_end(wave, second, read)
     wpulse = "none" if ending.wpulse_ns is None else f"{ending.wpulse_ns:.4f} ns"
-    bench.note(f"{supply:.3f} V timing slice: {bench.cpu_seconds() - before:.1f} s of CPU, WPULSE {wpulse}, "
-               f"ended by {ENDED[ending.by][0]}")
+    bench.note(f"{supply:.3f} V timing slice: WPULSE {wpulse}, ended by {ENDED[ending.by][0]}")
     return mode, plan, wave, ending
 
 
@@ -153,11 +148,10 @@ def one_step(supply, cells, paths, ratio):
         pulse = wave.width("v(wl)", vdd / 2, second * NS, read * NS) / NS
         return Step(supply, pulse or None, None, ending.by, "the generated pulses do not write the far cell"), ratio
 
-    result = measure.timing_figures(wave, plan, mode.period_ns, decks.driver_inputs(cells))
-    timing = result.timing
-    if min(timing.write_pch_fall, timing.write_wden_fall) < timing.write_wlen_fall:
-        raise MarginError(f"{supply:.3f} V, write 2: precharge resumes or WDEN falls before WLEN falls, so the "
-                          "bisection slice has no release order to follow")
+    try:
+        result = bench.timing_result(mode, cells, plan, wave)
+    except MarginError as error:
+        raise MarginError(f"{supply:.3f} V, {error}") from None
 
     try:
         critical, hint, _ = bench.critical_widths(mode, result, cells, paths, True, ratio * result.wlen_rise_ns,

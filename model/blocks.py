@@ -4,7 +4,7 @@ column with its sense amplifier."""
 import dataclasses
 import math
 
-from margin import MarginError, bench, decks, measure, netlist, ngspice, waveform
+from margin import MarginError, bench, decks, measure, ngspice, waveform
 
 NS = measure.NS
 # the model's sense amplifier delay is referred to this differential
@@ -81,10 +81,7 @@ def column_deck(mode, cells, result, one, strobe_ns, header_path, netlist_path, 
         if node == "wden":
             continue
         edges = [time - lead for time, lead in zip(wanted[node], leads[node]) if time < stop]
-        stage = netlist.driver(cells, "timing_ctrl", port)
-        params = " ".join(f"{key}={value}" for key, value in stage.params)
-        lines += decks.driven(node, f"{node}_in", True, edges)
-        lines.append(f"Xdrive_{node} {node}_in {node} vdd 0 {stage.cell} {params}".rstrip())
+        lines += decks.line_drive(cells, node, port, edges)
     lines += decks.held("wden", "wden", False) + decks.held("d", "d", False)
     lines += [""] + decks.far_row_and_column(cells, "d")
     lines += ["", "* other 15 units on the shared lines"] + decks.line_loads(cells, bisection=True)

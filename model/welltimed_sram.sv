@@ -127,7 +127,7 @@ module welltimed_sram (
             end else if (pulse_ns(mode) > tcrit_raw_ns[mode]) begin
                 mem[A] = D;
             end else begin
-                $display("welltimed_sram: %t: the pulse of %.4f ns is shorter than T_CRIT-RAW, row %0d kept",
+                $display("welltimed_sram: %t: the pulse of %.4f ns is not longer than T_CRIT-RAW, row %0d kept",
                          $realtime, pulse_ns(mode), A);
             end
         end else if (CE === 1'b1 && WE === 1'b0) begin
