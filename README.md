@@ -325,8 +325,9 @@ mismatch row is one sample.
 The three drawn blocks' configurations (DRC, LVS, extraction, their rows and the layout fault) took
 under a minute each, and the macro's three planted faults 35 s. The whole `.ci/run` took 29.7
 minutes of wall time and 209 CPU minutes (`/usr/bin/time`: 12,483 s user and 64 s system), against
-the 200 CPU minutes that a two-core CI machine allows. The run of commit 30f4e5a, with the same
-benches, took 29.0 minutes and 203 CPU minutes, and earlier runs without the model, self-test, flow
+the 200 CPU minutes that a two-core CI machine allows. The runs of commit 30f4e5a and of commit
+1f36478 (the slice code shared between the margin benches, decks unchanged), with the same benches
+and the same results table, took 29.0 and 30.8 minutes and 203 and 217 CPU minutes, and earlier runs without the model, self-test, flow
 and Vmin benches took 206 and 208 (commits 8fb204d and 1b337a1), so the run time of the heavy
 whole-macro benches moves by several percent with the load of the host. The pattern runs and
 read_access stay well over the plan's 270 s and 60 s, and the model bench costs about 2.6 minutes a
