@@ -150,7 +150,7 @@ def defined_start(supply):
         lines.append(f".ic v(xsram.xsa{bit}.hold)=0 v(xsram.xsa{bit}.hold_b)={high}")
     for register in REGISTERS + ["xctl.xtq"]:
         lines.append(f".ic v(xsram.{register}.s)={high}")
-    lines.append(f".ic v(xsram.xrep.rq)={high} v(xsram.RQB)=0")
+    lines.append(f".ic v(xsram.RQ)={high} v(xsram.RQB)=0")
     lines.append(f".ic v(xsram.xctl.act)=0 v(xsram.xctl.act_b)={high}")
     lines.append(f".ic v(xsram.xwpg.wpulse_b)={high} v(xsram.xwpg.pulse_int)=0")
     return lines
@@ -316,7 +316,7 @@ def startup(kind):
         timeline = Timeline(ops, mode, start_ns=20.0)
         supply_source = None
         body = sources(timeline, mode) + ["", "* power-up state: replica flipped, pulse latch set, row 7 selected",
-                                          ".ic v(xsram.xrep.rq)=0 v(xsram.RQB)={vdd}",
+                                          ".ic v(xsram.RQ)=0 v(xsram.RQB)={vdd}",
                                           ".ic v(xsram.xwpg.wpulse_b)=0 v(xsram.xwpg.pulse_int)={vdd} v(xsram.WPULSE)={vdd}",
                                           ".ic v(xsram.WL7)={vdd}"]
         title = "welltimed-sram startup_flip: full supply, replica flipped, WPULSE and one word line high"

@@ -175,7 +175,7 @@ Cq15 Q15 0 10f
 .ic v(xsram.xrd14.s)={vdd}
 .ic v(xsram.xrd15.s)={vdd}
 .ic v(xsram.xctl.xtq.s)={vdd}
-.ic v(xsram.xrep.rq)={vdd} v(xsram.RQB)=0
+.ic v(xsram.RQ)={vdd} v(xsram.RQB)=0
 .ic v(xsram.xctl.act)=0 v(xsram.xctl.act_b)={vdd}
 .ic v(xsram.xwpg.wpulse_b)={vdd} v(xsram.xwpg.pulse_int)=0
 

@@ -11,7 +11,7 @@ Rblb rblb_src rblb 1k
 Vwl rwl_src 0 PWL(0 0 2n 0 2.05n {vdd_low})
 Rwl rwl_src rwl 1k
 
-Xrep rwl rbl rblb rqb rrst vdd 0 replica_column
+Xrep rwl rbl rblb rq rqb rrst vdd 0 replica_column
 
 .control
 option num_threads=1

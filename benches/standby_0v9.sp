@@ -175,7 +175,7 @@ Cq15 Q15 0 10f
 .ic v(xsram.xrd14.s)={vdd_low}
 .ic v(xsram.xrd15.s)={vdd_low}
 .ic v(xsram.xctl.xtq.s)={vdd_low}
-.ic v(xsram.xrep.rq)={vdd_low} v(xsram.RQB)=0
+.ic v(xsram.RQ)={vdd_low} v(xsram.RQB)=0
 .ic v(xsram.xctl.act)=0 v(xsram.xctl.act_b)={vdd_low}
 .ic v(xsram.xwpg.wpulse_b)={vdd_low} v(xsram.xwpg.pulse_int)=0
 

@@ -72,7 +72,7 @@ Cq14 Q14 0 10f
 Cq15 Q15 0 10f
 
 * power-up state: replica flipped, pulse latch set, row 7 selected
-.ic v(xsram.xrep.rq)=0 v(xsram.RQB)={vdd}
+.ic v(xsram.RQ)=0 v(xsram.RQB)={vdd}
 .ic v(xsram.xwpg.wpulse_b)=0 v(xsram.xwpg.pulse_int)={vdd} v(xsram.WPULSE)={vdd}
 .ic v(xsram.WL7)={vdd}
 

@@ -53,14 +53,14 @@ def deck(mode):
               "Rlv lv_src lvmode 1k",
               f"Xload_clk clk 0 cparasitic c={CLOCK_LOAD}",
               ""]
-    lines += circuit("rrst")
+    lines += circuit()
 
     lines += ["",
               "* forced state; CE captured high, the far cell and Q holding 0",
               ".ic v(xctl.act)={f_act * supply} v(xctl.act_b)={(1 - f_act) * supply}",
               ".ic v(xctl.seen)={f_seen * supply} v(xctl.seen_b)={(1 - f_seen) * supply}",
               ".ic v(xwpg.pulse_int)={f_pulse * supply} v(xwpg.wpulse_b)={(1 - f_pulse) * supply}",
-              ".ic v(xrep.rq)={(1 - f_replica) * supply} v(rqb)={f_replica * supply}",
+              ".ic v(rq)={(1 - f_replica) * supply} v(rqb)={f_replica * supply}",
               ".ic v(xrwe.m)={f_weq * supply} v(xrwe.s)={(1 - f_weq) * supply}",
               ".ic v(xrce.m)={supply} v(xrce.s)=0",
               ".ic v(xfar.q)=0 v(xfar.qb)={supply} v(xsa.hold)=0 v(xsa.hold_b)={supply}"]

@@ -1,5 +1,5 @@
 * replica write-completion column
-.subckt replica_column RWL RBL RBLB RQB RRST VDD VSS
+.subckt replica_column RWL RBL RBLB RQ RQB RRST VDD VSS
 * replica word line loaded like a data word line, by a column of twelve cells
 Xl0 VDD VDD RWL VDD VSS bitcell
 Xl1 VDD VDD RWL VDD VSS bitcell

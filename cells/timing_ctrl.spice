@@ -1,5 +1,5 @@
 * self-timed access control
-.subckt timing_ctrl CLK CEQ WEQ LVMODE WPULSE RWLF PCH_B WLEN WDEN SAE WSTART RRST VDD VSS
+.subckt timing_ctrl CLK CEQ WEQ LVMODE WPULSE RDONE_B RWL_LOW PCH_B WLEN WDEN SAE WSTART RRST VDD VSS
 * dummy register toggling on every edge, so start tracks the input registers
 Xtq tq_b CLK tq VDD VSS input_reg
 Xtqi tq tq_b VDD VSS inv wn=0.60u wp=1.20u
@@ -15,7 +15,7 @@ Xst tq t3 tq_b t4 start_b VDD VSS aoi22 wn=1.00u wp=2.00u
 
 * access latch, set by start with CE in one gate, cleared by done
 Xce CEQ ceq_b VDD VSS inv
-Xa1 act_b start_b ceq_b act VDD VSS oai21 wn=1.00u wp=3.00u
+Xa1 act_b start_b ceq_b act VDD VSS oai21 wn=1.00u wp=4.00u
 Xa2 act done_b act_b VDD VSS nand2
 Xwi WEQ weq_b VDD VSS inv
 Xrd act weq_b rd_b VDD VSS nand2
@@ -32,10 +32,11 @@ Xrm rd lv_b r2 LVMODE sense_go_b VDD VSS aoi22
 
 * WLEN from the access latch on a read and a write alike, in one gate; a read holds it until the sense
 * delay, a write until WPULSE has come and gone, or until the window ends if no pulse has come
-Mwn_act wlen_b act wn1 VSS sg13_lv_nmos w=3.00u l=0.13u
-Mwn_rd wn1 weq_b wn2 VSS sg13_lv_nmos w=3.00u l=0.13u
-Mwn_sg wn2 sense_go_b VSS VSS sg13_lv_nmos w=3.00u l=0.13u
-Mwn_wr wn1 WEQ wn3 VSS sg13_lv_nmos w=3.00u l=0.13u
+Mwn_act wlen_b act wn1 VSS sg13_lv_nmos w=4.00u l=0.13u
+Mwn_rd wn1 weq_b wn2 VSS sg13_lv_nmos w=4.00u l=0.13u
+Mwn_sg wn2 sense_go_b VSS VSS sg13_lv_nmos w=4.00u l=0.13u
+Mwn_wr wn1 WEQ wn6 VSS sg13_lv_nmos w=3.00u l=0.13u
+Mwn_dk wn6 RDONE_B wn3 VSS sg13_lv_nmos w=4.00u l=0.13u
 Mwn_pu wn3 WPULSE VSS VSS sg13_lv_nmos w=3.00u l=0.13u
 Mwn_sn wn3 seen_b wn4 VSS sg13_lv_nmos w=3.00u l=0.13u
 Mwn_wl wn4 wr_late_b VSS VSS sg13_lv_nmos w=3.00u l=0.13u
@@ -47,7 +48,10 @@ Mwp_wr wlen_b WEQ wp1 VDD sg13_lv_pmos w=2.40u l=0.13u
 Mwp_sn wp2 seen_b wp1 VDD sg13_lv_pmos w=5.00u l=0.13u
 Mwp_wl wp2 wr_late_b wp1 VDD sg13_lv_pmos w=3.60u l=0.13u
 Mwp_pu wlen_b WPULSE wp2 VDD sg13_lv_pmos w=5.00u l=0.13u
-Xwlo wlen_b WLEN VDD VSS inv wn=3.00u wp=6.00u
+* a write also ends straight from the replica's completion, two gates before WLEN, and not through the
+* pulse latch and the stack above
+Mwp_dk wlen_b RDONE_B VDD VDD sg13_lv_pmos w=8.00u l=0.13u
+Xwlo wlen_b WLEN VDD VSS inv wn=4.00u wp=10.00u
 
 * pulse seen in this access, cleared while idle
 Xwpi WPULSE wpulse_b VDD VSS inv
@@ -69,21 +73,22 @@ Xsdm saed1 lv_b saed2 LVMODE saed_b VDD VSS aoi22
 Xsdi saed_b saed VDD VSS inv
 
 * write drivers and pulse start together with the word line
-Xwd wr_b WDEN VDD VSS inv wn=3.00u wp=6.00u
+Xwdn act WEQ done_b wden_b VDD VSS nand3 wn=1.50u wp=1.50u
+Xwd wden_b WDEN VDD VSS inv wn=3.00u wp=6.00u
 Xws wr_b WSTART VDD VSS inv wn=0.60u wp=1.20u
 
-* done once the far replica word line is low, after the sense delay or the write pulse
-Xf1 RWLF rwlf_low1 VDD VSS inv wn=0.60u wp=0.30u
-Xf2 rwlf_low1 rwlf_high VDD VSS inv
-Xf3 rwlf_high rwlf_low VDD VSS inv
 * write done once the pulse has ended, or the window has passed with no pulse
 Xwg seen_b wr_late_b WPULSE wdone VDD VSS aoi21
 Xdn rd saed wr wdone dn_b VDD VSS aoi22
 Xdni dn_b dn VDD VSS inv
-Xdone rwlf_low dn done_b VDD VSS nand2
+* done once the replica word line is low, after the sense delay, the write pulse, or at once when the
+* replica has flipped, which comes well before the pulse latch's own WPULSE
+Xrd1 RDONE_B rdone VDD VSS inv
+Xdone RWL_LOW dn rdone done_b VDD VSS oai21 wn=3.00u wp=3.00u
 
-* precharge released for the access as WDEN rises, replica reset while idle
-Xpc act pch VDD VSS inv wn=1.00u wp=2.00u
-Xpch pch PCH_B VDD VSS inv wn=3.00u wp=6.00u
-Xrr act RRST VDD VSS inv wn=0.60u wp=1.20u
+* precharge released for the access as WDEN rises, and back as soon as done, ahead of the access latch;
+* replica reset while idle
+Xpc act done_b pch VDD VSS nand2 wn=1.50u wp=3.00u
+Xpch pch PCH_B VDD VSS inv wn=8.00u wp=6.00u
+Xrr act RRST VDD VSS inv wn=1.20u wp=3.00u
 .ends timing_ctrl

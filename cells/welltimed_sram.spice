@@ -29,9 +29,9 @@ Xrd14 D14 CLK DQ14 VDD VSS input_reg
 Xrd15 D15 CLK DQ15 VDD VSS input_reg
 
 * control and self-timed write pulse
-Xctl CLK CEQ WEQ LVMODE WPULSE RWL PCH_B WLEN WDEN SAE WSTART RRST VDD VSS timing_ctrl
-Xwpg WSTART RRST LVMODE WLEN WDEN WPULSE RWL RBL RBLB RQB VDD VSS write_pulse_gen
-Xrep RWL RBL RBLB RQB RRST VDD VSS replica_column
+Xctl CLK CEQ WEQ LVMODE WPULSE RDONE_B RWL_LOW PCH_B WLEN WDEN SAE WSTART RRST VDD VSS timing_ctrl
+Xwpg WSTART RRST LVMODE WLEN WDEN WPULSE RDONE_B RWL_LOW RWL RBL RBLB RQ VDD VSS write_pulse_gen
+Xrep RWL RBL RBLB RQ RQB RRST VDD VSS replica_column
 
 * rows
 Xdec AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
@@ -74,4 +74,57 @@ Xsa12 BL12 BLB12 SAE Q12 VDD VSS sense_amp
 Xsa13 BL13 BLB13 SAE Q13 VDD VSS sense_amp
 Xsa14 BL14 BLB14 SAE Q14 VDD VSS sense_amp
 Xsa15 BL15 BLB15 SAE Q15 VDD VSS sense_amp
+
+
+* wire between blocks that are not drawn together, 0.21 fF a micrometre (the mean of the extracted array's
+* far BL and BLB) times the length read off the floorplan; the slices take their line loads from this list
+
+* clock pin across the 23 registers, 40 um
+Xwire_clk CLK VSS cparasitic c=8.40f
+
+* control corner to the row decoder, 8 um, and along the column strip to the replica's word-line driver, 62 um
+Xwire_wlen WLEN VSS cparasitic c=14.70f
+* control corner to the west end of the column strip, 8 um, and WDEN on from its east end to the replica, 3 um
+Xwire_pch_b PCH_B VSS cparasitic c=1.68f
+Xwire_wden WDEN VSS cparasitic c=2.31f
+Xwire_sae SAE VSS cparasitic c=1.68f
+
+* along the column strip between timing_ctrl and write_pulse_gen under the replica column, 62 um
+Xwire_wstart WSTART VSS cparasitic c=13.02f
+Xwire_wpulse WPULSE VSS cparasitic c=13.02f
+Xwire_rwl_low RWL_LOW VSS cparasitic c=13.02f
+* the same, and up the replica column, 54 um, to its reset device and to the detector at its north end
+Xwire_rrst RRST VSS cparasitic c=24.36f
+Xwire_rdone_b RDONE_B VSS cparasitic c=24.36f
+
+* the replica column to its word-line driver, precharge and driver below it, 3 um, and to the detector and
+* rq's reset device at its north end, 2 um
+Xwire_rwl RWL VSS cparasitic c=0.63f
+Xwire_rbl RBL VSS cparasitic c=0.63f
+Xwire_rblb RBLB VSS cparasitic c=0.63f
+Xwire_rq RQ VSS cparasitic c=0.42f
+
+* address registers to the predecoders, 10 um
+Xwire_aq0 AQ0 VSS cparasitic c=2.10f
+Xwire_aq1 AQ1 VSS cparasitic c=2.10f
+Xwire_aq2 AQ2 VSS cparasitic c=2.10f
+Xwire_aq3 AQ3 VSS cparasitic c=2.10f
+
+* data registers along the south edge of the column strip, 9.6 um to column 0 and a pitch of 3.18 um a column
+Xwire_dq0 DQ0 VSS cparasitic c=2.02f
+Xwire_dq1 DQ1 VSS cparasitic c=2.68f
+Xwire_dq2 DQ2 VSS cparasitic c=3.35f
+Xwire_dq3 DQ3 VSS cparasitic c=4.02f
+Xwire_dq4 DQ4 VSS cparasitic c=4.69f
+Xwire_dq5 DQ5 VSS cparasitic c=5.35f
+Xwire_dq6 DQ6 VSS cparasitic c=6.02f
+Xwire_dq7 DQ7 VSS cparasitic c=6.69f
+Xwire_dq8 DQ8 VSS cparasitic c=7.36f
+Xwire_dq9 DQ9 VSS cparasitic c=8.03f
+Xwire_dq10 DQ10 VSS cparasitic c=8.69f
+Xwire_dq11 DQ11 VSS cparasitic c=9.36f
+Xwire_dq12 DQ12 VSS cparasitic c=10.03f
+Xwire_dq13 DQ13 VSS cparasitic c=10.70f
+Xwire_dq14 DQ14 VSS cparasitic c=11.37f
+Xwire_dq15 DQ15 VSS cparasitic c=12.03f
 .ends welltimed_sram

@@ -1,5 +1,5 @@
 * self-timed write pulse, ended by the replica write-completion cell
-.subckt write_pulse_gen WSTART RRST LVMODE WLEN WDEN WPULSE RWL RBL RBLB RQB VDD VSS
+.subckt write_pulse_gen WSTART RRST LVMODE WLEN WDEN WPULSE RDONE_B RWL_LOW RWL RBL RBLB RQ VDD VSS
 * set on the rising edge of WSTART only, blocked while RRST is high
 Xrri RRST rrst_b VDD VSS inv wn=0.60u wp=1.20u
 * two long stages, so the set pulse outlasts the latch at 0.81 V; clear has priority if they overlap
@@ -11,15 +11,21 @@ Xsp WSTART ws3 rrst_b set_b VDD VSS nand3
 * pulse latch, cleared by level with priority over set; the replica's clear comes straight in, RRST and
 * the backstop through one gate
 Xl1 set_b wpulse_b pulse_int VDD VSS nand2 wn=1.00u wp=1.50u
-Xl2 pulse_int done_b hold_b wpulse_b VDD VSS nand3 wn=3.00u wp=2.40u
+Xl2 pulse_int RDONE_B hold_b wpulse_b VDD VSS nand3 wn=3.00u wp=2.40u
 Xh1 rrst_b bs_b hold VDD VSS nand2
 Xh2 hold hold_b VDD VSS inv
-Xo1 wpulse_b WPULSE VDD VSS inv wn=2.00u wp=2.40u
+Xo1 wpulse_b WPULSE VDD VSS inv wn=2.00u wp=4.00u
 
-* completion detector on the replica storage node, itself the latch's clear; a low threshold, so the
-* flip is seen early on the slow rise of RQB, and no margin stages, since the loop from RQB to the far
-* word line is already several times the cell's own flip at both supplies
-Xd1 RQB done_b VDD VSS inv wn=2.00u wp=0.60u
+* completion detector on rq, the node that the write pulls down through the access devices, so its edge
+* is sharp and a read, which leaves rq high, never trips it. Its threshold sits 0.05 to 0.2 V above the
+* cell's own trip point; the static write margin drives rq on through the trip point well within the loop
+* delay that follows. RDONE_B ends WLEN in timing_ctrl directly, across the macro, and clears the pulse
+* latch.
+Xd1 RQ rdone VDD VSS inv wn=0.40u wp=1.60u
+Xd2 rdone RDONE_B VDD VSS inv wn=4.00u wp=4.00u
+* rq pulled back up while RRST resets RQB, because the replica's long pull-ups alone take about 1 ns to
+* restore it
+Mrq RQ rrst_b VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 Xlv LVMODE lv_b VDD VSS inv
 
 * backstop, a delay on the pulse's own level, for a replica that never flips: about twice the longest
@@ -35,6 +41,8 @@ Xbs wpulse_copy bs_late bs_b VDD VSS nand2
 
 * replica word line, a copy of the row driver
 Xrwd VDD VDD WLEN RWL VDD VSS wl_driver
+* replica word line low, a low threshold so that precharge never meets an open word line
+Xrl RWL RWL_LOW VDD VSS inv wn=4.80u wp=2.40u
 
 * replica bitlines precharged while idle and pulled by the data columns' stack; WDEN is taken at its far
 * end and through two stages more, so RBL falls after the data bitlines at every corner and sample

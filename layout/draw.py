@@ -269,6 +269,7 @@ def draw_replica(tile, gap=1000, loads=12, offs=12, replicas=4):
     label(cell, "Metal2", "RBL", column_a + 1335, row_y(0, 1500))
     label(cell, "Metal2", "RBLB", column_a - 1335, row_y(0, 1500))
     label(cell, "Metal4", "RQB", column_a - 765, origin_y + 200)
+    label(cell, "Metal4", "RQ", column_a + 765, max(node_y))
     label(cell, "Metal1", "RRST", origin_x + 405, origin_y + 1200)
     label(cell, "Metal1", "VDD", 0, row_y(0, TOP))
     label(cell, "Metal1", "VSS", 0, row_y(0, BOTTOM))

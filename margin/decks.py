@@ -9,8 +9,6 @@ COLUMNS = 16
 ROWS = 16
 REGISTERS = 22
 SLICE_REGISTERS = 3
-# 16 pitches of 2.6 um at 0.45 fF a pitch
-WIRE = "7.2f"
 Q_LOAD = "10f"
 
 
@@ -116,8 +114,21 @@ def line_loads(cells, bisection):
             if node == "wlen":
                 widths = merged(widths, netlist.gate_load(cells, "write_pulse_gen", "WLEN"))
         lines += lumped(f"load_{node}", node, widths)
-        lines.append(f"Xwire_{node} {node} 0 cparasitic c={WIRE}")
-    return lines
+    return lines + wire_loads(LINES)
+
+
+def wire_loads(nets, nodes=None):
+    """The top level's wire on each named line, as a kit capacitor on the slice's node of that name."""
+    wire = netlist.top_wire()
+    missing = [net for net in nets if net not in wire]
+    if missing:
+        raise MarginError(f"the top level has no wire on {', '.join(missing)}")
+    nodes = nodes or {}
+    return [f"Xwire_{net} {nodes.get(net, net)} 0 cparasitic c={wire[net] * 1e15:.4g}f" for net in nets]
+
+
+# lines of the pulse generator and the replica that the slices hold, and the far column's data
+REPLICA_LINES = ("wstart", "wpulse", "rwl_low", "rrst", "rdone_b", "rwl", "rbl", "rblb", "rq")
 
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -275,20 +286,22 @@ def timing(mode, cells, header_path, netlist_path, output, extra=()):
     lines += held("lv", "lvmode", mode.lvmode)
     lines += ["", "* clock pins of the registers outside the slice, and the clock wire"]
     lines += lumped("load_clk", "clk", scaled(netlist.gate_load(cells, "input_reg", "CLK"), REGISTERS - SLICE_REGISTERS))
-    lines += [f"Xwire_clk clk 0 cparasitic c={WIRE}"]
+    lines += wire_loads(["clk"])
     lines += ["", "* registers of CE, WE and the far column's D",
               "Xrce ce clk ceq vdd 0 input_reg", "Xrwe we clk weq vdd 0 input_reg", "Xrd d clk dq vdd 0 input_reg"]
     lines += ["", "* control, pulse generator and replica",
-              "Xctl clk ceq weq lvmode wpulse rwl pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
-              "Xwpg wstart rrst lvmode wlen wden wpulse rwl rbl rblb rqb vdd 0 write_pulse_gen",
-              "Xrep rwl rbl rblb rqb rrst vdd 0 replica_column"]
+              "Xctl clk ceq weq lvmode wpulse rdone_b rwl_low pch_b wlen wden sae wstart rrst vdd 0 timing_ctrl",
+              "Xwpg wstart rrst lvmode wlen wden wpulse rdone_b rwl_low rwl rbl rblb rq vdd 0 write_pulse_gen",
+              "Xrep rwl rbl rblb rq rqb rrst vdd 0 replica_column"]
     lines += [""] + far_row_and_column(cells, "dq")
     lines += ["", "* other 15 units on the shared lines"] + line_loads(cells, bisection=False)
+    lines += ["", "* wire of the pulse generator's lines and of the far column's data"]
+    lines += wire_loads(REPLICA_LINES) + wire_loads(["dq15"], {"dq15": "dq"})
     lines += ["", "* far cell and latch hold 0, the column 1"] + initial_state(False, True, False)
     # the operating point can leave the access latch set, so the control starts idle after an access,
     # with the pulse latch clear and the replica reset
     lines += [".ic v(xctl.act)=0 v(xctl.act_b)={supply}",
-              ".ic v(xwpg.pulse_int)=0 v(xwpg.wpulse_b)={supply} v(rqb)=0"]
+              ".ic v(xwpg.pulse_int)=0 v(xwpg.wpulse_b)={supply} v(rqb)=0 v(rq)={supply}"]
     lines += ["", ngspice.control(saved, output, plan.stop, mode.max_step_ns, TIMING_STEP_LIMIT), ".end", ""]
     return plan, saved, "\n".join(lines)
 
@@ -351,7 +364,8 @@ def line_drive(cells, node, port, edges):
     """A bench source toggling at edges in ns into a copy of the output inverter of timing_ctrl on port."""
     stage = netlist.driver(cells, "timing_ctrl", port)
     params = " ".join(f"{key}={value}" for key, value in stage.params)
-    instance = f"Xdrive_{node} {node}_in {node} vdd 0 {stage.cell} {params}".rstrip()
+    inputs = " ".join(stage.nodes(f"{node}_in"))
+    instance = f"Xdrive_{node} {inputs} {node} vdd 0 {stage.cell} {params}".rstrip()
     return driven(node, f"{node}_in", True, edges) + [instance]
 
 

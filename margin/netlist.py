@@ -2,11 +2,15 @@
 
 import dataclasses
 import re
+from pathlib import Path
 
 from . import MarginError
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
+
+
+TOP = Path(__file__).resolve().parent.parent / "cells" / "welltimed_sram.spice"
 
 
 class NetlistError(MarginError):
@@ -165,21 +169,56 @@ def gate_load(subckts, cell, port):
 
 @dataclasses.dataclass(frozen=True)
 class Driver:
-    """An inverter of the gate library that drives a port, with its input net and parameters."""
+    """The output stage of a cell on a port: an inverter of the gate library, or a NOR2 whose other input is
+    a port of the cell, which a copy holds low. input is the net that the copy's source drives."""
 
     cell: str
     input: str
     params: tuple
+    low_inputs: tuple = ()
+
+    def nodes(self, driven):
+        """Input nodes of a copy, in the gate's order, with driven on the input and the held ones low."""
+        return ["0" if index in self.low_inputs else driven for index in range(1 if self.cell == "inv" else 2)]
 
 
 def driver(subckts, cell, port):
-    """The inverter instance of a cell whose output is the port."""
+    """The output stage of a cell that drives the port."""
     if cell not in subckts:
         raise NetlistError(f"the netlist has no subcircuit {cell}")
     port = port.lower()
-    found = [instance for instance in subckts[cell].instances
-             if instance.cell == "inv" and len(instance.nodes) == 4 and instance.nodes[1] == port]
+    ports = subckts[cell].ports
+    found = []
+    for instance in subckts[cell].instances:
+        if instance.cell == "inv" and len(instance.nodes) == 4 and instance.nodes[1] == port:
+            found.append(Driver("inv", instance.nodes[0], tuple(sorted(instance.params.items()))))
+        elif instance.cell == "nor2" and len(instance.nodes) == 5 and instance.nodes[2] == port:
+            held = tuple(index for index in (0, 1) if instance.nodes[index] in ports)
+            inner = [instance.nodes[index] for index in (0, 1) if index not in held]
+            if len(held) != 1 or len(inner) != 1:
+                raise NetlistError(f"{port} of {cell} comes from a NOR2 without exactly one inner input, so the "
+                                   "bisection slice cannot copy its driver")
+            found.append(Driver("nor2", inner[0], tuple(sorted(instance.params.items())), held))
     if len(found) != 1:
         raise NetlistError(f"{port} of {cell} is driven by {len(found)} inverters, so the bisection slice cannot copy its driver")
-    instance = found[0]
-    return Driver("inv", instance.nodes[0], tuple(sorted(instance.params.items())))
+    return found[0]
+
+
+def top_wire(path=TOP):
+    """Farads of estimated wire on each line of the top level, from its kit capacitors, by lower-case net."""
+    try:
+        subckts = parse(Path(path).read_text())
+    except OSError as error:
+        raise NetlistError(f"cannot read the top level {path}: {error}") from None
+    if "welltimed_sram" not in subckts:
+        raise NetlistError(f"{path} has no subcircuit welltimed_sram")
+    wire = {}
+    for instance in subckts["welltimed_sram"].instances:
+        if instance.cell != "cparasitic":
+            continue
+        if len(instance.nodes) != 2 or instance.nodes[1] != "vss" or "c" not in instance.params:
+            raise NetlistError(f"wire {instance.name} of the top level is not a capacitor from a line to VSS")
+        wire[instance.nodes[0]] = wire.get(instance.nodes[0], 0.0) + number(instance.params["c"])
+    if not wire:
+        raise NetlistError(f"the top level {path} carries no wire")
+    return wire

@@ -15,8 +15,8 @@ READ_WINDOW = 0.5
 # a write that needs more than three times the generated WLEN pulse is taken as no write at all
 LONGEST = 3.0
 
-PULSE_SAVED = ["v(wpulse)", "v(rqb)", "v(xwpg.done_b)", "v(xwpg.bs_b)", "v(rrst)"]
-PULSE_NETS = ("done_b", "bs_b")
+PULSE_SAVED = ["v(wpulse)", "v(rqb)", "v(rdone_b)", "v(xwpg.bs_b)", "v(rrst)"]
+PULSE_NETS = ("rdone_b", "bs_b")
 
 # who ended the word-line pulse, and why a pulse that the replica did not end fails
 ENDED = {
@@ -95,7 +95,7 @@ class PulseEnd:
 def pulse_end(wave, start, end):
     """Which circuit ended WPULSE in the write between two times in ns.
 
-    The replica ends it when RQB crosses the detector's threshold (its output done_b falls) before WPULSE falls,
+    The replica ends it when rq crosses the detector's threshold (RDONE_B falls) before WPULSE falls,
     the backstop when bs_b falls first, and the access reset when RRST rises first.
     """
     half = measure.supply(wave) / 2
@@ -107,7 +107,7 @@ def pulse_end(wave, start, end):
     if fall is None:
         return PulseEnd("late", None, rqb)
 
-    clears = {"replica": wave.crossing("v(xwpg.done_b)", half, "fall", rise, fall),
+    clears = {"replica": wave.crossing("v(rdone_b)", half, "fall", rise, fall),
               "backstop": wave.crossing("v(xwpg.bs_b)", half, "fall", rise, fall),
               "reset": wave.crossing("v(rrst)", half, "rise", rise, fall)}
     came = {name: time for name, time in clears.items() if time is not None}

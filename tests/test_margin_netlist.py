@@ -28,14 +28,21 @@ def test_gate_load_keeps_lengths_apart():
 
 
 def test_gate_load_reads_instances_renamed_by_signoff():
-    assert microns(netlist.gate_load(CELLS, "control", "CLK")) == {("sg13_lv_nmos", 0.13): 0.7,
-                                                                   ("sg13_lv_pmos", 0.13): 1.4}
+    assert microns(netlist.gate_load(CELLS, "control", "CLK")) == {("sg13_lv_nmos", 0.13): 1.0,
+                                                                   ("sg13_lv_pmos", 0.13): 2.0}
 
 
 def test_driver_is_the_inverter_on_the_port():
     stage = netlist.driver(CELLS, "control", "PCH_B")
     assert stage.input == "p1"
     assert dict(stage.params) == {"wn": "2.50u", "wp": "5.00u"}
+
+
+def test_driver_may_be_a_nor_with_its_port_input_held_low():
+    stage = netlist.driver(CELLS, "control", "WLEN")
+    assert stage.input == "w1"
+    assert stage.nodes("wlen_in") == ["0", "wlen_in"]
+    assert dict(stage.params) == {"wn": "1.00u", "wp": "4.00u"}
 
 
 def test_a_port_without_an_inverter_driver_fails():

@@ -69,7 +69,7 @@ def pulse_wave(wpulse, done_b=(), bs_b=(), rrst=(), rqb=0.0):
     """WPULSE and the three clears of its latch, with edges in ns."""
     time = numpy.arange(0.0, 20.0005, 0.005)
     signals = {"v(vdd)": numpy.full_like(time, synthetic.VDD), "v(wpulse)": synthetic.square(time, wpulse),
-               "v(xwpg.done_b)": synthetic.square(time, done_b, start_high=True),
+               "v(rdone_b)": synthetic.square(time, done_b, start_high=True),
                "v(xwpg.bs_b)": synthetic.square(time, bs_b, start_high=True),
                "v(rrst)": synthetic.square(time, rrst), "v(rqb)": numpy.full_like(time, rqb)}
     return waveform.Waveform(time * measure.NS, signals)
