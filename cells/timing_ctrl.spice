@@ -50,8 +50,8 @@ Mwp_wl wp2 wr_late_b wp1 VDD sg13_lv_pmos w=3.60u l=0.13u
 Mwp_pu wlen_b WPULSE wp2 VDD sg13_lv_pmos w=5.00u l=0.13u
 * a write also ends straight from the replica's completion, two gates before WLEN, and not through the
 * pulse latch and the stack above
-Mwp_dk wlen_b RDONE_B VDD VDD sg13_lv_pmos w=8.00u l=0.13u
-Xwlo wlen_b WLEN VDD VSS inv wn=4.00u wp=10.00u
+Mwp_dk wlen_b RDONE_B VDD VDD sg13_lv_pmos w=12.00u l=0.13u
+Xwlo wlen_b WLEN VDD VSS inv wn=6.00u wp=10.00u
 
 * pulse seen in this access, cleared while idle
 Xwpi WPULSE wpulse_b VDD VSS inv

@@ -21,8 +21,8 @@ Xo1 wpulse_b WPULSE VDD VSS inv wn=2.00u wp=4.00u
 * cell's own trip point; the static write margin drives rq on through the trip point well within the loop
 * delay that follows. RDONE_B ends WLEN in timing_ctrl directly, across the macro, and clears the pulse
 * latch.
-Xd1 RQ rdone VDD VSS inv wn=0.40u wp=1.60u
-Xd2 rdone RDONE_B VDD VSS inv wn=4.00u wp=4.00u
+Xd1 RQ rdone VDD VSS inv wn=0.50u wp=2.00u
+Xd2 rdone RDONE_B VDD VSS inv wn=5.00u wp=3.00u
 * rq pulled back up while RRST resets RQB, because the replica's long pull-ups alone take about 1 ns to
 * restore it
 Mrq RQ rrst_b VDD VDD sg13_lv_pmos w=0.50u l=0.13u
