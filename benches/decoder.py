@@ -1,109 +1,208 @@
 #!/usr/bin/env python3
-"""Types out benches/decoder.sp: the row decoder stepped through all 16 addresses from
-its input registers, with WLEN pulsed once a cycle and the array as the word-line load."""
+"""Types out the decks of the drawn row decoder and word-line driver. Each word line is loaded by the
+extracted array's capacitance on it and the gates of its 32 access devices, so the decks are generated
+again whenever the array changes."""
 import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from margin import decks, netlist  # noqa: E402
 
 ROWS = 16
-COLUMNS = 16
 PERIOD_NS = 5.0
 EDGE_NS = 0.05
+FIRST_RISE_NS = PERIOD_NS / 2
 # WLEN leads the real control by about 0.3 ns, so a late address shows as a glitch
 WLEN_DELAY_NS = 0.4
 WLEN_WIDTH_NS = 1.5
-# 16 pitches of 2.6 um at 0.45 fF a pitch
-WLEN_WIRE = "7.2f"
+FAR = ROWS - 1
+EDGE = f"{EDGE_NS * 1000:.0f}p"
 
 
-def checkerboard(row, column):
-    return (row + column) % 2
+def word_line_loads():
+    """Wire of each word line in the extracted array, coupling counted to ground, and the access gates."""
+    cells = netlist.parse(netlist.read_extracted(ROOT / "build" / "extracted", ("array_16x16",)))
+    wires = [netlist.net_capacitance(cells, "array_16x16", f"WL{row}") for row in range(ROWS)]
+    gates = [netlist.gate_load(cells, "array_16x16", f"WL{row}") for row in range(ROWS)]
+    return wires, gates
 
 
-def deck():
-    first_rise = PERIOD_NS / 2
-    stop = first_rise + ROWS * PERIOD_NS
-    lines = ["welltimed-sram decoder: every address once, one word line high and the rest low",
+def load_lines(row, node, wires, gates):
+    return decks.lumped(f"gates_wl{row}_", node, gates[row]) + [
+        f"Xwire_wl{row} {node} 0 cparasitic c={wires[row] * 1e15:.4g}f"]
+
+
+def stepped_sources(registered):
+    """Clock, binary address count and WLEN through 1 kohm. Without registers, the address pins switch
+    at the clock edge itself, which is the register's capture with no delay to its output."""
+    lines = []
+    if registered:
+        lines += [f"Vclk clk_src 0 PULSE(0 {{vdd}} {FIRST_RISE_NS}n {EDGE} {EDGE} "
+                  f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
+                  "Rclk clk_src CLK 1k"]
+    for bit in range(4):
+        span = PERIOD_NS * 2 ** bit
+        start = span if registered else FIRST_RISE_NS + span - EDGE_NS / 2
+        node = f"A{bit}" if registered else f"AQ{bit}"
+        lines.append(f"Va{bit} a{bit}_src 0 PULSE(0 {{vdd}} {start}n {EDGE} {EDGE} {span - EDGE_NS}n {2 * span}n)")
+        lines.append(f"Ra{bit} a{bit}_src {node} 1k")
+    lines.append(f"Vwlen wlen_src 0 PULSE(0 {{vdd}} {FIRST_RISE_NS + WLEN_DELAY_NS}n {EDGE} {EDGE} "
+                 f"{WLEN_WIDTH_NS}n {PERIOD_NS}n)")
+    lines.append("Rwlen wlen_src WLEN 1k")
+    lines.append("* WLEN's wire up the decoder is in its extraction")
+    return lines
+
+
+def fault_count(word_lines):
+    """Peaks of every word line in every cycle, each measure checked."""
+    numbers = " ".join(str(row) for row in range(ROWS))
+    return [".control",
+            "option num_threads=1",
+            f"save v(vdd) {word_lines}",
+            f"tran 0.1n {FIRST_RISE_NS + ROWS * PERIOD_NS:.3f}n",
+            "let supply = v(vdd)[0]",
+            "",
+            "* each cycle runs from its clock edge to the next",
+            "let faults = 0",
+            f"foreach cycle {numbers}",
+            f"  let window_start = ({FIRST_RISE_NS} + $cycle * {PERIOD_NS}) * 1e-9",
+            f"  let window_end = window_start + {PERIOD_NS}e-9",
+            f"  foreach row {numbers}",
+            "    let peak = -1",
+            "    meas tran peak max v(WL$row) from=$&window_start to=$&window_end",
+            "    if peak < -0.5",
+            "      echo \"decoder: no peak of WL$row in cycle $cycle\"",
+            "      quit 1",
+            "    end",
+            "    if $row = $cycle",
+            "      if peak < 0.5 * supply",
+            "        let faults = faults + 1",
+            "        echo \"decoder: address $cycle, WL$row peaks at $&peak\"",
+            "      end",
+            "    else",
+            "      if peak > 0.1 * supply",
+            "        let faults = faults + 1",
+            "        echo \"decoder: address $cycle, WL$row peaks at $&peak\"",
+            "      end",
+            "    end",
+            "  end",
+            "end",
+            "echo \"faults = $&faults\"",
+            "quit 0",
+            ".endc",
+            ".end"]
+
+
+def decoder_deck(registered, wires, gates):
+    word_lines = " ".join(f"WL{row}" for row in range(ROWS))
+    if registered:
+        title = ["welltimed-sram decoder: every address once from the input registers, one word line high "
+                 "and the rest low"]
+    else:
+        title = ["welltimed-sram row_decode: every address once on the decoder alone, one word line high "
+                 "and the rest low"]
+    lines = title + ["* generated by benches/decoder.py",
+                     ".option klu noopiter",
+                     "",
+                     "Vdd vdd 0 {vdd}",
+                     ""]
+    if registered:
+        lines.append("* clock, binary address count and WLEN through 1 kohm, 50 ps edges")
+    else:
+        lines.append("* address count and WLEN through 1 kohm, 50 ps edges")
+    lines += stepped_sources(registered)
+    lines.append("")
+
+    if registered:
+        lines.append("* address registers and decoder")
+        for bit in range(4):
+            lines.append(f"Xra{bit} A{bit} CLK AQ{bit} vdd 0 input_reg")
+    lines.append(f"Xdec AQ0 AQ1 AQ2 AQ3 WLEN {word_lines} vdd 0 row_decoder")
+    lines.append("")
+    lines.append("* each word line: the extracted array's wire and its access gates")
+    for row in range(ROWS):
+        lines += load_lines(row, f"WL{row}", wires, gates)
+    lines.append("")
+    if registered:
+        lines.append("* defined start: registers hold address 0")
+        lines.append(".ic " + " ".join(f"v(xra{bit}.s)={{vdd}}" for bit in range(4)))
+        lines.append("")
+    return "\n".join(lines + fault_count(word_lines)) + "\n"
+
+
+def rise_delay(bench, output):
+    """One WLEN pulse; WLEN at 50% at its pin to the word line at 50%, checked."""
+    return [".control",
+            "option num_threads=1",
+            f"save v(vdd) v(WLEN) v({output})",
+            "tran 5p 5n",
+            "let half = 0.5 * v(vdd)[0]",
+            "let t_wlen = -1",
+            "let t_wl = -1",
+            "meas tran t_wlen when v(WLEN)=$&half rise=1",
+            f"meas tran t_wl when v({output})=$&half rise=1",
+            "if (t_wlen < 0) | (t_wl < 0)",
+            f"  echo \"{bench}: no rise of WLEN or {output} through 50%\"",
+            "  quit 1",
+            "end",
+            "let delay_ns = (t_wl - t_wlen) * 1e9",
+            "echo \"delay_ns = $&delay_ns\"",
+            "quit 0",
+            ".endc",
+            ".end"]
+
+
+WLEN_PULSE = ["Vwlen wlen_src 0 PWL(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)", "Rwlen wlen_src WLEN 1k"]
+
+
+def wl_rise_deck(wires, gates):
+    # the heaviest word line of the array
+    row = max(range(ROWS), key=lambda index: wires[index])
+    lines = ["welltimed-sram wl_rise: one word-line driver into the heaviest word line of the array",
              "* generated by benches/decoder.py",
-             ".option klu noopiter",
              "",
              "Vdd vdd 0 {vdd}",
              "",
-             "* clock, binary address count and WLEN through 1 kohm, 50 ps edges",
-             f"Vclk clk_src 0 PULSE(0 {{vdd}} {first_rise}n {EDGE_NS * 1000:.0f}p {EDGE_NS * 1000:.0f}p "
-             f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
-             "Rclk clk_src CLK 1k"]
-    for bit in range(4):
-        span = PERIOD_NS * 2 ** bit
-        lines.append(f"Va{bit} a{bit}_src 0 PULSE(0 {{vdd}} {span}n {EDGE_NS * 1000:.0f}p "
-                     f"{EDGE_NS * 1000:.0f}p {span - EDGE_NS}n {2 * span}n)")
-        lines.append(f"Ra{bit} a{bit}_src A{bit} 1k")
-    lines.append(f"Vwlen wlen_src 0 PULSE(0 {{vdd}} {first_rise + WLEN_DELAY_NS}n "
-                 f"{EDGE_NS * 1000:.0f}p {EDGE_NS * 1000:.0f}p {WLEN_WIDTH_NS}n {PERIOD_NS}n)")
-    lines.append("Rwlen wlen_src WLEN 1k")
-    lines.append(f"Xcwlen WLEN 0 cparasitic c={WLEN_WIRE}")
-    lines.append("")
+             "* both predecode lines high, WLEN through 1 kohm with 50 ps edges",
+             *WLEN_PULSE,
+             "Xdrv vdd vdd WLEN WL vdd 0 wl_driver",
+             "",
+             f"* WL{row}: the extracted array's wire and its access gates",
+             *load_lines(row, "WL", wires, gates),
+             ""]
+    return "\n".join(lines + rise_delay("wl_rise", "WL")) + "\n"
 
-    lines.append("* address registers, decoder and array")
-    for bit in range(4):
-        lines.append(f"Xra{bit} A{bit} CLK AQ{bit} vdd 0 input_reg")
+
+def far_wl_deck(wires, gates):
     word_lines = " ".join(f"WL{row}" for row in range(ROWS))
-    lines.append(f"Xdec AQ0 AQ1 AQ2 AQ3 WLEN {word_lines} vdd 0 row_decoder")
-    bitlines = " ".join(["vdd"] * (2 * COLUMNS))
-    lines.append(f"Xarr {bitlines}")
-    lines.append(f"+ {word_lines} vdd 0 array_16x16")
-    lines.append("")
-
-    lines.append("* defined start: registers hold address 0, cells a checkerboard")
-    lines.append(".ic " + " ".join(f"v(xra{bit}.s)={{vdd}}" for bit in range(4)))
+    lines = [f"welltimed-sram far_wl: WLEN at the decoder's south edge to WL{FAR}, the word line farthest up it",
+             "* generated by benches/decoder.py",
+             "",
+             "Vdd vdd 0 {vdd}",
+             "",
+             f"* address {FAR} held through 1 kohm, WLEN through 1 kohm with 50 ps edges",
+             *[f"Ra{bit} vdd AQ{bit} 1k" for bit in range(4)],
+             *WLEN_PULSE,
+             f"Xdec AQ0 AQ1 AQ2 AQ3 WLEN {word_lines} vdd 0 row_decoder",
+             "",
+             "* each word line: the extracted array's wire and its access gates"]
     for row in range(ROWS):
-        starts = []
-        for column in range(COLUMNS):
-            q, qb = ("{vdd}", "0") if checkerboard(row, column) else ("0", "{vdd}")
-            starts.append(f"v(xarr.xr{row}c{column}_q)={q} v(xarr.xr{row}c{column}_qb)={qb}")
-        lines.append(".ic " + " ".join(starts))
-    lines.append("")
-
-    numbers = " ".join(str(row) for row in range(ROWS))
-    lines += [".control",
-              "option num_threads=1",
-              f"save v(vdd) {word_lines}",
-              f"tran 0.1n {stop:.3f}n",
-              "let supply = v(vdd)[0]",
-              "",
-              "* each cycle runs from its clock edge to the next",
-              "let faults = 0",
-              f"foreach cycle {numbers}",
-              f"  let window_start = ({first_rise} + $cycle * {PERIOD_NS}) * 1e-9",
-              f"  let window_end = window_start + {PERIOD_NS}e-9",
-              f"  foreach row {numbers}",
-              "    let peak = -1",
-              "    meas tran peak max v(WL$row) from=$&window_start to=$&window_end",
-              "    if peak < -0.5",
-              "      echo \"decoder: no peak of WL$row in cycle $cycle\"",
-              "      quit 1",
-              "    end",
-              "    if $row = $cycle",
-              "      if peak < 0.5 * supply",
-              "        let faults = faults + 1",
-              "        echo \"decoder: address $cycle, WL$row peaks at $&peak\"",
-              "      end",
-              "    else",
-              "      if peak > 0.1 * supply",
-              "        let faults = faults + 1",
-              "        echo \"decoder: address $cycle, WL$row peaks at $&peak\"",
-              "      end",
-              "    end",
-              "  end",
-              "end",
-              "echo \"faults = $&faults\"",
-              "quit 0",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+        lines += load_lines(row, f"WL{row}", wires, gates)
+    return "\n".join(lines + [""] + rise_delay("far_wl", f"WL{FAR}")) + "\n"
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("out", nargs="?", default="benches/decoder.sp")
+    parser.add_argument("folder", nargs="?", default=str(ROOT / "benches"))
     args = parser.parse_args()
-    with open(args.out, "w") as handle:
-        handle.write(deck())
+    wires, gates = word_line_loads()
+    decks = {"decoder.sp": decoder_deck(True, wires, gates),
+             "row_decode.sp": decoder_deck(False, wires, gates),
+             "far_wl.sp": far_wl_deck(wires, gates),
+             "wl_rise.sp": wl_rise_deck(wires, gates)}
+    for name, text in decks.items():
+        with open(Path(args.folder) / name, "w") as handle:
+            handle.write(text)
