@@ -200,10 +200,10 @@ if __name__ == "__main__":
     parser.add_argument("folder", nargs="?", default=str(ROOT / "benches"))
     args = parser.parse_args()
     wires, gates = word_line_loads()
-    decks = {"decoder.sp": decoder_deck(True, wires, gates),
+    texts = {"decoder.sp": decoder_deck(True, wires, gates),
              "row_decode.sp": decoder_deck(False, wires, gates),
              "far_wl.sp": far_wl_deck(wires, gates),
              "wl_rise.sp": wl_rise_deck(wires, gates)}
-    for name, text in decks.items():
+    for name, text in texts.items():
         with open(Path(args.folder) / name, "w") as handle:
             handle.write(text)
