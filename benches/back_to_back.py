@@ -62,7 +62,7 @@ def circuit(replica_word_line="rwl"):
     lines += [f"Xrow{column} vdd vdd wl vdd 0 bitcell" for column in range(COLUMNS - 1)]
     lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column"]
     lines += [f"Xcol{row} bl blb 0 vdd 0 bitcell" for row in range(ROWS - 1)]
-    cells = netlist.parse(netlist.read_extracted(ROOT / "build" / "extracted", ("bitcell", "array_16x16")))
+    cells = netlist.parse(netlist.read_extracted(ROOT / "build" / "extracted", decks.DRAWN))
     excess = decks.array_wire(cells, drawn=ROWS)
     if excess:
         lines += ["* array wire beyond the lone cells, such as the coupling to the next column"]
@@ -71,6 +71,7 @@ def circuit(replica_word_line="rwl"):
               "* wire of the shared lines, the pulse generator's lines and the far column's data"]
     lines += decks.wire_loads(["clk"] + list(UNIT_LOAD_FF) + list(decks.REPLICA_LINES))
     lines += decks.wire_loads(["dq15"], {"dq15": "dq"})
+    lines += decks.wire_lines(decks.strip_wire(cells))
     lines += ["",
               "* column periphery",
               "Xpw bl blb pch_b wden dq vdd 0 precharge_write",

@@ -52,7 +52,7 @@ def stepped_sources(registered):
     lines.append(f"Vwlen wlen_src 0 PULSE(0 {{vdd}} {FIRST_RISE_NS + WLEN_DELAY_NS}n {EDGE} {EDGE} "
                  f"{WLEN_WIDTH_NS}n {PERIOD_NS}n)")
     lines.append("Rwlen wlen_src WLEN 1k")
-    lines.append("* WLEN's wire up the decoder is in its extraction")
+    lines.append("* WLEN's wire up the decoder is in its extraction, and the macro bench adds the top level's")
     return lines
 
 
@@ -117,9 +117,11 @@ def decoder_deck(registered, wires, gates):
     lines.append("")
 
     if registered:
-        lines.append("* address registers and decoder")
+        lines.append("* address registers and decoder, with the top level's wire on WLEN and the addresses")
         for bit in range(4):
             lines.append(f"Xra{bit} A{bit} CLK AQ{bit} vdd 0 input_reg")
+        nets = ["wlen"] + [f"aq{bit}" for bit in range(4)]
+        lines += decks.wire_loads(nets, {net: net.upper() for net in nets})
     lines.append(f"Xdec AQ0 AQ1 AQ2 AQ3 WLEN {word_lines} vdd 0 row_decoder")
     lines.append("")
     lines.append("* each word line: the extracted array's wire and its access gates")

@@ -37,9 +37,8 @@ def row_data(column):
 
 def cells():
     # the drawn bitcell and array as extracted, for the devices of the copies and the far lines' wire
-    return netlist.parse((ROOT / "cells" / "wl_driver.spice").read_text()
-                         + (ROOT / "cells" / "write_pulse_gen.spice").read_text()
-                         + netlist.read_extracted(ROOT / "build" / "extracted", ("bitcell", "array_16x16")))
+    return netlist.parse(netlist.read_extracted(ROOT / "build" / "extracted", decks.DRAWN)
+                         + (ROOT / "cells" / "write_pulse_gen.spice").read_text())
 
 
 def deck(mode):
@@ -87,6 +86,7 @@ def deck(mode):
     lines += ["", "* top-level wire of the shared lines and of RWL_LOW"]
     lines += decks.wire_loads(["wlen", "pch_b", "wden", "sae", "rwl_low"],
                               {net: net.upper() for net in ("wlen", "pch_b", "wden", "sae", "rwl_low")})
+    lines += decks.wire_lines(decks.strip_wire(library), {f"strip_{net}": net.upper() for net in decks.STRIPS})
     lines.append("")
 
     lines.append("* word-line driver of row 15, and the other 15 drivers as their gate load on WLEN")

@@ -24,11 +24,13 @@ Xwr act WEQ wr_b VDD VSS nand2 wn=2.00u wp=2.00u
 Xwri wr_b wr VDD VSS inv wn=0.60u wp=1.20u
 Xlv LVMODE lv_b VDD VSS inv
 
-* read chain, bitline development before sense: none in the 1.2 V mode, since SAE already lags the far
-* word line by its own buffer, and two stages more in the 0.9 V mode
+* read chain, bitline development before sense: two stages in the 1.2 V mode, which make up for WLEN's
+* wire up the decoder and along the strip, and two more in the 0.9 V mode
 Xr1 rd r1 VDD VSS inv
 Xr2 r1 r2 VDD VSS inv
-Xrm rd lv_b r2 LVMODE sense_go_b VDD VSS aoi22
+Xr3 r2 r3 VDD VSS inv
+Xr4 r3 r4 VDD VSS inv
+Xrm r2 lv_b r4 LVMODE sense_go_b VDD VSS aoi22
 
 * WLEN from the access latch on a read and a write alike, in one gate; a read holds it until the sense
 * delay, a write until WPULSE has come and gone, or until the window ends if no pulse has come

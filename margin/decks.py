@@ -114,7 +114,36 @@ def line_loads(cells, bisection):
             if node == "wlen":
                 widths = merged(widths, netlist.gate_load(cells, "write_pulse_gen", "WLEN"))
         lines += lumped(f"load_{node}", node, widths)
-    return lines + wire_loads(LINES)
+    return lines + wire_loads(LINES) + wire_lines(strip_wire(cells))
+
+
+# the drawn blocks, whose extracted netlists make extracted writes
+DRAWN = ("bitcell", "array_16x16", "replica_column", "wl_driver", "row_decoder")
+
+# each shared line's run inside a drawn strip, and the unit that a slice holds on it
+STRIPS = {"wlen": ("row_decoder", "WLEN", "wl_driver", "WLEN"),
+          "pch_b": ("column_periphery", "PCH_B", "precharge_write", "PCH_B"),
+          "wden": ("column_periphery", "WDEN", "precharge_write", "WDEN"),
+          "sae": ("column_periphery", "SAE", "sense_amp", "SAE")}
+
+
+def strip_wire(cells, lines=tuple(STRIPS)):
+    """Wire of each shared line inside its drawn strip, beyond the one unit that the slice holds.
+
+    A strip that is still a schematic carries no wire, as in the macro.
+    """
+    wire = {}
+    for node in lines:
+        strip, port, unit, unit_port = STRIPS[node]
+        if not cells.get(strip) or not cells[strip].capacitors:
+            continue
+        if not cells.get(unit) or not cells[unit].capacitors:
+            raise MarginError(f"{strip} is extracted but the netlist has no extracted {unit}")
+        value = netlist.net_capacitance(cells, strip, port) - netlist.net_capacitance(cells, unit, unit_port)
+        if value <= 0:
+            raise MarginError(f"the extracted {strip} has no wire on {port} beyond one {unit}")
+        wire[f"strip_{node}"] = value
+    return wire
 
 
 def wire_loads(nets, nodes=None):
@@ -186,9 +215,10 @@ def array_wire(cells, drawn=1, column=COLUMNS - 1, row=ROWS - 1):
 
 
 def wire_lines(wire, nodes=None):
-    """One kit capacitor to ground a line, on the slice's node of each name (the name itself by default)."""
+    """One kit capacitor to ground a line, on the slice's node of each name (the name itself by default,
+    less a strip_ prefix)."""
     nodes = nodes or {}
-    return [f"Xwire_{name} {nodes.get(name, name)} 0 cparasitic c={value * 1e15:.4g}f"
+    return [f"Xwire_{name} {nodes.get(name, name.removeprefix('strip_'))} 0 cparasitic c={value * 1e15:.4g}f"
             for name, value in sorted(wire.items())]
 
 
