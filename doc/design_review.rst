@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by hand and reported the faults below. A second reading of the plan added cases
-S1 to S4, and a review of the revised plan, after the first cut had been simulated, added DR10 to
-DR14. Each row names the failing case, its severity, the fix, and the test or run that covers
+S1 to S4, a review of the revised plan, after the first cut had been simulated, added DR10 to
+DR14, and a review of the steps beyond the specification added DR15 to DR21. Each row names the failing case, its severity, the fix, and the test or run that covers
 it. A row whose covering run is not met yet stands in signoff/pending.
 
 .. list-table::
@@ -116,7 +116,7 @@ it. A row whose covering run is not met yet stands in signoff/pending.
      - startup_states_1v2 at tt and ff and startup_states_0v9 at ss (24 forced states of the
        access, pulse-seen, pulse and replica latches and the WE register, clock held low or high,
        then a write and a read); startup_ramp and startup_flip on the whole macro at tt;
-       backstop_1v2 and backstop_0v9 at tt, ss and ff with the replica held in reset
+       backstop_1v2 and backstop_0v9 at tt, ss and ff with the replica's word line held low
    * - DR12
      - The lone bitcell and the replica column had no substrate ties or well taps of their own.
      - serious
@@ -140,3 +140,59 @@ it. A row whose covering run is not met yet stands in signoff/pending.
      - the vmin bench (margin/vmin.py) at sf, which names for each supply step whether the
        replica, the backstop, the access reset or the write window ended WPULSE, and counts a step
        only when the replica ended it; tests/test_margin_vmin.py
+   * - DR15
+     - Priced at the measured cost of each run, the assist's rows came to about 48 CPU minutes
+       against the 25 allowed, on a whole run already over its budget.
+     - critical
+     - In CI the assisted write margin at sf, one short NBL slice, one WA-high pattern at ss and the
+       assisted Vmin; the rest are make targets. Ceilings of 165, 190 and 200 CPU minutes after
+       the three steps beyond the specification.
+     - not built yet (the write assist); the CPU table in the README for the first step
+   * - DR16
+     - NBL assumed the low bitlines at 0 V when the clamp opens, and a MOS boost capacitor loses
+       half its charge once its gate falls below VSS, so the assist could pull NBL the wrong way.
+     - serious
+     - The clamps open on a sensed level of RBL below about 5% of VDD, and the boost is a MIM
+       capacitor of about 0.18 pF.
+     - not built yet (the write assist)
+   * - DR17
+     - One clamp shared by every write stack lifts the low bitlines by 0.1 to 0.2 V, which the
+       one-column slices cannot see, and an off clamp leaks at a gate-source voltage of the NBL
+       level.
+     - serious
+     - One clamp per column and one in the replica's driver, gates driven to NBL while off.
+     - not built yet (the write assist)
+   * - DR18
+     - The replica's driver and detector in the control corner would put 55 to 105 um of wire on
+       RBL, RBLB and RQB.
+     - serious
+     - write_pulse_gen sits under the replica column, its detector stage at the column's north end
+       beside RQ, and RBL, RBLB, RQ and RWL carry 2 to 3 um of wire; the long lines back to the
+       control corner are driven ones (RDONE_B, RWL_LOW, WPULSE).
+     - back_to_back_1v2 at tt, ss and sf with the wire list, the write-loop and reset-slack rows;
+       line_caps on BLB15 and BL15 through the extracted column strip
+   * - DR19
+     - In the whole drawn macro the slices, which hold leaf cells, would never meet the extracted
+       wiring, and step 3 had no CPU ceiling.
+     - serious
+     - The slices read each line's capacitance from the top extraction and are compared once with
+       a whole-macro write; the whole run stays within 200 CPU minutes.
+     - not built yet (the whole macro drawn)
+   * - DR20
+     - No periphery line carried wire in the whole-macro benches, while the slices added 7.2 fF a
+       line of their own.
+     - serious
+     - cells/welltimed_sram.spice holds one estimated wire a line between blocks that are not
+       drawn together, and the slices take their loads from that list and from the extracted
+       strips.
+     - the pattern, read_access and back_to_back rows run with the list; the slices' generated
+       decks name each load by line
+   * - DR21
+     - The write loop (0.79 ns from RQB to the far word line) and its return (0.88 ns to
+       precharge), not the cell, set the 1.2 V cycle, and every added wire came out of 1.15 ns of
+       restore slack.
+     - moderate
+     - The detector's output ends WLEN directly, and precharge and WDEN return from the done
+       condition ahead of the access latch.
+     - write_loop_1v2 and write_return_1v2 rows of back_to_back_1v2 at tt, ss and sf, each at most
+       0.5 ns, and reset_slack_1v2 at least 1.0 ns
