@@ -61,6 +61,46 @@ def via_stack(cell, x, y, top):
         box(cell, "Metal4", x - 200, y - 200, x + 200, y + 200)
 
 
+def mos(cell, kind, width, length, fingers, trans):
+    # width is the total over all fingers, in nm
+    params = {"w": f"{width / 1000:g}u", "l": f"{length / 1000:g}u", "ng": str(fingers)}
+    pcell = layout.create_cell(kind, "SG13_dev", params)
+    cell.insert(pya.CellInstArray(pcell.cell_index(), trans))
+
+
+def column_x(x0, length, k):
+    # centre of contact column k of a device whose diffusion starts at x0
+    return x0 + 150 + k * (length + 380)
+
+
+def gate_x(x0, length, k):
+    # left edge of gate k (from 1) of the same device
+    return x0 + 340 + (k - 1) * (length + 380)
+
+
+def cut(cell, level, x, y, tall=False):
+    # one via from Metal<level> to the metal above, with a Metal1 landing when level is 1; a tall
+    # landing sits on a device's contact column
+    box(cell, f"Via{level}", x - 95, y - 95, x + 95, y + 95)
+    if level == 1:
+        half_x, half_y = (105, 145) if tall else (145, 160)
+        box(cell, "Metal1", x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def pad(cell, name, x, y, half_x=200, half_y=200):
+    box(cell, name, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def rail(cell, y, tie, taps=(0,)):
+    # supply rail across the column, with a substrate tie or a well tap at each x of taps
+    box(cell, "Metal1", -HALF_X, y - 150, HALF_X, y + 150)
+    for x in taps:
+        box(cell, "Activ", x - 250, y - 150, x + 250, y + 150)
+        box(cell, "Cont", x - 80, y - 80, x + 80, y + 80)
+        if tie:
+            box(cell, "pSD", x - 320, y - 200, x + 320, y + 200)
+
+
 def poly_contact(cell, x, y):
     box(cell, "GatPoly", x - 150, y - 150, x + 150, y + 150)
     box(cell, "Cont", x - 80, y - 80, x + 80, y + 80)
@@ -275,6 +315,488 @@ def draw_replica(tile, gap=1000, loads=12, offs=12, replicas=4):
     return cell
 
 
+# column strip under the array: the cell's top edge is y = 0 and the column centre x = 0, with BL and
+# BLB on Metal2 at the array's x
+
+def bitline_pair(cell, y1, y2):
+    for x in (-1335, 1335):
+        box(cell, "Metal2", x - 100, y1, x + 100, y2)
+
+
+def draw_precharge_write(height=10300):
+    cell = layout.create_cell("precharge_write")
+    rail(cell, 0, True)
+    rail(cell, -6100, True, (1000,))
+    rail(cell, -height, True)
+    bitline_pair(cell, -height, 0)
+
+    # the top rail joins the middle one on Metal2, clear of the bitlines and the PCH_B vias
+    cut(cell, 1, -925, 0)
+    box(cell, "Metal2", -1025, -6245, -825, 145)
+    cut(cell, 1, -925, -6100)
+
+    # precharge pair and equaliser in one well, tapped from the supply rail below them
+    box(cell, "NWell", -HALF_X, -4800, HALF_X, -460)
+    rail(cell, -4400, False)
+    mos(cell, "pmos", 2000, 130, 2, pya.Trans(-660, -1900))
+    mos(cell, "pmos", 600, 130, 1, pya.Trans(-405, -3100))
+    cut(cell, 1, 0, -1400)
+    box(cell, "Metal2", -100, -4545, 100, -1255)
+    cut(cell, 1, 0, -4400)
+    for side in (-1, 1):
+        # precharge devices and equaliser out to the bitline on Metal1
+        box(cell, "Metal1", min(side * 1480, side * 430), -1560, max(side * 1480, side * 430), -1240)
+        cut(cell, 1, side * 1335, -1400)
+        box(cell, "Metal1", min(side * 1480, side * 175), -2960, max(side * 1480, side * 175), -2640)
+        cut(cell, 1, side * 1335, -2800)
+
+
+    # the three precharge gates joined in poly, one contact under the supply strap
+    box(cell, "GatPoly", -320, -2275, 320, -2050)
+    box(cell, "GatPoly", -150, -2350, 150, -2050)
+    box(cell, "Cont", -80, -2280, 80, -2120)
+    box(cell, "Metal1", -145, -2305, 1045, -2095)
+    cut(cell, 1, 900, -2200)
+    pad(cell, "Metal2", 900, -2100, 100, 360)
+    cut(cell, 2, 900, -2200)
+    box(cell, "Metal3", -HALF_X, -2350, HALF_X, -2050)
+
+    # data inverter, PMOS over NMOS on one gate column, d_b on Metal2 across the rail
+    mos(cell, "pmos", 450, 130, 1, pya.Trans(-1110, -3800))
+    mos(cell, "nmos", 300, 130, 1, pya.Trans(-1110, -5410))
+    box(cell, "GatPoly", -770, -6725, -640, -3980)
+    box(cell, "Metal1", -1040, -4400, -880, -3800)
+    box(cell, "Metal1", -1040, -6100, -880, -5410)
+    cut(cell, 1, -450, -3575)
+    cut(cell, 1, -450, -5260)
+
+    # D from Metal4 onto the joined gates of the inverter and the BLB pull-down
+    box(cell, "GatPoly", -770, -6725, 750, -6575)
+    poly_contact(cell, 750, -6650)
+    cut(cell, 1, 750, -6650)
+    for level, name in ((2, "Metal2"), (3, "Metal3")):
+        pad(cell, name, 750, -6650, 100, 360)
+        cut(cell, level, 750, -6650)
+    pad(cell, "Metal4", 750, -6650, 100, 360)
+
+    # write pull-downs, BL side and BLB side mirrored: bitline, WDEN, middle node, data, ground
+    stack_top = -7450
+    for side in (-1, 1):
+        trans = pya.Trans(-1485, stack_top - 2000) if side < 0 else pya.Trans(pya.Trans.M90, 1485, stack_top - 2000)
+        mos(cell, "nmos", 4000, 130, 2, trans)
+        for y in (stack_top - 600, stack_top - 1400):
+            box(cell, "Metal1", side * 1335 - 105, y - 145, side * 1335 + 105, y + 145)
+            box(cell, "Via1", side * 1335 - 95, y - 95, side * 1335 + 95, y + 95)
+        box(cell, "Metal1", side * 315 - 80, -height, side * 315 + 80, stack_top - 2000)
+
+        # WDEN contact under each stack, up to the Metal3 line
+        x = side * 1080
+        poly_contact(cell, x, stack_top - 2300)
+        box(cell, "GatPoly", x - 65, stack_top - 2300, x + 65, stack_top - 2000)
+        box(cell, "Metal1", min(side * 1210, side * 780), stack_top - 2420, max(side * 1210, side * 780), stack_top - 2180)
+        box(cell, "Via1", side * 925 - 95, stack_top - 2395, side * 925 + 95, stack_top - 2205)
+        pad(cell, "Metal2", side * 925, stack_top - 2300, 100, 360)
+        cut(cell, 2, side * 925, stack_top - 2300)
+    box(cell, "Metal3", -HALF_X, stack_top - 2450, HALF_X, stack_top - 2150)
+
+    # the BLB side's ground column reaches up to the middle rail
+    box(cell, "Metal1", 235, stack_top, 395, -6100)
+
+    # BLB pull-down gate up to the D poly, BL pull-down gate contacted for d_b
+    box(cell, "GatPoly", 505, stack_top + 180, 635, -6575)
+    poly_contact(cell, -450, stack_top + 350)
+    box(cell, "GatPoly", -635, stack_top + 200, -450, stack_top + 350)
+    box(cell, "GatPoly", -635, stack_top + 180, -505, stack_top + 350)
+    cut(cell, 1, -450, stack_top + 350)
+    box(cell, "Metal2", -550, stack_top + 205, -350, -3430)
+
+    label(cell, "Metal2", "BL", -1335, -500)
+    label(cell, "Metal2", "BLB", 1335, -500)
+    label(cell, "Metal3", "PCH_B", -HALF_X + 200, -2200)
+    label(cell, "Metal3", "WDEN", -HALF_X + 200, stack_top - 2300)
+    label(cell, "Metal4", "D", 750, -6650)
+    label(cell, "Metal1", "VDD", 0, -4400)
+    label(cell, "Metal1", "VSS", 0, 0)
+    return cell
+
+def rotated(cell, kind, width, length, fingers, x, y):
+    # fingers run east-west, stacked downwards from y, the diffusion from x to x + width / fingers
+    mos(cell, kind, width, length, fingers, pya.Trans(pya.Trans.R270, x, y))
+
+
+def bar_y(top, length, k):
+    # centre of source or drain row k (from 0) of a rotated device whose diffusion starts at top
+    return top - 150 - k * (length + 380)
+
+
+def finger_y(top, length, k):
+    # centre of gate k (from 1) of the same device
+    return top - 340 - (k - 1) * (length + 380) - length // 2
+
+
+def draw_sense_amp():
+    cell = layout.create_cell("sense_amp")
+    rail(cell, 0, True)
+
+    # input pair with a dummy at each end: tail, BL, BL, BLB, BLB, BLB, BLB, BL, BL, with the x_t rows
+    # between the BL fingers and the x_b rows between the BLB ones, each x row tapped on both sides
+    pair_top = -450
+    rotated(cell, "nmos", 19500, 150, 10, -975, pair_top)
+    rows = {0: "tail", 1: "tail", 2: "x_t", 3: "tail", 4: "x_b", 5: "tail", 6: "x_b", 7: "tail", 8: "x_t",
+            9: "tail", 10: "tail"}
+    taps = {"tail": (0,), "x_t": (-420, 840), "x_b": (-840, 420)}
+    for k, net in rows.items():
+        for x in taps[net]:
+            cut(cell, 1, x, bar_y(pair_top, 150, k))
+
+    # BL gates joined in poly on the west side, BLB gates on the east side
+    for first, side in ((2, -1), (4, 1), (6, 1), (8, -1)):
+        y_mid = bar_y(pair_top, 150, first)
+        top = finger_y(pair_top, 150, first) + 75
+        bottom = finger_y(pair_top, 150, first + 1) - 75
+        box(cell, "GatPoly", min(side * 1425, side * 1125), bottom, max(side * 1425, side * 1125), top)
+        box(cell, "Cont", side * 1275 - 80, y_mid - 80, side * 1275 + 80, y_mid + 80)
+        box(cell, "Metal1", min(side * 1480, side * 1190), y_mid - 160, max(side * 1480, side * 1190), y_mid + 160)
+        box(cell, "Via1", side * 1335 - 95, y_mid - 95, side * 1335 + 95, y_mid + 95)
+    lowest = bar_y(pair_top, 150, 8) - 300
+    for x in (-1335, 1335):
+        box(cell, "Metal2", x - 100, lowest, x + 100, 0)
+
+    # dummies tied to the tail rows on either side of them
+    for k, side in ((1, 1), (10, -1)):
+        y = finger_y(pair_top, 150, k)
+        outer, inner = bar_y(pair_top, 150, k - 1), bar_y(pair_top, 150, k)
+        poly_contact(cell, side * 1275, y)
+        box(cell, "Metal1", min(side * 1145, side * 1405), min(outer, inner) - 80, max(side * 1145, side * 1405),
+            max(outer, inner) + 80)
+        for row in (outer, inner):
+            box(cell, "Metal1", min(side * 975, side * 1145), row - 80, max(side * 975, side * 1145), row + 80)
+    pair_bottom = pair_top - 5600
+
+    # tail device between two ground rails, its gates joined in poly on both sides and taken to Metal3
+    tail_top = pair_bottom - 210
+    tail_row = bar_y(tail_top, 130, 1)
+    tail_bottom = tail_top - 1320
+    rotated(cell, "nmos", 3000, 130, 2, -750, tail_top)
+    rail(cell, bar_y(tail_top, 130, 0), True, ())
+    rail(cell, bar_y(tail_top, 130, 2), True, ())
+    cut(cell, 1, 0, tail_row)
+    box(cell, "Metal2", -100, tail_row - 145, 100, bar_y(pair_top, 150, 0) + 145)
+    for side in (-1, 1):
+        top = finger_y(tail_top, 130, 1) + 65
+        bottom = finger_y(tail_top, 130, 2) - 65
+        box(cell, "GatPoly", min(side * 930, side * 1230), bottom, max(side * 930, side * 1230), top)
+        box(cell, "Cont", side * 1080 - 80, tail_row - 80, side * 1080 + 80, tail_row + 80)
+        box(cell, "Metal1", min(side * 950, side * 1395), tail_row - 160, max(side * 950, side * 1395), tail_row + 160)
+        box(cell, "Via1", side * 1250 - 95, tail_row - 95, side * 1250 + 95, tail_row + 95)
+        box(cell, "Metal2", side * 1250 - 100, tail_row - 570, side * 1250 + 100, tail_row + 150)
+        box(cell, "Via2", side * 1250 - 95, tail_row - 95, side * 1250 + 95, tail_row + 95)
+
+    # x lines from the pair, stepped out to the lanes of the half cells under the tail
+    step_e = tail_bottom - 370
+    step_a = step_e - 450
+    for side in (-1, 1):
+        outer, inner = side * 840, side * 420
+        lane_e, lane_a = side * 1335, side * 925
+        box(cell, "Metal2", outer - 100, step_e - 100, outer + 100, bar_y(pair_top, 150, 2) + 145)
+        box(cell, "Metal2", inner - 100, step_a - 100, inner + 100, bar_y(pair_top, 150, 2) + 145)
+        box(cell, "Metal2", min(outer, lane_e) - 100, step_e - 100, max(outer, lane_e) + 100, step_e + 100)
+        box(cell, "Metal2", min(inner, lane_a) - 100, step_a - 100, max(inner, lane_a) + 100, step_a + 100)
+
+    # x resets in a well of their own under the tail, SAE joined in poly at the centre
+    reset_top = tail_bottom - 1220
+    sae_a = reset_top + 225
+    rail_a = reset_top - 1200
+    box(cell, "NWell", -HALF_X, rail_a - 400, HALF_X, tail_bottom - 310)
+    rail(cell, rail_a, False)
+    box(cell, "pSD", -100, reset_top - 900, 100, reset_top + 300)
+    box(cell, "GatPoly", -735, sae_a - 75, 735, sae_a + 75)
+    poly_contact(cell, 0, sae_a)
+    cut(cell, 1, 0, sae_a)
+    pad(cell, "Metal2", 0, sae_a, 100, 360)
+    cut(cell, 2, 0, sae_a)
+    box(cell, "Metal3", -HALF_X, sae_a - 150, HALF_X, sae_a + 150)
+
+    # integrating capacitors, x_t gates joined on the west lane A and x_b gates on the east one
+    cap_top = rail_a - 750
+    rotated(cell, "nmos", 8000, 500, 4, -1000, cap_top)
+    rail_cap = cap_top - 3820 - 420
+    for k in range(5):
+        cut(cell, 1, 0, bar_y(cap_top, 500, k))
+    box(cell, "Metal2", -100, rail_cap - 145, 100, bar_y(cap_top, 500, 0) + 145)
+    for k, side in ((1, -1), (2, 1), (3, 1), (4, -1)):
+        y = finger_y(cap_top, 500, k)
+        box(cell, "GatPoly", min(side * 1370, side * 1000), y - 150, max(side * 1370, side * 1000), y + 150)
+        box(cell, "Cont", side * 1220 - 80, y - 80, side * 1220 + 80, y + 80)
+        box(cell, "Metal1", min(side * 1350, side * 780), y - 160, max(side * 1350, side * 780), y + 160)
+        box(cell, "Via1", side * 925 - 95, y - 95, side * 925 + 95, y + 95)
+    rail(cell, rail_cap, True)
+
+    # the core's halves, the east one the mirror image of the west one with t and b exchanged
+    upper = rail_cap - 410
+    half, levels = draw_sense_amp_half(reset_top, step_e, step_a, upper)
+    cell.insert(pya.CellInstArray(half.cell_index(), pya.Trans()))
+    cell.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Trans.M90, 0, 0)))
+    sae_b, rail_b, bridge_t, bridge_b, rail_c, top_p, rail_d, top_n = levels
+    box(cell, "NWell", -HALF_X, rail_b - 400, HALF_X, sae_b + 10)
+    rail(cell, rail_b, False)
+    poly_contact(cell, 0, sae_b)
+    cut(cell, 1, 0, sae_b)
+    pad(cell, "Metal2", 0, sae_b, 100, 360)
+    cut(cell, 2, 0, sae_b)
+    box(cell, "Metal3", -HALF_X, sae_b - 150, HALF_X, sae_b + 150)
+
+    # SAE from the tail gates down past the core to the second line, on both sides
+    for side in (-1, 1):
+        box(cell, "Metal3", side * 1250 - 100, sae_b - 150, side * 1250 + 100, tail_row + 145)
+
+    # out_t and out_b joined across the halves at two levels by one shape, each bridge crossing the
+    # other net's spine once
+    for y, side in ((bridge_t, 1), (bridge_b, -1)):
+        box(cell, "Metal3", min(side * -660, side * 1480), y - 100, max(side * -660, side * 1480), y + 100)
+        for x in (side * -515, side * 1335):
+            box(cell, "Via2", x - 95, y - 95, x + 95, y + 95)
+
+    # supply and well of the two inverters
+    box(cell, "NWell", -HALF_X, top_p - 760, HALF_X, rail_c + 400)
+    rail(cell, rail_c, False)
+    rail(cell, rail_d, True)
+    supply, bottom = draw_latch(cell, top_n - 150, rail_d)
+
+    # supply straps on Metal4: ground on the axis, the supply mirrored on both sides, so that neither
+    # loads one half more than the other
+    tail_rails = (bar_y(tail_top, 130, 0), bar_y(tail_top, 130, 2))
+    ground = [(0, 0, "square"), (-1300, tail_rails[0], "up"), (1300, tail_rails[0], "up"), (0, tail_rails[1], "down"),
+              (0, rail_cap, None), (0, rail_d, "square"), (-410, bottom, "up")]
+    power = [(460, rail_a, "tall"), (925, rail_b, None), (925, rail_c, "down"), (410, supply, None)]
+    for x, y, shape in ground + [(side * x, y, shape) for side in (-1, 1) for x, y, shape in power]:
+        box(cell, "Via1", x - 95, y - 95, x + 95, y + 95)
+        for name in ("Metal2", "Metal3"):
+            if shape == "square":
+                pad(cell, name, x, y)
+            elif shape == "up":
+                box(cell, name, x - 100, y - 145, x + 100, y + 575)
+            elif shape == "down":
+                box(cell, name, x - 100, y - 575, x + 100, y + 145)
+            else:
+                pad(cell, name, x, y, 100, 360)
+        box(cell, "Via2", x - 95, y - 95, x + 95, y + 95)
+        box(cell, "Via3", x - 95, y - 95, x + 95, y + 95)
+    box(cell, "Metal4", -100, bottom - 145, 100, 200)
+    box(cell, "Metal4", -1400, tail_rails[0] - 150, 1400, tail_rails[0] + 150)
+    box(cell, "Metal4", -510, bottom - 150, 0, bottom + 150)
+    for side in (-1, 1):
+        for (x1, y1), (x2, y2) in zip([(x, y) for x, y, _ in power], [(x, y) for x, y, _ in power][1:]):
+            box(cell, "Metal4", min(side * x1, side * x2) - 100, y2 - 150, max(side * x1, side * x2) + 100, y2 + 150)
+            box(cell, "Metal4", side * x1 - 100, y2 - 150, side * x1 + 100, y1 + 150)
+
+    label(cell, "Metal2", "BL", -1335, -200)
+    label(cell, "Metal2", "BLB", 1335, -200)
+    label(cell, "Metal3", "SAE", -HALF_X + 200, sae_a)
+    label(cell, "Metal3", "Q", 0, bottom - 50)
+    label(cell, "Metal1", "VDD", 0, rail_a)
+    label(cell, "Metal1", "VSS", 0, 0)
+    return cell
+
+
+def draw_latch(cell, set_y, top):
+    # SR latch and Q driver under the inverters, rotated devices centred on the column; Metal2 tracks:
+    # hold_b -1335, set_t -925, VSS -410, one line at the centre that changes net, VDD +410, set_b +925,
+    # hold +1335; gates end in pads under their track, and each supply row has a stub to its track
+    tracks = {"hold_b": -1335, "set_t": -925, "VSS": -410, "VDD": 410, "set_b": 925, "hold": 1335}
+    # kind, total width, length, fingers, rows (supply, centre or track names), gates (track names)
+    devices = [("pmos", 1400, 130, 2, ("VDD", "Q", "VDD"), ("hold_b", "hold_b")),
+               ("pmos", 1200, 130, 2, ("VDD", "rt_p", "VDD"), ("set_b", "set_b")),
+               ("pmos", 600, 130, 1, ("rt_p", "hold"), ("hold_b",)),
+               ("pmos", 2400, 130, 2, ("VDD", None, "hold_b"), ("set_t", "hold")),
+               ("nmos", 600, 130, 2, ("VSS", "hold_b", "VSS"), ("set_t", "hold")),
+               ("nmos", 600, 130, 2, ("VSS", "hold", "VSS"), ("set_b", "hold_b")),
+               ("nmos", 1000, 130, 2, ("VSS", "Q", "VSS"), ("hold_b", "hold_b"))]
+    vias = {net: [] for net in tracks}
+    centre = {}
+
+    # set_t and set_b step out from the inverters to their tracks
+    for side in (-1, 1):
+        box(cell, "Metal2", min(side * 415, side * 1025), set_y - 600, max(side * 415, side * 1025), set_y - 400)
+        box(cell, "Metal2", min(side * 615, side * 415), set_y - 600, max(side * 615, side * 415), set_y + 145)
+    vias["set_t"].append(set_y - 500)
+    vias["set_b"].append(set_y - 500)
+
+    # well and supply of the PMOS rows
+    supply = top - 900
+    rail(cell, supply, False)
+    cut(cell, 1, tracks["VDD"], supply)
+    vias["VDD"].append(supply)
+
+    y = supply - 600
+    for index, (kind, width, length, fingers, rows, gates) in enumerate(devices):
+        if kind == "nmos" and devices[index - 1][0] == "pmos":
+            well_bottom = y + 700 - 310
+            y -= 700
+        finger = width // fingers
+        rotated(cell, kind, width, length, fingers, -finger // 2, y)
+        for k, net in enumerate(rows):
+            row = bar_y(y, length, k)
+            if net in ("VDD", "VSS"):
+                box(cell, "Metal1", -600, row - 150, 600, row + 150)
+                cut(cell, 1, tracks[net], row)
+                vias[net].append(row)
+            elif net in ("hold_b", "hold") and k == len(rows) - 1 and gates[-1] != net:
+                # an end row whose neighbouring gate has its pad on the other side reaches its track
+                side = -1 if tracks[net] < 0 else 1
+                box(cell, "Metal1", min(side * finger // 2, side * 1480), row - 80,
+                    max(side * finger // 2, side * 1480), row + 80)
+                cut(cell, 1, tracks[net], row)
+                vias[net].append(row)
+                if net == "hold_b":
+                    cut(cell, 1, 0, row)
+                    centre.setdefault(net, []).append(row)
+            elif net is not None:
+                cut(cell, 1, 0, row)
+                centre.setdefault(net, []).append(row)
+        for k, net in enumerate(gates):
+            g = finger_y(y, length, k + 1)
+            x = tracks[net]
+            side = -1 if x < 0 else 1
+            edge = side * (finger // 2 + 180)
+            box(cell, "GatPoly", min(edge, x + side * 150), g - length // 2, max(edge, x + side * 150), g + length // 2)
+            poly_contact(cell, x, g)
+            box(cell, "Metal1", x - 145, g - 160, x + 145, g + 160)
+            box(cell, "Via1", x - 95, g - 95, x + 95, g + 95)
+            vias[net].append(g)
+        y -= 300 + fingers * (length + 380) + 700
+        if index == 4:
+            # room for hold to step from the centre line over to its track
+            hold_step = y + 250
+            y -= 700
+    bottom = y + 700 - 450
+    box(cell, "NWell", -HALF_X, well_bottom, HALF_X, supply + 400)
+
+    # centre line pieces, hold stepping over to its track, Q down to the south edge on Metal3
+    cut(cell, 1, 0, hold_step)
+    box(cell, "Metal1", -145, hold_step - 160, 1480, hold_step + 160)
+    box(cell, "Via1", 1240, hold_step - 95, 1430, hold_step + 95)
+    vias["hold"].append(hold_step)
+    centre["hold"].append(hold_step)
+    for net, rows in centre.items():
+        pieces = [[row - 215, row + 215] for row in rows] if net == "Q" else [rows]
+        for piece in pieces:
+            box(cell, "Metal2", -100, min(piece) - 145, 100, max(piece) + 145)
+    for row in centre["Q"]:
+        box(cell, "Via2", -95, row - 95, 95, row + 95)
+    box(cell, "Metal3", -100, bottom - 150, 100, max(centre["Q"]) + 145)
+
+    # tracks over the rows they serve, VSS down to the south rail
+    rail(cell, bottom, True)
+    cut(cell, 1, tracks["VSS"], bottom)
+    vias["VSS"].append(bottom)
+    for net, rows in vias.items():
+        box(cell, "Metal2", tracks[net] - 100, min(rows) - 145, tracks[net] + 100, max(rows) + 145)
+    return supply, bottom
+
+def draw_sense_amp_half(reset_top, step_e, step_a, upper):
+    # the west half of the latch core: lane E at x = -1335, lane A at -925, lane B at -515
+    cell = layout.create_cell("sense_amp_half")
+
+    # x_t reset: x_t on lane A, supply inner
+    mos(cell, "pmos", 600, 130, 1, pya.Trans(-1075, reset_top - 600))
+    cut(cell, 1, -925, reset_top - 300, True)
+    box(cell, "Metal1", -495, reset_top - 1200, -335, reset_top - 600)
+
+    # cross-coupled NMOS, two pieces in the west half: out_t, out_b, x_t, out_b, out_t on top, and
+    # out_b, out_t, x_b, out_t, out_b under it; the east half holds the same with t and b exchanged
+    contact_upper = upper - 1950
+    lower = contact_upper - 350
+    contact_lower = lower - 1850
+    for top in (upper, lower):
+        rotated(cell, "nmos", 1500, 250, 2, -1160, top)
+    for k in (0, 2):
+        cut(cell, 1, -515, bar_y(upper, 250, k), True)
+        y = bar_y(lower, 250, k)
+        box(cell, "Metal1", -1480, y - 160, -1160, y + 160)
+        box(cell, "Via1", -1430, y - 95, -1240, y + 95)
+    cut(cell, 1, -925, bar_y(upper, 250, 1), True)
+    cut(cell, 1, -925, bar_y(lower, 250, 1), True)
+
+    # x_t on lane A down to the upper piece; x_b on lane E steps to lane A between the pieces, where
+    # out_b takes over lane E
+    box(cell, "Metal2", -1025, bar_y(upper, 250, 1) - 145, -825, step_a + 100)
+    box(cell, "Metal2", -1435, upper - 1395, -1235, step_e + 100)
+    box(cell, "Metal2", -1435, upper - 1395, -825, upper - 1195)
+    box(cell, "Metal2", -1025, bar_y(lower, 250, 1) - 145, -825, upper - 1195)
+
+    # gates: the upper piece's to out_b on lane E, the lower piece's to out_t on lane B
+    for top, y, x_via in ((upper, contact_upper, -1335), (lower, contact_lower, -515)):
+        box(cell, "GatPoly", -335, y, -90, finger_y(top, 250, 1) + 125)
+        box(cell, "GatPoly", -395, y - 150, -95, y + 150)
+        box(cell, "Cont", -325, y - 80, -165, y + 80)
+        box(cell, "Metal1", min(x_via - 145, -375), y - 160, -115, y + 160)
+        box(cell, "Via1", x_via - 95, y - 95, x_via + 95, y + 95)
+
+    # PMOS of the latch core: out_t reset, then the cross-coupled pair's two pieces, supply on lane A
+    sae_b = contact_lower - 550
+    top_1 = sae_b - 300
+    top_2 = top_1 - 1510
+    top_3 = top_2 - 950
+    rail_b = top_3 - 1250
+    bridge_t = rail_b - 800
+    bridge_b = bridge_t - 600
+    mos(cell, "pmos", 600, 130, 1, pya.Trans(-1175, top_1 - 600))
+    mos(cell, "pmos", 400, 200, 1, pya.Trans(-1245, top_2 - 400))
+    mos(cell, "pmos", 400, 200, 1, pya.Trans(-1485, top_3 - 400))
+    box(cell, "GatPoly", -835, sae_b - 150, 0, sae_b)
+    # vias of two nets side by side stay more than 0.22 um apart, since Magic merges cuts at that
+    # spacing into one contact
+    cut(cell, 1, -925, top_1 - 90, True)
+    cut(cell, 1, -515, top_1 - 510, True)
+    cut(cell, 1, -515, top_2 - 200, True)
+    cut(cell, 1, -1335, top_3 - 200, True)
+    box(cell, "Metal1", -1030, top_3, -820, top_2 - 400)
+    box(cell, "Metal1", -1175, top_2 - 560, -820, top_2 - 400)
+    box(cell, "Metal1", -1030, top_3, -675, top_3 + 160)
+    box(cell, "Via1", -1020, top_2 - 770, -830, top_2 - 580)
+    for x, y in ((-515, top_2 - 200), (-1335, top_3 - 200)):
+        box(cell, "Metal1", x - 105, y - 215, x + 105, y + 215)
+    box(cell, "Metal2", -1025, rail_b - 145, -825, top_1 + 55)
+    cut(cell, 1, -925, rail_b)
+
+    # the pieces' gates: out_b to lane E above the upper one, out_t to lane B below the lower one
+    y = top_2 + 350
+    box(cell, "GatPoly", -905, top_2, -705, y)
+    poly_contact(cell, -805, y)
+    box(cell, "Metal1", -1480, y - 160, -675, y + 160)
+    box(cell, "Via1", -1430, y - 95, -1240, y + 95)
+    y = top_3 - 750
+    box(cell, "GatPoly", -1145, y, -945, top_3 - 400)
+    poly_contact(cell, -1045, y)
+    box(cell, "Metal1", -1175, y - 160, -370, y + 160)
+    box(cell, "Via1", -610, y - 95, -420, y + 95)
+
+    # out spines, all four ending at the lower bridge, lane B going on to the inverter
+    box(cell, "Metal2", -1435, bridge_b - 145, -1235, contact_upper + 145)
+    rail_c = bridge_b - 550
+    top_p = rail_c - 550
+    gate = top_p - 800
+    top_n = top_p - 1150
+    rail_d = top_n - 700
+    box(cell, "Metal2", -615, gate - 100, -415, bar_y(upper, 250, 0) + 145)
+
+    # out_t inverter to set_t, its gate taken to lane B by a poly step under the PMOS
+    mos(cell, "pmos", 450, 130, 1, pya.Trans(-1175, top_p - 450))
+    mos(cell, "nmos", 300, 130, 1, pya.Trans(-1175, top_n - 300))
+    box(cell, "Metal1", -1105, top_p, -945, rail_c)
+    box(cell, "Metal1", -1105, rail_d, -945, top_n - 300)
+    box(cell, "Metal1", -595, top_n, -435, top_p - 450)
+    box(cell, "GatPoly", -835, gate, -705, top_p - 450)
+    box(cell, "GatPoly", -835, top_n, -705, gate)
+    box(cell, "GatPoly", -1175, gate - 150, -705, gate + 150)
+    poly_contact(cell, -1025, gate)
+    cut(cell, 1, -1025, gate)
+    box(cell, "Metal2", -1125, gate - 100, -415, gate + 100)
+    box(cell, "Metal2", -1125, gate - 145, -925, gate + 145)
+    cut(cell, 1, -515, top_n - 150, True)
+    return cell, (sae_b, rail_b, bridge_t, bridge_b, rail_c, top_p, rail_d, top_n)
+
 def write(cell, folder):
     path = os.path.join(folder, cell.name + ".gds")
     options = pya.SaveLayoutOptions()
@@ -286,7 +808,7 @@ def main():
     folder = globals().get("out", "build/gds")
     os.makedirs(folder, exist_ok=True)
     tile = draw_tile()
-    for cell in (draw_bitcell(tile), draw_array(tile), draw_replica(tile)):
+    for cell in (draw_bitcell(tile), draw_array(tile), draw_replica(tile), draw_precharge_write(), draw_sense_amp()):
         write(cell, folder)
 
 
