@@ -537,7 +537,7 @@ def draw_sense_amp():
     half, levels = draw_sense_amp_half(reset_top, step_e, step_a, upper)
     cell.insert(pya.CellInstArray(half.cell_index(), pya.Trans()))
     cell.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Trans.M90, 0, 0)))
-    sae_b, rail_b, bridge_t, bridge_b, rail_c, top_p, rail_d, top_n = levels
+    sae_b, rail_b, step, rail_c, top_p, rail_d, top_n = levels
     box(cell, "NWell", -HALF_X, rail_b - 400, HALF_X, sae_b + 10)
     rail(cell, rail_b, False)
     poly_contact(cell, 0, sae_b)
@@ -550,12 +550,9 @@ def draw_sense_amp():
     for side in (-1, 1):
         box(cell, "Metal3", side * 1250 - 100, sae_b - 150, side * 1250 + 100, tail_row + 145)
 
-    # out_t and out_b joined across the halves at two levels by one shape, each bridge crossing the
-    # other net's spine once
-    for y, side in ((bridge_t, 1), (bridge_b, -1)):
-        box(cell, "Metal3", min(side * -660, side * 1480), y - 100, max(side * -660, side * 1480), y + 100)
-        for x in (side * -515, side * 1335):
-            box(cell, "Via2", x - 95, y - 95, x + 95, y + 95)
+    # out_t and out_b joined across the halves by two twists, the second the mirror image of the first
+    for side, (upper, lower) in zip((1, -1), twists(step)):
+        draw_twist(cell, side, upper, lower)
 
     # supply and well of the two inverters
     box(cell, "NWell", -HALF_X, top_p - 760, HALF_X, rail_c + 400)
@@ -568,7 +565,7 @@ def draw_sense_amp():
     tail_rails = (bar_y(tail_top, 130, 0), bar_y(tail_top, 130, 2))
     ground = [(0, 0, "square"), (-1300, tail_rails[0], "up"), (1300, tail_rails[0], "up"), (0, tail_rails[1], "down"),
               (0, rail_cap, None), (0, rail_d, "square"), (-410, bottom, "up")]
-    power = [(460, rail_a, "tall"), (925, rail_b, None), (925, rail_c, "down"), (410, supply, None)]
+    power = [(460, rail_a, "tall"), (925, rail_b, None), (460, rail_c, "down"), (410, supply, None)]
     for x, y, shape in ground + [(side * x, y, shape) for side in (-1, 1) for x, y, shape in power]:
         box(cell, "Via1", x - 95, y - 95, x + 95, y + 95)
         for name in ("Metal2", "Metal3"):
@@ -597,6 +594,31 @@ def draw_sense_amp():
     label(cell, "Metal1", "VDD", 0, rail_a)
     label(cell, "Metal1", "VSS", 0, 0)
     return cell
+
+
+def twists(step):
+    # levels of the two twists of out_t and out_b under the core's PMOS
+    upper = step - 700
+    return (upper, upper - 800), (upper - 1600, upper - 2400)
+
+
+def draw_twist(cell, side, upper, lower):
+    # With side 1, out_t runs on Metal3 from lane A of the west half at the upper level, down the axis,
+    # to lane E of the east half at the lower level, and out_b crosses under it on Metal2 from lane A of
+    # the east half to lane E of the west half. Side -1 is the mirror image, with the roles exchanged,
+    # so that each net takes the crossing once.
+    def span(name, a, b, y1, y2):
+        box(cell, name, min(side * a, side * b), y1, max(side * a, side * b), y2)
+
+    span("Metal3", -1070, 100, upper - 100, upper + 100)
+    span("Metal3", -100, 100, lower - 100, upper + 100)
+    span("Metal3", -100, 1480, lower - 100, lower + 100)
+    span("Metal3", 310, 1070, upper - 100, upper + 100)
+    span("Metal3", -1480, -310, lower - 100, lower + 100)
+    span("Metal2", 355, 555, lower - 100, upper + 145)
+    span("Metal2", -605, 555, lower - 100, lower + 100)
+    for a, y in ((-925, upper), (1335, lower), (925, upper), (-1335, lower), (455, upper), (-455, lower)):
+        box(cell, "Via2", side * a - 95, y - 95, side * a + 95, y + 95)
 
 
 def draw_latch(cell, set_y, top):
@@ -739,8 +761,6 @@ def draw_sense_amp_half(reset_top, step_e, step_a, upper):
     top_2 = top_1 - 1510
     top_3 = top_2 - 950
     rail_b = top_3 - 1250
-    bridge_t = rail_b - 800
-    bridge_b = bridge_t - 600
     mos(cell, "pmos", 600, 130, 1, pya.Trans(-1175, top_1 - 600))
     mos(cell, "pmos", 400, 200, 1, pya.Trans(-1245, top_2 - 400))
     mos(cell, "pmos", 400, 200, 1, pya.Trans(-1485, top_3 - 400))
@@ -772,14 +792,18 @@ def draw_sense_amp_half(reset_top, step_e, step_a, upper):
     box(cell, "Metal1", -1175, y - 160, -370, y + 160)
     box(cell, "Via1", -610, y - 95, -420, y + 95)
 
-    # out spines, all four ending at the lower bridge, lane B going on to the inverter
-    box(cell, "Metal2", -1435, bridge_b - 145, -1235, contact_upper + 145)
-    rail_c = bridge_b - 550
+    # out spines: lane E down to the lower twist, lane B stepping over to lane A and on to the inverter
+    step = rail_b - 700
+    twist_a, twist_b = twists(step)
+    box(cell, "Metal2", -1435, twist_b[1] - 145, -1235, contact_upper + 145)
+    box(cell, "Metal2", -615, step - 100, -415, bar_y(upper, 250, 0) + 145)
+    box(cell, "Metal2", -1025, step - 100, -415, step + 100)
+    rail_c = twist_b[1] - 1400
     top_p = rail_c - 550
     gate = top_p - 800
     top_n = top_p - 1150
     rail_d = top_n - 700
-    box(cell, "Metal2", -615, gate - 100, -415, bar_y(upper, 250, 0) + 145)
+    box(cell, "Metal2", -1025, gate - 100, -825, step + 100)
 
     # out_t inverter to set_t, its gate taken to lane B by a poly step under the PMOS
     mos(cell, "pmos", 450, 130, 1, pya.Trans(-1175, top_p - 450))
@@ -792,10 +816,9 @@ def draw_sense_amp_half(reset_top, step_e, step_a, upper):
     box(cell, "GatPoly", -1175, gate - 150, -705, gate + 150)
     poly_contact(cell, -1025, gate)
     cut(cell, 1, -1025, gate)
-    box(cell, "Metal2", -1125, gate - 100, -415, gate + 100)
-    box(cell, "Metal2", -1125, gate - 145, -925, gate + 145)
+    box(cell, "Metal2", -1125, gate - 145, -825, gate + 145)
     cut(cell, 1, -515, top_n - 150, True)
-    return cell, (sae_b, rail_b, bridge_t, bridge_b, rail_c, top_p, rail_d, top_n)
+    return cell, (sae_b, rail_b, step, rail_c, top_p, rail_d, top_n)
 
 def write(cell, folder):
     path = os.path.join(folder, cell.name + ".gds")
