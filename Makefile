@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-DRAWN := bitcell array_16x16 replica_column
+DRAWN := bitcell array_16x16 replica_column precharge_write sense_amp column_periphery
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -20,6 +20,7 @@ extracted: layout
 # generated netlists and benches, typed out by their scripts
 netlists: extracted
 	$(PYTHON) cells/gen_array.py cells/array_16x16.spice
+	$(PYTHON) cells/gen_column_periphery.py cells/column_periphery.spice
 	$(PYTHON) benches/gen_benches.py
 	$(PYTHON) benches/read_margin.py 1v2 benches/read_margin_1v2.sp
 	$(PYTHON) benches/read_margin.py 0v9 benches/read_margin_0v9.sp

@@ -17,6 +17,7 @@ LAYERS = {
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.label": (10, 25), "Via2": (29, 0),
     "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.label": (30, 25), "NWell": (31, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.label": (50, 25),
+    "Via4": (66, 0), "Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.label": (67, 25),
 }
 
 # access, pull-down and pull-up of the left half, by the outer end of each PCell
@@ -330,9 +331,10 @@ def draw_precharge_write(height=10300):
     rail(cell, -height, True)
     bitline_pair(cell, -height, 0)
 
-    # the top rail joins the middle one on Metal2, clear of the bitlines and the PCH_B vias
-    cut(cell, 1, -925, 0)
-    box(cell, "Metal2", -1025, -6245, -825, 145)
+    # the top rail joins the middle one on Metal2, clear of the bitlines and the PCH_B vias; the via sits
+    # low on the rail, since the word-line straps of the array's bottom row lie 0.23 um above the edge
+    cut(cell, 1, -925, -150)
+    box(cell, "Metal2", -1025, -6245, -825, -5)
     cut(cell, 1, -925, -6100)
 
     # precharge pair and equaliser in one well, tapped from the supply rail below them
@@ -417,7 +419,8 @@ def draw_precharge_write(height=10300):
     label(cell, "Metal4", "D", 750, -6650)
     label(cell, "Metal1", "VDD", 0, -4400)
     label(cell, "Metal1", "VSS", 0, 0)
-    return cell
+    return cell, {"PCH_B": -2200, "WDEN": stack_top - 2300, "D": (750, -6650), "VDD": -4400, "height": height}
+
 
 def rotated(cell, kind, width, length, fingers, x, y):
     # fingers run east-west, stacked downwards from y, the diffusion from x to x + width / fingers
@@ -563,14 +566,17 @@ def draw_sense_amp():
     # supply straps on Metal4: ground on the axis, the supply mirrored on both sides, so that neither
     # loads one half more than the other
     tail_rails = (bar_y(tail_top, 130, 0), bar_y(tail_top, 130, 2))
-    ground = [(0, 0, "square"), (-1300, tail_rails[0], "up"), (1300, tail_rails[0], "up"), (0, tail_rails[1], "down"),
+    ground = [(0, 0, "low"), (-1300, tail_rails[0], "up"), (1300, tail_rails[0], "up"), (0, tail_rails[1], "down"),
               (0, rail_cap, None), (0, rail_d, "square"), (-410, bottom, "up")]
     power = [(460, rail_a, "tall"), (925, rail_b, None), (460, rail_c, "down"), (410, supply, None)]
     for x, y, shape in ground + [(side * x, y, shape) for side in (-1, 1) for x, y, shape in power]:
         box(cell, "Via1", x - 95, y - 95, x + 95, y + 95)
         for name in ("Metal2", "Metal3"):
-            if shape == "square":
+            if shape == "square" or (shape == "low" and name == "Metal2"):
                 pad(cell, name, x, y)
+            elif shape == "low":
+                # clear of the WDEN line of precharge_write above the top rail
+                box(cell, name, x - 200, y - 300, x + 200, y + 100)
             elif shape == "up":
                 box(cell, name, x - 100, y - 145, x + 100, y + 575)
             elif shape == "down":
@@ -593,7 +599,7 @@ def draw_sense_amp():
     label(cell, "Metal3", "Q", 0, bottom - 50)
     label(cell, "Metal1", "VDD", 0, rail_a)
     label(cell, "Metal1", "VSS", 0, 0)
-    return cell
+    return cell, {"SAE": sae_a, "VDD": rail_a, "bottom": bottom}
 
 
 def twists(step):
@@ -820,6 +826,46 @@ def draw_sense_amp_half(reset_top, step_e, step_a, upper):
     cut(cell, 1, -515, top_n - 150, True)
     return cell, (sae_b, rail_b, step, rail_c, top_p, rail_d, top_n)
 
+def draw_column_periphery(write, sense, columns=16):
+    # precharge_write over sense_amp in every column, stepped and mirrored as the array, with the top
+    # edge at the array's bottom edge
+    cell = layout.create_cell("column_periphery")
+    (write_cell, write_pins), (sense_cell, sense_pins) = write, sense
+    top_sense = BOTTOM - write_pins["height"]
+    south = top_sense + sense_pins["bottom"]
+    for column in range(columns):
+        x = column * PITCH_X
+        side = -1 if column % 2 else 1
+        for part, y in ((write_cell, BOTTOM), (sense_cell, top_sense)):
+            trans = pya.Trans(pya.Trans.M90 if column % 2 else pya.Trans.R0, x, y)
+            cell.insert(pya.CellInstArray(part.cell_index(), trans))
+
+        # D from its pad in precharge_write to the south edge on Metal5, over the ground strap on the axis
+        d_x, d_y = x + side * write_pins["D"][0], BOTTOM + write_pins["D"][1]
+        box(cell, "Via4", d_x - 95, d_y - 95, d_x + 95, d_y + 95)
+        box(cell, "Metal5", min(x - 100, d_x - 145), d_y - 100, max(x + 100, d_x + 145), d_y + 100)
+        box(cell, "Metal5", x - 100, south - 150, x + 100, d_y + 100)
+        label(cell, "Metal5", f"D{column}", x, south - 50)
+        label(cell, "Metal3", f"Q{column}", x, south - 50)
+        label(cell, "Metal2", f"BL{column}", bitline_x(column, False), BOTTOM - 500)
+        label(cell, "Metal2", f"BLB{column}", bitline_x(column, True), BOTTOM - 500)
+
+    # the supply of the precharge devices joins that of the sense amplifiers at the west end
+    west = -HALF_X
+    upper, lower = BOTTOM + write_pins["VDD"], top_sense + sense_pins["VDD"]
+    for y in (upper, lower):
+        box(cell, "Metal1", west - 450, y - 150, west, y + 150)
+        box(cell, "Via1", west - 305, y - 95, west - 115, y + 95)
+    box(cell, "Metal2", west - 310, lower - 145, west - 110, upper + 145)
+
+    label(cell, "Metal3", "PCH_B", west + 200, BOTTOM + write_pins["PCH_B"])
+    label(cell, "Metal3", "WDEN", west + 200, BOTTOM + write_pins["WDEN"])
+    label(cell, "Metal3", "SAE", west + 200, top_sense + sense_pins["SAE"])
+    label(cell, "Metal1", "VDD", west - 300, upper)
+    label(cell, "Metal1", "VSS", 0, BOTTOM)
+    return cell
+
+
 def write(cell, folder):
     path = os.path.join(folder, cell.name + ".gds")
     options = pya.SaveLayoutOptions()
@@ -831,7 +877,9 @@ def main():
     folder = globals().get("out", "build/gds")
     os.makedirs(folder, exist_ok=True)
     tile = draw_tile()
-    for cell in (draw_bitcell(tile), draw_array(tile), draw_replica(tile), draw_precharge_write(), draw_sense_amp()):
+    write_cell, sense_cell = draw_precharge_write(), draw_sense_amp()
+    strip = draw_column_periphery(write_cell, sense_cell)
+    for cell in (draw_bitcell(tile), draw_array(tile), draw_replica(tile), write_cell[0], sense_cell[0], strip):
         write(cell, folder)
 
 
