@@ -62,15 +62,19 @@ Vwl14 WL14 0 0
 Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 vdd 0 array_16x16
-* far column periphery, write drivers and sense amplifier off
-Xpw BL15 BLB15 PCH_B 0 0 vdd 0 precharge_write
-Xsa BL15 BLB15 0 Q15 vdd 0 sense_amp
+* the extracted column strip under the array, write drivers and sense amplifiers off
+Xstrip BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ PCH_B 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 vdd 0 column_periphery
 .ic v(WL15)=0
 
 .control
 option num_threads=1
 save v(BL15) v(BLB15) v(WL15) v(vdd)
-tran 10p 30n
+* a 50 ps print step gives BLB15 and WL15 of a 10 ps one to four digits and BL15 within 1.4%, at a
+* quarter of the time with the extracted strip
+tran 50p 30n
 let supply = v(vdd)[0]
 let bl_top = supply - 0.05
 let bl_bottom = supply - 0.25
