@@ -316,9 +316,8 @@ def draw_replica(tile, gap=1000, loads=12, offs=12, replicas=4):
     return cell
 
 
-# column strip under the array: the cell's top edge is y = 0 and the column centre x = 0, with BL and
+# column strip under the array: a cell's top edge is y = 0 and its column centre x = 0, with BL and
 # BLB on Metal2 at the array's x
-
 def bitline_pair(cell, y1, y2):
     for x in (-1335, 1335):
         box(cell, "Metal2", x - 100, y1, x + 100, y2)
@@ -609,7 +608,7 @@ def twists(step):
 
 
 def draw_twist(cell, side, upper, lower):
-    # With side 1, out_t runs on Metal3 from lane A of the west half at the upper level, down the axis,
+    # with side 1, out_t runs on Metal3 from lane A of the west half at the upper level, down the axis,
     # to lane E of the east half at the lower level, and out_b crosses under it on Metal2 from lane A of
     # the east half to lane E of the west half. Side -1 is the mirror image, with the roles exchanged,
     # so that each net takes the crossing once.
@@ -722,6 +721,7 @@ def draw_latch(cell, set_y, top):
         box(cell, "Metal2", tracks[net] - 100, min(rows) - 145, tracks[net] + 100, max(rows) + 145)
     return supply, bottom
 
+
 def draw_sense_amp_half(reset_top, step_e, step_a, upper):
     # the west half of the latch core: lane E at x = -1335, lane A at -925, lane B at -515
     cell = layout.create_cell("sense_amp_half")
@@ -825,6 +825,7 @@ def draw_sense_amp_half(reset_top, step_e, step_a, upper):
     box(cell, "Metal2", -1125, gate - 145, -825, gate + 145)
     cut(cell, 1, -515, top_n - 150, True)
     return cell, (sae_b, rail_b, step, rail_c, top_p, rail_d, top_n)
+
 
 def draw_column_periphery(write, sense, columns=16):
     # precharge_write over sense_amp in every column, stepped and mirrored as the array, with the top
