@@ -71,7 +71,7 @@ def circuit(replica_word_line="rwl"):
               "* wire of the shared lines, the pulse generator's lines and the far column's data"]
     lines += decks.wire_loads(["clk"] + list(UNIT_LOAD_FF) + list(decks.REPLICA_LINES))
     lines += decks.wire_loads(["dq15"], {"dq15": "dq"})
-    lines += decks.wire_lines(decks.strip_wire(cells))
+    lines += decks.wire_lines(decks.strip_wire(cells, ("wlen", "pch_b", "wden", "sae", "bl", "blb")))
     lines += ["",
               "* column periphery",
               "Xpw bl blb pch_b wden dq vdd 0 precharge_write",

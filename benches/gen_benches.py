@@ -147,7 +147,7 @@ def defined_start(supply):
         for start in range(0, BITS, 4):
             lines.append(".ic " + " ".join(cells[start:start + 4]))
     for bit in range(BITS):
-        lines.append(f".ic v(xsram.xsa{bit}.hold)=0 v(xsram.xsa{bit}.hold_b)={high}")
+        lines.append(f".ic v(xsram.xcol.xsa{bit}_hold)=0 v(xsram.xcol.xsa{bit}_hold_b)={high}")
     for register in REGISTERS + ["xctl.xtq"]:
         lines.append(f".ic v(xsram.{register}.s)={high}")
     lines.append(f".ic v(xsram.RQ)={high} v(xsram.RQB)=0")

@@ -136,22 +136,22 @@ Cq15 Q15 0 10f
 .ic v(xsram.xarr.xr15c4_q)=0 v(xsram.xarr.xr15c4_qb)={vdd} v(xsram.xarr.xr15c5_q)=0 v(xsram.xarr.xr15c5_qb)={vdd} v(xsram.xarr.xr15c6_q)=0 v(xsram.xarr.xr15c6_qb)={vdd} v(xsram.xarr.xr15c7_q)=0 v(xsram.xarr.xr15c7_qb)={vdd}
 .ic v(xsram.xarr.xr15c8_q)=0 v(xsram.xarr.xr15c8_qb)={vdd} v(xsram.xarr.xr15c9_q)=0 v(xsram.xarr.xr15c9_qb)={vdd} v(xsram.xarr.xr15c10_q)=0 v(xsram.xarr.xr15c10_qb)={vdd} v(xsram.xarr.xr15c11_q)=0 v(xsram.xarr.xr15c11_qb)={vdd}
 .ic v(xsram.xarr.xr15c12_q)=0 v(xsram.xarr.xr15c12_qb)={vdd} v(xsram.xarr.xr15c13_q)=0 v(xsram.xarr.xr15c13_qb)={vdd} v(xsram.xarr.xr15c14_q)=0 v(xsram.xarr.xr15c14_qb)={vdd} v(xsram.xarr.xr15c15_q)=0 v(xsram.xarr.xr15c15_qb)={vdd}
-.ic v(xsram.xsa0.hold)=0 v(xsram.xsa0.hold_b)={vdd}
-.ic v(xsram.xsa1.hold)=0 v(xsram.xsa1.hold_b)={vdd}
-.ic v(xsram.xsa2.hold)=0 v(xsram.xsa2.hold_b)={vdd}
-.ic v(xsram.xsa3.hold)=0 v(xsram.xsa3.hold_b)={vdd}
-.ic v(xsram.xsa4.hold)=0 v(xsram.xsa4.hold_b)={vdd}
-.ic v(xsram.xsa5.hold)=0 v(xsram.xsa5.hold_b)={vdd}
-.ic v(xsram.xsa6.hold)=0 v(xsram.xsa6.hold_b)={vdd}
-.ic v(xsram.xsa7.hold)=0 v(xsram.xsa7.hold_b)={vdd}
-.ic v(xsram.xsa8.hold)=0 v(xsram.xsa8.hold_b)={vdd}
-.ic v(xsram.xsa9.hold)=0 v(xsram.xsa9.hold_b)={vdd}
-.ic v(xsram.xsa10.hold)=0 v(xsram.xsa10.hold_b)={vdd}
-.ic v(xsram.xsa11.hold)=0 v(xsram.xsa11.hold_b)={vdd}
-.ic v(xsram.xsa12.hold)=0 v(xsram.xsa12.hold_b)={vdd}
-.ic v(xsram.xsa13.hold)=0 v(xsram.xsa13.hold_b)={vdd}
-.ic v(xsram.xsa14.hold)=0 v(xsram.xsa14.hold_b)={vdd}
-.ic v(xsram.xsa15.hold)=0 v(xsram.xsa15.hold_b)={vdd}
+.ic v(xsram.xcol.xsa0_hold)=0 v(xsram.xcol.xsa0_hold_b)={vdd}
+.ic v(xsram.xcol.xsa1_hold)=0 v(xsram.xcol.xsa1_hold_b)={vdd}
+.ic v(xsram.xcol.xsa2_hold)=0 v(xsram.xcol.xsa2_hold_b)={vdd}
+.ic v(xsram.xcol.xsa3_hold)=0 v(xsram.xcol.xsa3_hold_b)={vdd}
+.ic v(xsram.xcol.xsa4_hold)=0 v(xsram.xcol.xsa4_hold_b)={vdd}
+.ic v(xsram.xcol.xsa5_hold)=0 v(xsram.xcol.xsa5_hold_b)={vdd}
+.ic v(xsram.xcol.xsa6_hold)=0 v(xsram.xcol.xsa6_hold_b)={vdd}
+.ic v(xsram.xcol.xsa7_hold)=0 v(xsram.xcol.xsa7_hold_b)={vdd}
+.ic v(xsram.xcol.xsa8_hold)=0 v(xsram.xcol.xsa8_hold_b)={vdd}
+.ic v(xsram.xcol.xsa9_hold)=0 v(xsram.xcol.xsa9_hold_b)={vdd}
+.ic v(xsram.xcol.xsa10_hold)=0 v(xsram.xcol.xsa10_hold_b)={vdd}
+.ic v(xsram.xcol.xsa11_hold)=0 v(xsram.xcol.xsa11_hold_b)={vdd}
+.ic v(xsram.xcol.xsa12_hold)=0 v(xsram.xcol.xsa12_hold_b)={vdd}
+.ic v(xsram.xcol.xsa13_hold)=0 v(xsram.xcol.xsa13_hold_b)={vdd}
+.ic v(xsram.xcol.xsa14_hold)=0 v(xsram.xcol.xsa14_hold_b)={vdd}
+.ic v(xsram.xcol.xsa15_hold)=0 v(xsram.xcol.xsa15_hold_b)={vdd}
 .ic v(xsram.xrce.s)={vdd}
 .ic v(xsram.xrwe.s)={vdd}
 .ic v(xsram.xra0.s)={vdd}

@@ -86,7 +86,9 @@ def deck(mode):
     lines += ["", "* top-level wire of the shared lines and of RWL_LOW"]
     lines += decks.wire_loads(["wlen", "pch_b", "wden", "sae", "rwl_low"],
                               {net: net.upper() for net in ("wlen", "pch_b", "wden", "sae", "rwl_low")})
-    lines += decks.wire_lines(decks.strip_wire(library), {f"strip_{net}": net.upper() for net in decks.STRIPS})
+    strips = decks.strip_wire(library, ("wlen", "pch_b", "wden", "sae", "bl", "blb"))
+    names = {"strip_bl": f"BL{FAR}", "strip_blb": f"BLB{FAR}"}
+    lines += decks.wire_lines(strips, {name: names.get(name, name.removeprefix("strip_").upper()) for name in strips})
     lines.append("")
 
     lines.append("* word-line driver of row 15, and the other 15 drivers as their gate load on WLEN")

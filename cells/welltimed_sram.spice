@@ -42,38 +42,10 @@ Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + VDD VSS array_16x16
 
 * columns
-Xpw0 BL0 BLB0 PCH_B WDEN DQ0 VDD VSS precharge_write
-Xpw1 BL1 BLB1 PCH_B WDEN DQ1 VDD VSS precharge_write
-Xpw2 BL2 BLB2 PCH_B WDEN DQ2 VDD VSS precharge_write
-Xpw3 BL3 BLB3 PCH_B WDEN DQ3 VDD VSS precharge_write
-Xpw4 BL4 BLB4 PCH_B WDEN DQ4 VDD VSS precharge_write
-Xpw5 BL5 BLB5 PCH_B WDEN DQ5 VDD VSS precharge_write
-Xpw6 BL6 BLB6 PCH_B WDEN DQ6 VDD VSS precharge_write
-Xpw7 BL7 BLB7 PCH_B WDEN DQ7 VDD VSS precharge_write
-Xpw8 BL8 BLB8 PCH_B WDEN DQ8 VDD VSS precharge_write
-Xpw9 BL9 BLB9 PCH_B WDEN DQ9 VDD VSS precharge_write
-Xpw10 BL10 BLB10 PCH_B WDEN DQ10 VDD VSS precharge_write
-Xpw11 BL11 BLB11 PCH_B WDEN DQ11 VDD VSS precharge_write
-Xpw12 BL12 BLB12 PCH_B WDEN DQ12 VDD VSS precharge_write
-Xpw13 BL13 BLB13 PCH_B WDEN DQ13 VDD VSS precharge_write
-Xpw14 BL14 BLB14 PCH_B WDEN DQ14 VDD VSS precharge_write
-Xpw15 BL15 BLB15 PCH_B WDEN DQ15 VDD VSS precharge_write
-Xsa0 BL0 BLB0 SAE Q0 VDD VSS sense_amp
-Xsa1 BL1 BLB1 SAE Q1 VDD VSS sense_amp
-Xsa2 BL2 BLB2 SAE Q2 VDD VSS sense_amp
-Xsa3 BL3 BLB3 SAE Q3 VDD VSS sense_amp
-Xsa4 BL4 BLB4 SAE Q4 VDD VSS sense_amp
-Xsa5 BL5 BLB5 SAE Q5 VDD VSS sense_amp
-Xsa6 BL6 BLB6 SAE Q6 VDD VSS sense_amp
-Xsa7 BL7 BLB7 SAE Q7 VDD VSS sense_amp
-Xsa8 BL8 BLB8 SAE Q8 VDD VSS sense_amp
-Xsa9 BL9 BLB9 SAE Q9 VDD VSS sense_amp
-Xsa10 BL10 BLB10 SAE Q10 VDD VSS sense_amp
-Xsa11 BL11 BLB11 SAE Q11 VDD VSS sense_amp
-Xsa12 BL12 BLB12 SAE Q12 VDD VSS sense_amp
-Xsa13 BL13 BLB13 SAE Q13 VDD VSS sense_amp
-Xsa14 BL14 BLB14 SAE Q14 VDD VSS sense_amp
-Xsa15 BL15 BLB15 SAE Q15 VDD VSS sense_amp
+Xcol BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ PCH_B WDEN SAE DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS column_periphery
 
 
 * wire between blocks that are not drawn together, 0.21 fF a micrometre (the mean of the extracted array's

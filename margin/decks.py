@@ -118,30 +118,36 @@ def line_loads(cells, bisection):
 
 
 # the drawn blocks, whose extracted netlists make extracted writes
-DRAWN = ("bitcell", "array_16x16", "replica_column", "wl_driver", "row_decoder")
+DRAWN = ("bitcell", "array_16x16", "replica_column", "wl_driver", "row_decoder", "precharge_write", "sense_amp",
+         "column_periphery")
 
-# each shared line's run inside a drawn strip, and the unit that a slice holds on it
-STRIPS = {"wlen": ("row_decoder", "WLEN", "wl_driver", "WLEN"),
-          "pch_b": ("column_periphery", "PCH_B", "precharge_write", "PCH_B"),
-          "wden": ("column_periphery", "WDEN", "precharge_write", "WDEN"),
-          "sae": ("column_periphery", "SAE", "sense_amp", "SAE")}
+# each line's run inside a drawn strip, and the units on it that a slice holds: the shared lines, and the far
+# column's bitlines through the column strip
+STRIPS = {"wlen": ("row_decoder", "WLEN", (("wl_driver", "WLEN"),)),
+          "pch_b": ("column_periphery", "PCH_B", (("precharge_write", "PCH_B"),)),
+          "wden": ("column_periphery", "WDEN", (("precharge_write", "WDEN"),)),
+          "sae": ("column_periphery", "SAE", (("sense_amp", "SAE"),)),
+          "bl": ("column_periphery", f"BL{COLUMNS - 1}", (("precharge_write", "BL"), ("sense_amp", "BL"))),
+          "blb": ("column_periphery", f"BLB{COLUMNS - 1}", (("precharge_write", "BLB"), ("sense_amp", "BLB")))}
 
 
-def strip_wire(cells, lines=tuple(STRIPS)):
-    """Wire of each shared line inside its drawn strip, beyond the one unit that the slice holds.
+def strip_wire(cells, lines=("wlen", "pch_b", "wden", "sae")):
+    """Wire of each line inside its drawn strip, beyond the units that the slice holds on it.
 
     A strip that is still a schematic carries no wire, as in the macro.
     """
     wire = {}
     for node in lines:
-        strip, port, unit, unit_port = STRIPS[node]
+        strip, port, units = STRIPS[node]
         if not cells.get(strip) or not cells[strip].capacitors:
             continue
-        if not cells.get(unit) or not cells[unit].capacitors:
-            raise MarginError(f"{strip} is extracted but the netlist has no extracted {unit}")
-        value = netlist.net_capacitance(cells, strip, port) - netlist.net_capacitance(cells, unit, unit_port)
+        value = netlist.net_capacitance(cells, strip, port)
+        for unit, unit_port in units:
+            if not cells.get(unit) or not cells[unit].capacitors:
+                raise MarginError(f"{strip} is extracted but the netlist has no extracted {unit}")
+            value -= netlist.net_capacitance(cells, unit, unit_port)
         if value <= 0:
-            raise MarginError(f"the extracted {strip} has no wire on {port} beyond one {unit}")
+            raise MarginError(f"the extracted {strip} has no wire on {port} beyond the units of the slice")
         wire[f"strip_{node}"] = value
     return wire
 
@@ -234,9 +240,10 @@ def far_row_and_column(cells, data):
     lines += copies(cells, "bitcell", "row", ["vdd", "vdd", "wl", "vdd", "0"], COLUMNS - 1)
     lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column, word lines held low"]
     lines += copies(cells, "bitcell", "col", ["bl", "blb", "0", "vdd", "0"], ROWS - 1)
-    wire = array_wire(cells)
+    wire = {**array_wire(cells), **strip_wire(cells, ("bl", "blb"))}
     if wire:
-        lines += ["", "* extracted wire of the far column and row"] + wire_lines(wire)
+        lines += ["", "* extracted wire of the far column and row, and of the far column in the column strip"]
+        lines += wire_lines(wire)
     lines += ["", "* column periphery", f"Xpw bl blb pch_b wden {data} vdd 0 precharge_write",
               "Xsa bl blb sae q vdd 0 sense_amp", f"Xcq q 0 cparasitic c={Q_LOAD}"]
     return lines
