@@ -136,7 +136,6 @@ state, which favoured the previous result by 27 mV. Three attempts followed, eac
      - 6.3 mV
 
 Both attempts also make out_t and out_b drive equal inverters into a NOR latch, which removed the
-hysteresis (under 0.2 mV). Both attempts also make out_t and out_b drive equal inverters into a NOR latch, which removed the
 hysteresis (under 0.2 mV). The second attempt gained nothing in the 1.2 V mode, so the estimate that
 the latch NMOS dominates did not hold there.
 
@@ -662,3 +661,86 @@ The clock tree of the self-test over its fanout limit
 
 In the stock flow with clock buffers 100 um apart, the root buffer drove 16 leaf buffers against the
 Liberty fanout limit of 8. At 50 um the tree gains a level and every clock buffer drives 4.
+
+The write loop and its return set the 1.2 V cycle
+-------------------------------------------------
+
+At ss, 1.08 V and 0 C on the extracted core, before the periphery carried any wire, the far word line
+fell 0.79 ns after RQB crossed 50% and precharge returned 0.88 ns after that (back_to_back_1v2_low).
+The loop passed seven gates: the detector, the pulse latch and its buffer, the WLEN gate, whose
+pull-up was three PMOS in series, its driver, and the row driver's two stages. The return passed three
+inverters on RWLF, the done gate, both gates of the access latch and the two precharge stages.
+
+The loop now ends WLEN straight from the replica. RDONE_B, the detector's output, pulls the WLEN gate's
+output up through one PMOS and opens its write branch through one more NMOS in series, so WLEN falls
+two gates after the detector. The pulse latch and WPULSE still end the access as before and keep the
+backstop. Precharge and WDEN return from the done condition itself, ahead of the access latch: PCH_B
+comes from a NAND of the latch and done, WDEN from a NAND3 of the latch, WE and done, and RWLF is seen by
+one low-threshold inverter, which moved into write_pulse_gen so that only its driven output runs back
+to the control corner as RWL_LOW. The done gate also takes the replica's completion, because WPULSE
+reaches timing_ctrl later than the replica word line falls. With the wire list, the drawn decoder and
+strip, at ss the loop is 0.30 ns and the return 0.41 ns, against 0.5 ns each, and the restore slack is
+1.38 ns against 1.0 ns (back_to_back_1v2_low, extracted core and strips, schematic control).
+
+The detector moved from RQB to rq
+---------------------------------
+
+Three detectors were tried for the loop. A NAND of RQB and the replica's write enable, which a read's
+disturb of RQB needs, took 0.21 ns from RQB at 50% to its output and gave a loop of 0.65 ns. A first
+stage on rq drawn as a scaled copy of the cell's own inverter, so that it switched just below the
+cell's trip point, rose through its long pull-up too slowly and gave 0.82 ns. The detector kept is an
+inverter on rq with a high threshold. rq is the node that the write pulls down through the access
+devices, so its edge is sharp, and a read leaves it high, so no gating is needed. rq became a port of
+replica_column, labelled on its Metal4 line.
+
+A DC sweep at the five process corners and 0.81, 1.08 and 1.32 V put the detector's threshold 0.03 to
+0.20 V above the trip point of the cell's inverter (for example 0.58 V against 0.51 V at ss, 1.08 V).
+The detector can therefore fire before the replica is committed to flip. The write still completes,
+because the static write margin (the vwl row, at least 80 mV at mean minus 3 sigma) drives rq through
+the trip point while the word line stays high for the 0.3 ns of loop that follow, and the replica flips
+before its word line falls in every back_to_back and write_margin run. The nominal P is 3.6 times the
+nominal T_CRIT-RAW at ss and sf in the 1.2 V mode (0.728 ns against 0.202 ns at ss) and 3.5 to 3.8
+times in the 0.9 V mode, against 5.6 and 5.1 to 5.3 before.
+
+rq was slow to recover from the reset
+-------------------------------------
+
+With the detector on rq, the first reset_slack run at ss gave 0.98 ns against 1.0 ns. The reset device
+pulls RQB low, and rq then rose only through the four long pull-ups and the detector's gate, 0.55 ns
+after RQB fell. A PMOS on rq, gated by RRST in write_pulse_gen, now resets both storage nodes, and the
+slack rose to 1.56 ns before the wire list. It also moved the Vmin stretch figure from 0.72 V to 0.66 V
+at sf, because the single reset NMOS was what stopped the replica at 0.69 V.
+
+A NOR on WLEN slowed reads and broke the slice's driver copy
+------------------------------------------------------------
+
+The first kill path was a NOR of the WLEN gate's output and the detector as WLEN's driver. Its two PMOS
+in series, sized to keep WLEN's rise, loaded the WLEN gate twice as much. The far word line of a read
+rose 0.13 ns later and the bitline differential at SAE fell from 330 mV to 204 mV (read_margin_1v2,
+ss, nominal sample). The bisection slice also copies each shared line's output stage and found no
+inverter on WLEN. The driver is an inverter again, and the kill acts on its input.
+
+Port names that differ only in case
+-----------------------------------
+
+The first timing_ctrl with the detector's port named DONE_B shorted it to the internal net done_b,
+because ngspice ignores case. The write loop then ran at once from the done gate. The port is RDONE_B.
+
+The backstop bench could no longer hold the replica
+---------------------------------------------------
+
+backstop_1v2 and backstop_0v9 held the replica's reset on. With the detector on rq, the write still
+pulls rq down while RQB is held low, so the detector ended the pulse and the backstop rows read
+negative margins. The benches now hold the replica's word line low, so the replica never starts to flip
+and the backstop must end the pulse (0.53 ns after its delay in the 1.2 V mode and 1.49 ns in the 0.9 V
+mode at ss).
+
+Bitline development lost to WLEN's wire
+---------------------------------------
+
+With WLEN carrying its wire to the decoder and the replica (14.7 fF) and the drawn decoder's own 31 fF,
+the far word line of a read rose about 0.05 ns later while SAE kept its time, and the bitline
+differential at SAE fell to 271 mV at ss. The read chain now has two stages in the 1.2 V mode, where it
+had none, and four in the 0.9 V mode, where it had two. The differential is 412 mV in the 1.2 V mode and
+325 mV in the 0.9 V mode at ss at the nominal sample, and read access at ss and 1.08 V is 2.60 ns with
+the drawn strip, against 2.20 ns before (read_access).

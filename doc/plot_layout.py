@@ -3,10 +3,17 @@ import os
 
 import pya
 
+# the drawn blocks as the floorplan places them, in um of the array's own coordinates, then two leaves
+# enlarged; the control corner south of the row decoder is still a schematic and is left blank
+FLOORPLAN = [
+    ("array_16x16", 0.0, 0.0),
+    ("row_decoder", 0.0, 0.0),
+    ("column_periphery", 0.0, -1.1),
+    ("replica_column", 51.88, 0.0),
+]
 PANELS = [
-    ("build/gds/array_16x16.gds", "array_16x16", 1.0),
-    ("build/gds/replica_column.gds", "replica_column", 1.0),
-    ("build/gds/bitcell.gds", "bitcell", 8.0),
+    ("bitcell", 6.0),
+    ("sense_amp", 2.0),
 ]
 GAP = 6.0
 TITLE_SIZE = 2.4
@@ -22,21 +29,41 @@ sheet.dbu = 0.001
 top = sheet.create_cell("sheet")
 titles = sheet.layer(*TITLE_LAYER)
 
-# place panels left to right, bottoms aligned
-x = 0.0
-for path, name, scale in PANELS:
-    source = pya.Layout()
-    source.read(path)
-    block = sheet.create_cell(name)
-    block.copy_tree(source.cell(name))
-    box = block.dbbox()
-    place = pya.DCplxTrans(scale, 0, False, x - box.left * scale, -box.bottom * scale)
-    top.insert(pya.DCellInstArray(block.cell_index(), place))
 
-    caption = name if scale == 1.0 else "%s (x%g)" % (name, scale)
-    text = pya.TextGenerator.default_generator().text(caption, sheet.dbu, TITLE_SIZE)
-    text.move(int(round(x / sheet.dbu)), int(round((box.height() * scale + 1.5) / sheet.dbu)))
-    top.shapes(titles).insert(text)
+
+def block(name):
+    source = pya.Layout()
+    source.read("build/gds/%s.gds" % name)
+    cell = sheet.create_cell(name)
+    cell.copy_tree(source.cell(name))
+    return cell
+
+
+def caption(text, x, y):
+    shape = pya.TextGenerator.default_generator().text(text, sheet.dbu, TITLE_SIZE)
+    shape.move(int(round(x / sheet.dbu)), int(round(y / sheet.dbu)))
+    top.shapes(titles).insert(shape)
+
+
+# the floorplan, then the enlarged leaves to its right, bottoms aligned
+left = bottom = right = high = None
+for name, dx, dy in FLOORPLAN:
+    cell = block(name)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, 0, False, dx, dy)))
+    box = cell.dbbox().moved(dx, dy)
+    left = box.left if left is None else min(left, box.left)
+    bottom = box.bottom if bottom is None else min(bottom, box.bottom)
+    right = box.right if right is None else max(right, box.right)
+    high = box.top if high is None else max(high, box.top)
+caption("welltimed_sram core and strips", left, high + 1.5)
+
+x = right + GAP
+for name, scale in PANELS:
+    cell = block(name)
+    box = cell.dbbox()
+    place = pya.DCplxTrans(scale, 0, False, x - box.left * scale, bottom - box.bottom * scale)
+    top.insert(pya.DCellInstArray(cell.cell_index(), place))
+    caption(name if scale == 1.0 else "%s (x%g)" % (name, scale), x, bottom + box.height() * scale + 1.5)
     x += box.width() * scale + GAP
 
 view = pya.LayoutView()
