@@ -10,10 +10,10 @@ from . import MarginError, decks, measure, netlist, ngspice, search, waveform, w
 
 # the shortest pulse that a source with 50 ps edges makes at full swing, with a little room
 SHORTEST_NS = 1.2 * decks.EDGE_NS
-# the shortest WLEN pulse that writes has come out at 1.54 to 1.68 (1.2 V mode) and 2.04 to 2.22 (0.9 V mode)
-# times the 10% to 90% rise time of WLEN at sf and ss, because the word-line driver passes no shorter pulse.
-# The guess is the middle of each range and only sets where the first search starts.
-FIRST_GUESS = {"1v2": 1.61, "0v9": 2.13}
+# the shortest WLEN pulse that writes has come out at 1.68 to 1.88 (1.2 V mode) and 2.13 to 2.17 (0.9 V mode)
+# times the 10% to 90% rise time of WLEN at sf and ss on the drawn strips, because the word-line driver passes
+# no shorter pulse. The guess is the middle of each range and only sets where the first search starts.
+FIRST_GUESS = {"1v2": 1.78, "0v9": 2.15}
 FIRST_STEP = search.RELATIVE
 RERUNS = 2
 
