@@ -11,11 +11,12 @@ written as a reference manual for integration, is doc/datasheet.rst.
 ```
  CLK CE WE A D LVMODE
    |
- +-v---------+ AQ DQ WEQ CEQ +-------------+ WSTART RRST +-----------------+ RWL RBL RBLB RQB +----------------+
- | input_reg |-------------->| timing_ctrl |------------>| write_pulse_gen |<---------------->| replica_column |
- | x22       |               | PCH_B WLEN  |<------------| edge start,     |   RWL as RWLF    | reset on RQB   |
- +-----------+               | WDEN SAE    |   WPULSE    | detector,       |      RRST        +----------------+
-                             +--+-------+--+             | backstop        |
+ +-v---------+ AQ DQ WEQ CEQ +-------------+ WSTART RRST +-----------------+ RWL RBL RBLB RQ +----------------+
+ | input_reg |-------------->| timing_ctrl |------------>| write_pulse_gen |<--------------->| replica_column |
+ | x22       |               | PCH_B WLEN  |<------------| edge start,     |      RRST       | reset on RQB   |
+ +-----------+               | WDEN SAE    | WPULSE      | detector on rq, |                 +----------------+
+                             +--+-------+--+ RDONE_B     | backstop,       |
+                                |       |    RWL_LOW     | replica driver  |
                                 |AQ WLEN|PCH_B WDEN SAE  +-----------------+
  +------------------------+     |       |
  | row_decoder            |<----+       v
@@ -24,7 +25,8 @@ written as a reference manual for integration, is doc/datasheet.rst.
  +------------------------+      +-------------------------------------+
                                       | BL[i] BLB[i], 16 columns
                                  +----v----------------------------------+
-                                 | precharge_write x16, sense_amp x16    |----> Q[15:0]
+                                 | column_periphery: precharge_write and |----> Q[15:0]
+                                 | sense_amp, 16 columns                 |
                                  +---------------------------------------+
 ```
 
@@ -174,42 +176,50 @@ idle (precharge on, every word line and WPULSE low, replica reset) within 20 ns.
 Each rising clock edge toggles a dummy register clocked with the input registers, and its edge sets
 the access latch when CE was high. The latch releases precharge and raises WLEN in one gate, on a
 read and a write alike, so the addressed word line rises together with WDEN on a write. A read
-holds the word line until SAE, which follows the far word line by its own buffer in the 1.2 V mode
-and by two stages more in the 0.9 V mode. The StrongARM latches resolve and Q is held by an SR
-latch until the next read.
+holds the word line through the read chain, two inverters in the 1.2 V mode and four in the 0.9 V
+mode, and SAE rises as the word line falls. The StrongARM latches resolve and
+Q is held by an SR latch until the next read.
 
 A write sets the pulse latch on the rising edge of WSTART. The replica column's four joined cells
 are written through a copy of the data columns' driver, enabled by WDEN taken after the last column
-and two stages more, so the replica's bitline falls after the data bitlines. When RQB rises through
-the detector's threshold the pulse latch clears, WPULSE falls, and WLEN and the word line follow.
-Precharge and WDEN return only once the replica word line is below 10% of VDD, and
-RRST then resets the replica through an NMOS on RQB until the next access. RRST clears the pulse
-latch with priority, and a backstop delay started by WPULSE itself, two delay pairs in the 1.2 V
-mode and four in the 0.9 V mode, ends any pulse whose replica does not flip.
+and two stages more, so the replica's bitline falls after the data bitlines. When rq, the replica
+node that the write pulls down, falls through the detector's threshold, RDONE_B falls. It pulls the
+input of the WLEN driver high directly, so WLEN and the word lines fall two gates later, and it also
+clears the pulse latch. Precharge and WDEN return as soon as the replica word line is below the
+threshold of its own low detector (RWL_LOW), ahead of the access latch, and RRST then resets the
+replica through an NMOS on RQB and a PMOS on rq until the next access. RRST clears the pulse latch
+with priority, and a backstop delay started by WPULSE itself, two delay pairs in the 1.2 V mode and
+four in the 0.9 V mode, ends any pulse whose replica does not flip.
 
-Edge times at ss on the shared control lines, from the rising clock edge, on the schematic at the
-nominal sample (the timing slice of the write-margin bench, as run by `make tcrit`):
+write_pulse_gen sits under the replica column, with its detector at the column's north end beside
+rq and the reset device, so RBL, RBLB, RQ and RWL stay short. RDONE_B, RWL_LOW and WPULSE are driven
+lines that run back along the column strip to timing_ctrl in the control corner.
+
+Edge times at ss on the shared control lines, from the rising clock edge, at the nominal sample
+(the timing slice of the write-margin bench, as run by `make tcrit`, on the extracted core and strips
+with the schematic control and the top level's wire list):
 
 | Event | 1.2 V mode, 1.08 V | 0.9 V mode, 0.81 V |
 |---|---|---|
-| precharge released, write | 0.83 ns | 2.17 ns |
-| WDEN rises | 0.86 ns | 2.26 ns |
-| WLEN rises, write | 0.89 ns | 2.33 ns |
-| WLEN rises, read | 1.01 ns | 2.71 ns |
-| SAE rises | 1.60 ns | 4.66 ns |
-| WLEN falls, write | 1.94 ns | 5.28 ns |
-| generated pulse P, far word line | 0.98 ns | 2.67 ns |
-| precharge returns, write | 2.94 ns | 8.18 ns |
+| WDEN rises | 0.93 ns | 2.47 ns |
+| precharge released, write | 0.93 ns | 2.47 ns |
+| WLEN rises, write | 0.99 ns | 2.66 ns |
+| WLEN rises, read | 1.03 ns | 2.76 ns |
+| SAE rises | 1.75 ns | 5.07 ns |
+| WLEN falls, write | 1.84 ns | 5.17 ns |
+| generated pulse P, far word line | 0.73 ns | 2.08 ns |
+| precharge returns, write | 2.39 ns | 6.70 ns |
 
 ## Layout
 
-The bitcell, the array and the replica column are drawn by layout/draw.py, a KLayout script that
-places the kit's SG13_dev nmos and pmos PCells and types in the metal, contacts, ties and labels.
-`make layout` writes build/gds/, and `make extracted` has signoff extract each block with Magic. Each
-block is signed off in its own configuration of kind analog (signoff/bitcell.toml,
-signoff/array_16x16.toml, signoff/replica_column.toml) with DRC, LVS, extraction and one row on the
-block alone, and every bench of the macro simulates the extracted netlists. The periphery remains a
-schematic with estimated wire loads.
+The core and the two strips are drawn by layout/draw.py, a KLayout script that places the kit's
+SG13_dev nmos and pmos PCells and types in the metal, contacts, ties and labels: the bitcell, the
+array and the replica column, the word-line driver and the row decoder west of the array, and the
+precharge and write unit, the sense amplifier and the column strip under it. `make layout` writes
+build/gds/, and `make extracted` has signoff extract each block with Magic. Each block is signed off
+in its own configuration of kind analog (signoff/CELL.toml) with DRC, LVS, extraction and rows on the
+block alone, and every bench of the macro simulates the extracted netlists. doc/layout.png
+(doc/plot_layout.py) shows the drawn blocks as the floorplan places them.
 
 The tile is 3.18 by 3.315 um (10.5 um2 a bit). The NMOS devices share one diffusion row from BL to BLB
 and the two long pull-ups sit above them in the NWell. BL and BLB run on Metal2 at the tile edges, two
@@ -218,16 +228,61 @@ strapped to the word-line poly on both sides of the cell. The ground rail carrie
 the supply rail a well tap, each shared with the mirrored row beside it, so every drawn block has its
 own ties (the design review, DR12). The array steps the tile 16 by 16 and mirrors odd rows and columns,
 so rows share rails and ties. The replica column holds 16 tiles for RBL and RBLB, with the four
-replica cells at the far end of RWL, whose storage nodes are joined on Metal4, and twelve cells held
-off. A column of twelve more tiles, its bitlines on the supply, loads RWL like a data word line, and
-the reset NMOS sits above the last replica cell. doc/layout.png (doc/plot_layout.py) shows the three
-blocks.
+replica cells at the far end of RWL, whose storage nodes are joined on Metal4 and labelled RQ and RQB,
+and twelve cells held off. A column of twelve more tiles, its bitlines on the supply, loads RWL like a
+data word line, and the reset NMOS sits above the last replica cell.
 
-| Block | Size | Devices |
+Each word-line driver is one row pitch tall, its NMOS under a gap that holds every gate contact and
+its PMOS above it, and its output continues the array's Metal3 word line. The row decoder steps 16
+drivers at the row pitch, mirrored as the array's rows, with the predecode lines, WLEN and the address
+lines running north and south on Metal2 beside them and the predecoders and address inverters below
+row 0. The column strip steps 16 units of precharge_write over sense_amp, mirrored as the array's
+columns, so BL and BLB continue the array's Metal2 lines. PCH_B, WDEN and SAE cross it on Metal3. The
+sense amplifier's input pair is one stack of eight fingers in the order BL BL BLB BLB BLB BLB BL BL
+with a dummy at each end, and its cross-coupled pairs are drawn as cross-quads. Each half of the
+latch core is the mirror image of the other, and out_t and out_b cross between the halves at two
+mirrored twists, so the two nodes differ by 0.009 fF in the extraction.
+
+| Block | Size | Devices in the extraction |
 |---|---|---|
 | bitcell | 3.18 x 3.315 um | 6 |
 | array_16x16 | 50.9 x 53.0 um | 1,536 |
 | replica_column | 7.4 x 53.6 um, with the reset device | 169 |
+| wl_driver | 8.21 x 3.315 um | 15 |
+| row_decoder | 23.4 x 73.3 um, 19.9 um of it below the array | 296 |
+| precharge_write | 3.18 x 10.3 um | 9 |
+| sense_amp | 3.18 x 48.0 um | 49 |
+| column_periphery | 50.9 x 58.3 um | 928 |
+
+The extraction writes each finger of a device as a device of its own, which is why the sense
+amplifier has 49 devices against 27 in its schematic.
+
+### What is extracted and what is estimated
+
+The bitcell, the array, the replica column, the word-line driver, the row decoder, the precharge and
+write unit, the sense amplifier and the column strip are simulated as Magic extracts them, with
+capacitance and no resistance. timing_ctrl, write_pulse_gen and the 22 input registers are still
+schematics, and every line between blocks that are not drawn together carries an estimated wire in
+cells/welltimed_sram.spice, as the kit's cparasitic: its length read off the floorplan times
+0.21 fF/um, the mean of the extracted array's far BL and BLB. The wire of WLEN inside the row decoder
+and of PCH_B, WDEN and SAE inside the column strip is extracted.
+
+| Line | Length | Estimate |
+|---|---|---|
+| CLK, pin to the 23 registers | 40 um | 8.4 fF |
+| WLEN, control corner to the row decoder and along the strip to the replica's driver | 70 um | 14.7 fF |
+| PCH_B, SAE, control corner to the strip | 8 um | 1.7 fF |
+| WDEN, to the strip and from its east end to the replica's driver | 11 um | 2.3 fF |
+| WSTART, WPULSE, RWL_LOW, along the strip | 62 um | 13.0 fF |
+| RRST, RDONE_B, along the strip and up the replica column | 116 um | 24.4 fF |
+| RWL, RBL, RBLB, replica column to its driver | 3 um | 0.6 fF |
+| RQ, replica column to its detector | 2 um | 0.4 fF |
+| AQ0 to AQ3, registers to the predecoders | 10 um | 2.1 fF |
+| DQ0 to DQ15, registers along the south edge of the strip | 9.6 um plus 3.18 um a column | 2.0 to 12.0 fF |
+
+The slices of the margin, back-to-back, start-up and decoder benches take the same figures from this
+list, and add the extracted wire of a strip beyond the units that they hold, so a slice and the
+macro see one load a line (the design review, DR20).
 
 The project's own checks of two kit rules run on every drawn block in `make test`: layout/lub.py for
 LU.b (every N+ area outside an NWell within 20 um of a substrate tie) and layout/wide_metal.py for the
