@@ -187,7 +187,7 @@ Xsram CLK CE WE A0 A1 A2 A3
 .control
 option num_threads=1
 save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(Vdd) v(vdd)
-tran 0.2n 450.500n
+tran 0.2n 450.000n
 let supply = v(vdd)[0]
 let errors = 0
 let q_1_b0 = -1

@@ -35,16 +35,20 @@ def checkerboard(row):
 
 
 def pattern_ops():
-    ops = [("write", row, checkerboard(row)) for row in range(ROWS)]
-    ops.append(("write", 0, checkerboard(0) ^ 0xFFFF))
-    ops.append(("write", ROWS - 1, checkerboard(ROWS - 1) ^ 0xFFFF))
-    ops += [("read", row, None) for row in range(ROWS)]
+    """Checkerboard to every row, its inverse to rows 0 and 15, and every row read back. The order also drives
+    the enable hazards of the design review (DR2): row 3 read, row 4 written with the opposite data and row 3
+    read again, and row 0 read right after a write of the inverse to row 15, in both polarities."""
+    last = ROWS - 1
+    board = [("write", row, checkerboard(row)) for row in range(ROWS)]
+    ops = board[:4] + [("read", 3, None)] + board[4:5] + [("read", 3, None)] + board[5:]
+    ops += [("read", 0, None), ("write", 0, checkerboard(0) ^ 0xFFFF), ("write", last, checkerboard(last) ^ 0xFFFF)]
+    ops += [("read", row, None) for row in range(ROWS) if row != 3]
     return ops
 
 
-def expected_reads(ops):
-    """Index of each read in ops, with the word that it must return."""
-    memory, reads = {}, {}
+def expected_reads(ops, preset=None):
+    """Index of each read in ops, with the word that it must return; preset gives rows held from the start."""
+    memory, reads = dict(preset or {}), {}
     for index, (kind, row, data) in enumerate(ops):
         if kind == "write":
             memory[row] = data
@@ -71,13 +75,14 @@ def pwl(points):
 
 
 class Timeline:
-    """Clock edges and input changes of a list of operations, after IDLE_CYCLES idle cycles."""
+    """Clock edges and input changes of a list of operations, after idle cycles."""
 
-    def __init__(self, ops, mode, start_ns=0.0, clock_after=True):
+    def __init__(self, ops, mode, start_ns=0.0, clock_after=True, idle=IDLE_CYCLES):
         self.ops = ops
         self.period = MODES[mode]["period"]
         self.start = start_ns
-        self.first_edge = start_ns + IDLE_CYCLES * self.period + self.period / 2
+        self.idle = idle
+        self.first_edge = start_ns + idle * self.period + self.period / 2
         self.clock_after = clock_after
 
     def edge(self, index):
@@ -85,11 +90,12 @@ class Timeline:
 
     @property
     def stop(self):
-        return self.edge(len(self.ops)) + 0.5
+        """At the edge after the last operation, since the switching that it starts would be measured by no one."""
+        return self.edge(len(self.ops))
 
     def clock(self):
         points = [(0.0, "0")]
-        cycles = IDLE_CYCLES + len(self.ops) + (1 if self.clock_after else 0)
+        cycles = self.idle + len(self.ops) + (1 if self.clock_after else 0)
         for cycle in range(cycles):
             rise = self.start + cycle * self.period + self.period / 2
             points += [(rise, "high"), (rise + self.period / 2, "0")]
@@ -137,12 +143,14 @@ def instance():
             + "\n+ " + " ".join(PINS[23:39]) + "\n+ " + " ".join(PINS[39:]) + " welltimed_sram")
 
 
-def defined_start(supply):
-    """.ic of every storage node, so that no latch starts metastable from the operating point."""
+def defined_start(supply, ones=()):
+    """.ic of every storage node, so that no latch starts metastable from the operating point. Rows in ones
+    start holding ones, every other row zeros."""
     high = f"{{{supply}}}"
     lines = ["* defined start: array and latches cleared, replica reset, control idle"]
     for row in range(ROWS):
-        cells = [f"v(xsram.xarr.xr{row}c{column}_q)=0 v(xsram.xarr.xr{row}c{column}_qb)={high}"
+        stored, other = (high, "0") if row in ones else ("0", high)
+        cells = [f"v(xsram.xarr.xr{row}c{column}_q)={stored} v(xsram.xarr.xr{row}c{column}_qb)={other}"
                  for column in range(BITS)]
         for start in range(0, BITS, 4):
             lines.append(".ic " + " ".join(cells[start:start + 4]))
@@ -167,10 +175,10 @@ def deck(title, mode, body, control, supply_source=None):
     return "\n".join(lines) + "\n"
 
 
-def read_checks(ops, timeline, prefix=""):
+def read_checks(ops, timeline, prefix="", preset=None):
     """One measure a read bit, just before the next rising edge, counted into errors."""
     lines = []
-    for index, want in expected_reads(ops).items():
+    for index, want in expected_reads(ops, preset).items():
         strobe = timeline.edge(index + 1) - 0.1
         for bit in range(BITS):
             name = f"{prefix}q_{index}_b{bit}"
@@ -207,37 +215,81 @@ def overlap_checks(ops, timeline):
     return lines
 
 
+def hazard_checks(ops, timeline):
+    """Bitline droop below the supply from each read's clock edge until its word line rises, and the highest
+    unaddressed word line in every cycle."""
+    bitlines = [f"xsram.BL{bit}" for bit in range(BITS)] + [f"xsram.BLB{bit}" for bit in range(BITS)]
+    lines = ["let droop = 0", "let stray = 0"]
+    for index, (kind, row, _) in enumerate(ops):
+        begin, end = timeline.edge(index), timeline.edge(index + 1)
+        if kind == "read":
+            rise = f"wl_rise_{index}"
+            lines += [f"let {rise} = -1",
+                      f"meas tran {rise} when v(xsram.WL{row})=0.5*supply rise=1 from={begin:.3f}n",
+                      f"if {rise} < 0", "  let droop = 1e9", "else"]
+            for number, node in enumerate(bitlines):
+                low = f"bl_low_{index}_{number}"
+                lines += [f"  let {low} = -1",
+                          f"  meas tran {low} min v({node}) from={begin:.3f}n to=$&{rise}",
+                          f"  if supply - {low} > droop", f"    let droop = supply - {low}", "  end"]
+            lines.append("end")
+        for other in range(ROWS):
+            if other == row:
+                continue
+            high = f"wl_max_{index}_{other}"
+            lines += [f"let {high} = 1e9",
+                      f"meas tran {high} max v(xsram.WL{other}) from={begin:.3f}n to={end:.3f}n",
+                      f"if {high} > stray", f"  let stray = {high}", "end"]
+    lines += ["let droop_mv = droop * 1000", "let stray_pct = stray / supply * 100"]
+    return bitlines, lines
+
+
 def pattern(mode):
     setting = MODES[mode]
     ops = pattern_ops()
     timeline = Timeline(ops, mode)
     body = sources(timeline, mode) + [""] + defined_start(setting["supply"])
+    bitlines, hazards = hazard_checks(ops, timeline)
     saves = " ".join(f"v(Q{bit})" for bit in range(BITS))
     saves += " " + " ".join(f"v(xsram.WL{row})" for row in range(ROWS)) + " v(xsram.PCH_B) v(vdd)"
-    # print step as maximum step, since 1 ns moved overlap_ns by 2% and 2 ns stopped pattern_0v9 at ff
+    saves += " " + " ".join(f"v({node})" for node in bitlines)
+    # Print step as maximum step. 1 ns moved overlap_ns of pattern_1v2 by 2%, and stopped pattern_0v9 at ff on
+    # 'timestep too small' 2.4 ns after a read's clock edge, as 2 ns had done before.
     control = [f"save {saves}", f"tran {setting['step']} {timeline.stop:.3f}n",
                "let supply = v(vdd)[0]", "let errors = 0"]
     control += read_checks(ops, timeline)
     control += overlap_checks(ops, timeline)
-    control += ['echo "errors = $&errors"', 'echo "overlap_ns = $&overlap"']
+    control += hazards
+    control += ['echo "errors = $&errors"', 'echo "overlap_ns = $&overlap"', 'echo "bl_droop_mv = $&droop_mv"',
+                'echo "stray_wl_pct = $&stray_pct"']
     title = f"welltimed-sram pattern_{mode}: checkerboard, inverse rows 0 and 15, read back"
     return deck(title, mode, body, control)
 
 
+# Rows 15 and 0 start holding ones and zeros, and Q low. The dummy register toggles on every edge, so
+# alternate accesses start at different times, and a read after the opposite data is slowest. The second
+# read of zeros moves the phase, so each output edge is timed after both phases and after a read of the
+# opposite data.
+ACCESS_OPS = [("read", 0, None), ("read", 15, None), ("read", 0, None), ("read", 0, None), ("read", 15, None),
+              ("read", 0, None)]
+ACCESS_PRESET = {15: 0xFFFF, 0: 0x0000}
+ACCESS_TIMED = ((1, "rise"), (2, "fall"), (4, "rise"), (5, "fall"))
+# the first read is not timed, so one idle cycle is enough to settle from the operating point
+ACCESS_IDLE = 1
+
+
 def read_access():
-    """Far cell (row 15, bit 15) read after a read of the opposite data, both output edges timed, each on
-    both phases of the dummy register, whose toggle makes alternate accesses start at different times."""
+    """Far cell (row 15, bit 15) read after the opposite data, clock rise to Q of bits 0 and 15."""
     mode = "1v2"
-    ops = [("write", 0, 0x0000), ("write", 15, 0xFFFF), ("read", 0, None), ("read", 15, None), ("read", 0, None),
-           ("read", 15, None), ("read", 0, None)]
-    timeline = Timeline(ops, mode)
-    body = sources(timeline, mode) + [""] + defined_start("vdd")
+    ops = ACCESS_OPS
+    timeline = Timeline(ops, mode, idle=ACCESS_IDLE)
+    body = sources(timeline, mode) + [""] + defined_start("vdd", ones=(15,))
     saves = " ".join(f"v(Q{bit})" for bit in range(BITS))
     control = [f"save {saves} v(CLK) v(vdd)", tran("0.05n", timeline.stop, "0.5n"),
                "let supply = v(vdd)[0]", "let errors = 0"]
-    control += read_checks(ops, timeline)
+    control += read_checks(ops, timeline, preset=ACCESS_PRESET)
     control.append("let access = 0")
-    for index, edge in ((3, "rise"), (4, "fall"), (5, "rise"), (6, "fall")):
+    for index, edge in ACCESS_TIMED:
         begin = timeline.edge(index) - 0.2
         for bit in (0, 15):
             clock, data = f"clk_{index}_{bit}", f"q_{index}_{bit}_at"
@@ -330,48 +382,6 @@ def startup(kind):
     return deck(title, mode, body, control, supply_source)
 
 
-def hazard(mode):
-    """A read after a write of the inverse, and a write between two reads of the neighbouring row."""
-    setting = MODES[mode]
-    ops = [("write", 0, 0x5555), ("write", 3, 0x3333), ("write", 15, 0xAAAA), ("read", 0, None),
-           ("read", 3, None), ("write", 4, 0xCCCC), ("read", 3, None)]
-    timeline = Timeline(ops, mode)
-    body = sources(timeline, mode) + [""] + defined_start(setting["supply"])
-    bitlines = [f"xsram.BL{bit}" for bit in range(BITS)] + [f"xsram.BLB{bit}" for bit in range(BITS)]
-    saves = " ".join(f"v(Q{bit})" for bit in range(BITS)) + " " + " ".join(f"v({node})" for node in bitlines)
-    saves += " " + " ".join(f"v(xsram.WL{row})" for row in range(ROWS)) + " v(vdd)"
-    # the 0.9 V mode keeps the print step as its maximum, as in pattern_0v9
-    max_step = "1n" if mode == "1v2" else setting["step"]
-    control = [f"save {saves}", tran(setting["step"], timeline.stop, max_step),
-               "let supply = v(vdd)[0]", "let errors = 0"]
-    control += read_checks(ops, timeline)
-    control += ["let droop = 0", "let stray = 0"]
-    for index, (kind, row, _) in enumerate(ops):
-        begin, end = timeline.edge(index), timeline.edge(index + 1)
-        if kind == "read":
-            rise = f"wl_rise_{index}"
-            control += [f"let {rise} = -1",
-                        f"meas tran {rise} when v(xsram.WL{row})=0.5*supply rise=1 from={begin:.3f}n",
-                        f"if {rise} < 0", "  let droop = 1e9", "else"]
-            for number, node in enumerate(bitlines):
-                low = f"bl_low_{index}_{number}"
-                control += [f"  let {low} = -1",
-                            f"  meas tran {low} min v({node}) from={begin:.3f}n to=$&{rise}",
-                            f"  if supply - {low} > droop", f"    let droop = supply - {low}", "  end"]
-            control.append("end")
-        for other in range(ROWS):
-            if other == row:
-                continue
-            high = f"wl_max_{index}_{other}"
-            control += [f"let {high} = 1e9",
-                        f"meas tran {high} max v(xsram.WL{other}) from={begin:.3f}n to={end:.3f}n",
-                        f"if {high} > stray", f"  let stray = {high}", "end"]
-    control += ["let droop_mv = droop * 1000", "let stray_pct = stray / supply * 100",
-                'echo "errors = $&errors"', 'echo "bl_droop_mv = $&droop_mv"', 'echo "stray_wl_pct = $&stray_pct"']
-    title = f"welltimed-sram hazard_{mode}: bitlines before a read and unaddressed word lines"
-    return deck(title, mode, body, control)
-
-
 BENCHES = {
     "pattern_1v2": lambda: pattern("1v2"),
     "pattern_0v9": lambda: pattern("0v9"),
@@ -381,8 +391,6 @@ BENCHES = {
     "active_0v9": lambda: active("0v9"),
     "startup_ramp": lambda: startup("ramp"),
     "startup_flip": lambda: startup("flip"),
-    "hazard_1v2": lambda: hazard("1v2"),
-    "hazard_0v9": lambda: hazard("0v9"),
 }
 
 

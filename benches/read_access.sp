@@ -4,51 +4,51 @@ welltimed-sram read_access: far cell, clock rise to Q, both edges
 
 Vdd vdd 0 {vdd}
 * pins through 1 kohm, 50 ps edges
-Vclk clk_src 0 PWL(0 {0} 2.500n {0} 2.550n {vdd} 5.000n {vdd} 5.050n {0} 7.500n {0} 7.550n {vdd} 10.000n {vdd} 10.050n {0} 12.500n {0} 12.550n {vdd} 15.000n {vdd} 15.050n {0} 17.500n {0} 17.550n {vdd} 20.000n {vdd} 20.050n {0} 22.500n {0} 22.550n {vdd} 25.000n {vdd} 25.050n {0} 27.500n {0} 27.550n {vdd} 30.000n {vdd} 30.050n {0} 32.500n {0} 32.550n {vdd} 35.000n {vdd} 35.050n {0} 37.500n {0} 37.550n {vdd} 40.000n {vdd} 40.050n {0} 42.500n {0} 42.550n {vdd} 45.000n {vdd} 45.050n {0} 47.500n {0} 47.550n {vdd} 50.000n {vdd} 50.050n {0})
+Vclk clk_src 0 PWL(0 {0} 2.500n {0} 2.550n {vdd} 5.000n {vdd} 5.050n {0} 7.500n {0} 7.550n {vdd} 10.000n {vdd} 10.050n {0} 12.500n {0} 12.550n {vdd} 15.000n {vdd} 15.050n {0} 17.500n {0} 17.550n {vdd} 20.000n {vdd} 20.050n {0} 22.500n {0} 22.550n {vdd} 25.000n {vdd} 25.050n {0} 27.500n {0} 27.550n {vdd} 30.000n {vdd} 30.050n {0} 32.500n {0} 32.550n {vdd} 35.000n {vdd} 35.050n {0} 37.500n {0} 37.550n {vdd} 40.000n {vdd} 40.050n {0})
 Rclk clk_src CLK 1k
-Vce ce_src 0 PWL(0 {0} 10.000n {0} 10.050n {vdd} 45.000n {vdd} 45.050n {0})
+Vce ce_src 0 PWL(0 {0} 5.000n {0} 5.050n {vdd} 35.000n {vdd} 35.050n {0})
 Rce ce_src CE 1k
-Vwe we_src 0 PWL(0 {0} 10.000n {0} 10.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vwe we_src 0 PWL(0 {0})
 Rwe we_src WE 1k
-Va0 a0_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0} 35.000n {0} 35.050n {vdd} 40.000n {vdd} 40.050n {0})
+Va0 a0_src 0 PWL(0 {0} 10.000n {0} 10.050n {vdd} 15.000n {vdd} 15.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0})
 Ra0 a0_src A0 1k
-Va1 a1_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0} 35.000n {0} 35.050n {vdd} 40.000n {vdd} 40.050n {0})
+Va1 a1_src 0 PWL(0 {0} 10.000n {0} 10.050n {vdd} 15.000n {vdd} 15.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0})
 Ra1 a1_src A1 1k
-Va2 a2_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0} 35.000n {0} 35.050n {vdd} 40.000n {vdd} 40.050n {0})
+Va2 a2_src 0 PWL(0 {0} 10.000n {0} 10.050n {vdd} 15.000n {vdd} 15.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0})
 Ra2 a2_src A2 1k
-Va3 a3_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0} 35.000n {0} 35.050n {vdd} 40.000n {vdd} 40.050n {0})
+Va3 a3_src 0 PWL(0 {0} 10.000n {0} 10.050n {vdd} 15.000n {vdd} 15.050n {0} 25.000n {0} 25.050n {vdd} 30.000n {vdd} 30.050n {0})
 Ra3 a3_src A3 1k
-Vd0 d0_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd0 d0_src 0 PWL(0 {0})
 Rd0 d0_src D0 1k
-Vd1 d1_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd1 d1_src 0 PWL(0 {0})
 Rd1 d1_src D1 1k
-Vd2 d2_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd2 d2_src 0 PWL(0 {0})
 Rd2 d2_src D2 1k
-Vd3 d3_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd3 d3_src 0 PWL(0 {0})
 Rd3 d3_src D3 1k
-Vd4 d4_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd4 d4_src 0 PWL(0 {0})
 Rd4 d4_src D4 1k
-Vd5 d5_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd5 d5_src 0 PWL(0 {0})
 Rd5 d5_src D5 1k
-Vd6 d6_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd6 d6_src 0 PWL(0 {0})
 Rd6 d6_src D6 1k
-Vd7 d7_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd7 d7_src 0 PWL(0 {0})
 Rd7 d7_src D7 1k
-Vd8 d8_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd8 d8_src 0 PWL(0 {0})
 Rd8 d8_src D8 1k
-Vd9 d9_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd9 d9_src 0 PWL(0 {0})
 Rd9 d9_src D9 1k
-Vd10 d10_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd10 d10_src 0 PWL(0 {0})
 Rd10 d10_src D10 1k
-Vd11 d11_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd11 d11_src 0 PWL(0 {0})
 Rd11 d11_src D11 1k
-Vd12 d12_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd12 d12_src 0 PWL(0 {0})
 Rd12 d12_src D12 1k
-Vd13 d13_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd13 d13_src 0 PWL(0 {0})
 Rd13 d13_src D13 1k
-Vd14 d14_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd14 d14_src 0 PWL(0 {0})
 Rd14 d14_src D14 1k
-Vd15 d15_src 0 PWL(0 {0} 15.000n {0} 15.050n {vdd} 20.000n {vdd} 20.050n {0})
+Vd15 d15_src 0 PWL(0 {0})
 Rd15 d15_src D15 1k
 Vlv lv_src 0 {0}
 Rlv lv_src LVMODE 1k
@@ -132,10 +132,10 @@ Cq15 Q15 0 10f
 .ic v(xsram.xarr.xr14c4_q)=0 v(xsram.xarr.xr14c4_qb)={vdd} v(xsram.xarr.xr14c5_q)=0 v(xsram.xarr.xr14c5_qb)={vdd} v(xsram.xarr.xr14c6_q)=0 v(xsram.xarr.xr14c6_qb)={vdd} v(xsram.xarr.xr14c7_q)=0 v(xsram.xarr.xr14c7_qb)={vdd}
 .ic v(xsram.xarr.xr14c8_q)=0 v(xsram.xarr.xr14c8_qb)={vdd} v(xsram.xarr.xr14c9_q)=0 v(xsram.xarr.xr14c9_qb)={vdd} v(xsram.xarr.xr14c10_q)=0 v(xsram.xarr.xr14c10_qb)={vdd} v(xsram.xarr.xr14c11_q)=0 v(xsram.xarr.xr14c11_qb)={vdd}
 .ic v(xsram.xarr.xr14c12_q)=0 v(xsram.xarr.xr14c12_qb)={vdd} v(xsram.xarr.xr14c13_q)=0 v(xsram.xarr.xr14c13_qb)={vdd} v(xsram.xarr.xr14c14_q)=0 v(xsram.xarr.xr14c14_qb)={vdd} v(xsram.xarr.xr14c15_q)=0 v(xsram.xarr.xr14c15_qb)={vdd}
-.ic v(xsram.xarr.xr15c0_q)=0 v(xsram.xarr.xr15c0_qb)={vdd} v(xsram.xarr.xr15c1_q)=0 v(xsram.xarr.xr15c1_qb)={vdd} v(xsram.xarr.xr15c2_q)=0 v(xsram.xarr.xr15c2_qb)={vdd} v(xsram.xarr.xr15c3_q)=0 v(xsram.xarr.xr15c3_qb)={vdd}
-.ic v(xsram.xarr.xr15c4_q)=0 v(xsram.xarr.xr15c4_qb)={vdd} v(xsram.xarr.xr15c5_q)=0 v(xsram.xarr.xr15c5_qb)={vdd} v(xsram.xarr.xr15c6_q)=0 v(xsram.xarr.xr15c6_qb)={vdd} v(xsram.xarr.xr15c7_q)=0 v(xsram.xarr.xr15c7_qb)={vdd}
-.ic v(xsram.xarr.xr15c8_q)=0 v(xsram.xarr.xr15c8_qb)={vdd} v(xsram.xarr.xr15c9_q)=0 v(xsram.xarr.xr15c9_qb)={vdd} v(xsram.xarr.xr15c10_q)=0 v(xsram.xarr.xr15c10_qb)={vdd} v(xsram.xarr.xr15c11_q)=0 v(xsram.xarr.xr15c11_qb)={vdd}
-.ic v(xsram.xarr.xr15c12_q)=0 v(xsram.xarr.xr15c12_qb)={vdd} v(xsram.xarr.xr15c13_q)=0 v(xsram.xarr.xr15c13_qb)={vdd} v(xsram.xarr.xr15c14_q)=0 v(xsram.xarr.xr15c14_qb)={vdd} v(xsram.xarr.xr15c15_q)=0 v(xsram.xarr.xr15c15_qb)={vdd}
+.ic v(xsram.xarr.xr15c0_q)={vdd} v(xsram.xarr.xr15c0_qb)=0 v(xsram.xarr.xr15c1_q)={vdd} v(xsram.xarr.xr15c1_qb)=0 v(xsram.xarr.xr15c2_q)={vdd} v(xsram.xarr.xr15c2_qb)=0 v(xsram.xarr.xr15c3_q)={vdd} v(xsram.xarr.xr15c3_qb)=0
+.ic v(xsram.xarr.xr15c4_q)={vdd} v(xsram.xarr.xr15c4_qb)=0 v(xsram.xarr.xr15c5_q)={vdd} v(xsram.xarr.xr15c5_qb)=0 v(xsram.xarr.xr15c6_q)={vdd} v(xsram.xarr.xr15c6_qb)=0 v(xsram.xarr.xr15c7_q)={vdd} v(xsram.xarr.xr15c7_qb)=0
+.ic v(xsram.xarr.xr15c8_q)={vdd} v(xsram.xarr.xr15c8_qb)=0 v(xsram.xarr.xr15c9_q)={vdd} v(xsram.xarr.xr15c9_qb)=0 v(xsram.xarr.xr15c10_q)={vdd} v(xsram.xarr.xr15c10_qb)=0 v(xsram.xarr.xr15c11_q)={vdd} v(xsram.xarr.xr15c11_qb)=0
+.ic v(xsram.xarr.xr15c12_q)={vdd} v(xsram.xarr.xr15c12_qb)=0 v(xsram.xarr.xr15c13_q)={vdd} v(xsram.xarr.xr15c13_qb)=0 v(xsram.xarr.xr15c14_q)={vdd} v(xsram.xarr.xr15c14_qb)=0 v(xsram.xarr.xr15c15_q)={vdd} v(xsram.xarr.xr15c15_qb)=0
 .ic v(xsram.xcol.xsa0_hold)=0 v(xsram.xcol.xsa0_hold_b)={vdd}
 .ic v(xsram.xcol.xsa1_hold)=0 v(xsram.xcol.xsa1_hold_b)={vdd}
 .ic v(xsram.xcol.xsa2_hold)=0 v(xsram.xcol.xsa2_hold_b)={vdd}
@@ -187,438 +187,542 @@ Xsram CLK CE WE A0 A1 A2 A3
 .control
 option num_threads=1
 save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(CLK) v(vdd)
-tran 0.05n 48.000n 0 0.5n
+tran 0.05n 37.500n 0 0.5n
 let supply = v(vdd)[0]
 let errors = 0
+let q_0_b0 = -1
+meas tran q_0_b0 find v(Q0) at=12.400n
+if (q_0_b0 > 0.3 * supply) | (q_0_b0 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b1 = -1
+meas tran q_0_b1 find v(Q1) at=12.400n
+if (q_0_b1 > 0.3 * supply) | (q_0_b1 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b2 = -1
+meas tran q_0_b2 find v(Q2) at=12.400n
+if (q_0_b2 > 0.3 * supply) | (q_0_b2 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b3 = -1
+meas tran q_0_b3 find v(Q3) at=12.400n
+if (q_0_b3 > 0.3 * supply) | (q_0_b3 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b4 = -1
+meas tran q_0_b4 find v(Q4) at=12.400n
+if (q_0_b4 > 0.3 * supply) | (q_0_b4 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b5 = -1
+meas tran q_0_b5 find v(Q5) at=12.400n
+if (q_0_b5 > 0.3 * supply) | (q_0_b5 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b6 = -1
+meas tran q_0_b6 find v(Q6) at=12.400n
+if (q_0_b6 > 0.3 * supply) | (q_0_b6 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b7 = -1
+meas tran q_0_b7 find v(Q7) at=12.400n
+if (q_0_b7 > 0.3 * supply) | (q_0_b7 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b8 = -1
+meas tran q_0_b8 find v(Q8) at=12.400n
+if (q_0_b8 > 0.3 * supply) | (q_0_b8 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b9 = -1
+meas tran q_0_b9 find v(Q9) at=12.400n
+if (q_0_b9 > 0.3 * supply) | (q_0_b9 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b10 = -1
+meas tran q_0_b10 find v(Q10) at=12.400n
+if (q_0_b10 > 0.3 * supply) | (q_0_b10 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b11 = -1
+meas tran q_0_b11 find v(Q11) at=12.400n
+if (q_0_b11 > 0.3 * supply) | (q_0_b11 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b12 = -1
+meas tran q_0_b12 find v(Q12) at=12.400n
+if (q_0_b12 > 0.3 * supply) | (q_0_b12 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b13 = -1
+meas tran q_0_b13 find v(Q13) at=12.400n
+if (q_0_b13 > 0.3 * supply) | (q_0_b13 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b14 = -1
+meas tran q_0_b14 find v(Q14) at=12.400n
+if (q_0_b14 > 0.3 * supply) | (q_0_b14 < -0.5)
+  let errors = errors + 1
+end
+let q_0_b15 = -1
+meas tran q_0_b15 find v(Q15) at=12.400n
+if (q_0_b15 > 0.3 * supply) | (q_0_b15 < -0.5)
+  let errors = errors + 1
+end
+let q_1_b0 = -1
+meas tran q_1_b0 find v(Q0) at=17.400n
+if q_1_b0 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b1 = -1
+meas tran q_1_b1 find v(Q1) at=17.400n
+if q_1_b1 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b2 = -1
+meas tran q_1_b2 find v(Q2) at=17.400n
+if q_1_b2 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b3 = -1
+meas tran q_1_b3 find v(Q3) at=17.400n
+if q_1_b3 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b4 = -1
+meas tran q_1_b4 find v(Q4) at=17.400n
+if q_1_b4 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b5 = -1
+meas tran q_1_b5 find v(Q5) at=17.400n
+if q_1_b5 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b6 = -1
+meas tran q_1_b6 find v(Q6) at=17.400n
+if q_1_b6 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b7 = -1
+meas tran q_1_b7 find v(Q7) at=17.400n
+if q_1_b7 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b8 = -1
+meas tran q_1_b8 find v(Q8) at=17.400n
+if q_1_b8 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b9 = -1
+meas tran q_1_b9 find v(Q9) at=17.400n
+if q_1_b9 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b10 = -1
+meas tran q_1_b10 find v(Q10) at=17.400n
+if q_1_b10 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b11 = -1
+meas tran q_1_b11 find v(Q11) at=17.400n
+if q_1_b11 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b12 = -1
+meas tran q_1_b12 find v(Q12) at=17.400n
+if q_1_b12 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b13 = -1
+meas tran q_1_b13 find v(Q13) at=17.400n
+if q_1_b13 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b14 = -1
+meas tran q_1_b14 find v(Q14) at=17.400n
+if q_1_b14 < 0.7 * supply
+  let errors = errors + 1
+end
+let q_1_b15 = -1
+meas tran q_1_b15 find v(Q15) at=17.400n
+if q_1_b15 < 0.7 * supply
+  let errors = errors + 1
+end
 let q_2_b0 = -1
-meas tran q_2_b0 find v(Q0) at=27.400n
+meas tran q_2_b0 find v(Q0) at=22.400n
 if (q_2_b0 > 0.3 * supply) | (q_2_b0 < -0.5)
   let errors = errors + 1
 end
 let q_2_b1 = -1
-meas tran q_2_b1 find v(Q1) at=27.400n
+meas tran q_2_b1 find v(Q1) at=22.400n
 if (q_2_b1 > 0.3 * supply) | (q_2_b1 < -0.5)
   let errors = errors + 1
 end
 let q_2_b2 = -1
-meas tran q_2_b2 find v(Q2) at=27.400n
+meas tran q_2_b2 find v(Q2) at=22.400n
 if (q_2_b2 > 0.3 * supply) | (q_2_b2 < -0.5)
   let errors = errors + 1
 end
 let q_2_b3 = -1
-meas tran q_2_b3 find v(Q3) at=27.400n
+meas tran q_2_b3 find v(Q3) at=22.400n
 if (q_2_b3 > 0.3 * supply) | (q_2_b3 < -0.5)
   let errors = errors + 1
 end
 let q_2_b4 = -1
-meas tran q_2_b4 find v(Q4) at=27.400n
+meas tran q_2_b4 find v(Q4) at=22.400n
 if (q_2_b4 > 0.3 * supply) | (q_2_b4 < -0.5)
   let errors = errors + 1
 end
 let q_2_b5 = -1
-meas tran q_2_b5 find v(Q5) at=27.400n
+meas tran q_2_b5 find v(Q5) at=22.400n
 if (q_2_b5 > 0.3 * supply) | (q_2_b5 < -0.5)
   let errors = errors + 1
 end
 let q_2_b6 = -1
-meas tran q_2_b6 find v(Q6) at=27.400n
+meas tran q_2_b6 find v(Q6) at=22.400n
 if (q_2_b6 > 0.3 * supply) | (q_2_b6 < -0.5)
   let errors = errors + 1
 end
 let q_2_b7 = -1
-meas tran q_2_b7 find v(Q7) at=27.400n
+meas tran q_2_b7 find v(Q7) at=22.400n
 if (q_2_b7 > 0.3 * supply) | (q_2_b7 < -0.5)
   let errors = errors + 1
 end
 let q_2_b8 = -1
-meas tran q_2_b8 find v(Q8) at=27.400n
+meas tran q_2_b8 find v(Q8) at=22.400n
 if (q_2_b8 > 0.3 * supply) | (q_2_b8 < -0.5)
   let errors = errors + 1
 end
 let q_2_b9 = -1
-meas tran q_2_b9 find v(Q9) at=27.400n
+meas tran q_2_b9 find v(Q9) at=22.400n
 if (q_2_b9 > 0.3 * supply) | (q_2_b9 < -0.5)
   let errors = errors + 1
 end
 let q_2_b10 = -1
-meas tran q_2_b10 find v(Q10) at=27.400n
+meas tran q_2_b10 find v(Q10) at=22.400n
 if (q_2_b10 > 0.3 * supply) | (q_2_b10 < -0.5)
   let errors = errors + 1
 end
 let q_2_b11 = -1
-meas tran q_2_b11 find v(Q11) at=27.400n
+meas tran q_2_b11 find v(Q11) at=22.400n
 if (q_2_b11 > 0.3 * supply) | (q_2_b11 < -0.5)
   let errors = errors + 1
 end
 let q_2_b12 = -1
-meas tran q_2_b12 find v(Q12) at=27.400n
+meas tran q_2_b12 find v(Q12) at=22.400n
 if (q_2_b12 > 0.3 * supply) | (q_2_b12 < -0.5)
   let errors = errors + 1
 end
 let q_2_b13 = -1
-meas tran q_2_b13 find v(Q13) at=27.400n
+meas tran q_2_b13 find v(Q13) at=22.400n
 if (q_2_b13 > 0.3 * supply) | (q_2_b13 < -0.5)
   let errors = errors + 1
 end
 let q_2_b14 = -1
-meas tran q_2_b14 find v(Q14) at=27.400n
+meas tran q_2_b14 find v(Q14) at=22.400n
 if (q_2_b14 > 0.3 * supply) | (q_2_b14 < -0.5)
   let errors = errors + 1
 end
 let q_2_b15 = -1
-meas tran q_2_b15 find v(Q15) at=27.400n
+meas tran q_2_b15 find v(Q15) at=22.400n
 if (q_2_b15 > 0.3 * supply) | (q_2_b15 < -0.5)
   let errors = errors + 1
 end
 let q_3_b0 = -1
-meas tran q_3_b0 find v(Q0) at=32.400n
-if q_3_b0 < 0.7 * supply
+meas tran q_3_b0 find v(Q0) at=27.400n
+if (q_3_b0 > 0.3 * supply) | (q_3_b0 < -0.5)
   let errors = errors + 1
 end
 let q_3_b1 = -1
-meas tran q_3_b1 find v(Q1) at=32.400n
-if q_3_b1 < 0.7 * supply
+meas tran q_3_b1 find v(Q1) at=27.400n
+if (q_3_b1 > 0.3 * supply) | (q_3_b1 < -0.5)
   let errors = errors + 1
 end
 let q_3_b2 = -1
-meas tran q_3_b2 find v(Q2) at=32.400n
-if q_3_b2 < 0.7 * supply
+meas tran q_3_b2 find v(Q2) at=27.400n
+if (q_3_b2 > 0.3 * supply) | (q_3_b2 < -0.5)
   let errors = errors + 1
 end
 let q_3_b3 = -1
-meas tran q_3_b3 find v(Q3) at=32.400n
-if q_3_b3 < 0.7 * supply
+meas tran q_3_b3 find v(Q3) at=27.400n
+if (q_3_b3 > 0.3 * supply) | (q_3_b3 < -0.5)
   let errors = errors + 1
 end
 let q_3_b4 = -1
-meas tran q_3_b4 find v(Q4) at=32.400n
-if q_3_b4 < 0.7 * supply
+meas tran q_3_b4 find v(Q4) at=27.400n
+if (q_3_b4 > 0.3 * supply) | (q_3_b4 < -0.5)
   let errors = errors + 1
 end
 let q_3_b5 = -1
-meas tran q_3_b5 find v(Q5) at=32.400n
-if q_3_b5 < 0.7 * supply
+meas tran q_3_b5 find v(Q5) at=27.400n
+if (q_3_b5 > 0.3 * supply) | (q_3_b5 < -0.5)
   let errors = errors + 1
 end
 let q_3_b6 = -1
-meas tran q_3_b6 find v(Q6) at=32.400n
-if q_3_b6 < 0.7 * supply
+meas tran q_3_b6 find v(Q6) at=27.400n
+if (q_3_b6 > 0.3 * supply) | (q_3_b6 < -0.5)
   let errors = errors + 1
 end
 let q_3_b7 = -1
-meas tran q_3_b7 find v(Q7) at=32.400n
-if q_3_b7 < 0.7 * supply
+meas tran q_3_b7 find v(Q7) at=27.400n
+if (q_3_b7 > 0.3 * supply) | (q_3_b7 < -0.5)
   let errors = errors + 1
 end
 let q_3_b8 = -1
-meas tran q_3_b8 find v(Q8) at=32.400n
-if q_3_b8 < 0.7 * supply
+meas tran q_3_b8 find v(Q8) at=27.400n
+if (q_3_b8 > 0.3 * supply) | (q_3_b8 < -0.5)
   let errors = errors + 1
 end
 let q_3_b9 = -1
-meas tran q_3_b9 find v(Q9) at=32.400n
-if q_3_b9 < 0.7 * supply
+meas tran q_3_b9 find v(Q9) at=27.400n
+if (q_3_b9 > 0.3 * supply) | (q_3_b9 < -0.5)
   let errors = errors + 1
 end
 let q_3_b10 = -1
-meas tran q_3_b10 find v(Q10) at=32.400n
-if q_3_b10 < 0.7 * supply
+meas tran q_3_b10 find v(Q10) at=27.400n
+if (q_3_b10 > 0.3 * supply) | (q_3_b10 < -0.5)
   let errors = errors + 1
 end
 let q_3_b11 = -1
-meas tran q_3_b11 find v(Q11) at=32.400n
-if q_3_b11 < 0.7 * supply
+meas tran q_3_b11 find v(Q11) at=27.400n
+if (q_3_b11 > 0.3 * supply) | (q_3_b11 < -0.5)
   let errors = errors + 1
 end
 let q_3_b12 = -1
-meas tran q_3_b12 find v(Q12) at=32.400n
-if q_3_b12 < 0.7 * supply
+meas tran q_3_b12 find v(Q12) at=27.400n
+if (q_3_b12 > 0.3 * supply) | (q_3_b12 < -0.5)
   let errors = errors + 1
 end
 let q_3_b13 = -1
-meas tran q_3_b13 find v(Q13) at=32.400n
-if q_3_b13 < 0.7 * supply
+meas tran q_3_b13 find v(Q13) at=27.400n
+if (q_3_b13 > 0.3 * supply) | (q_3_b13 < -0.5)
   let errors = errors + 1
 end
 let q_3_b14 = -1
-meas tran q_3_b14 find v(Q14) at=32.400n
-if q_3_b14 < 0.7 * supply
+meas tran q_3_b14 find v(Q14) at=27.400n
+if (q_3_b14 > 0.3 * supply) | (q_3_b14 < -0.5)
   let errors = errors + 1
 end
 let q_3_b15 = -1
-meas tran q_3_b15 find v(Q15) at=32.400n
-if q_3_b15 < 0.7 * supply
+meas tran q_3_b15 find v(Q15) at=27.400n
+if (q_3_b15 > 0.3 * supply) | (q_3_b15 < -0.5)
   let errors = errors + 1
 end
 let q_4_b0 = -1
-meas tran q_4_b0 find v(Q0) at=37.400n
-if (q_4_b0 > 0.3 * supply) | (q_4_b0 < -0.5)
+meas tran q_4_b0 find v(Q0) at=32.400n
+if q_4_b0 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b1 = -1
-meas tran q_4_b1 find v(Q1) at=37.400n
-if (q_4_b1 > 0.3 * supply) | (q_4_b1 < -0.5)
+meas tran q_4_b1 find v(Q1) at=32.400n
+if q_4_b1 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b2 = -1
-meas tran q_4_b2 find v(Q2) at=37.400n
-if (q_4_b2 > 0.3 * supply) | (q_4_b2 < -0.5)
+meas tran q_4_b2 find v(Q2) at=32.400n
+if q_4_b2 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b3 = -1
-meas tran q_4_b3 find v(Q3) at=37.400n
-if (q_4_b3 > 0.3 * supply) | (q_4_b3 < -0.5)
+meas tran q_4_b3 find v(Q3) at=32.400n
+if q_4_b3 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b4 = -1
-meas tran q_4_b4 find v(Q4) at=37.400n
-if (q_4_b4 > 0.3 * supply) | (q_4_b4 < -0.5)
+meas tran q_4_b4 find v(Q4) at=32.400n
+if q_4_b4 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b5 = -1
-meas tran q_4_b5 find v(Q5) at=37.400n
-if (q_4_b5 > 0.3 * supply) | (q_4_b5 < -0.5)
+meas tran q_4_b5 find v(Q5) at=32.400n
+if q_4_b5 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b6 = -1
-meas tran q_4_b6 find v(Q6) at=37.400n
-if (q_4_b6 > 0.3 * supply) | (q_4_b6 < -0.5)
+meas tran q_4_b6 find v(Q6) at=32.400n
+if q_4_b6 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b7 = -1
-meas tran q_4_b7 find v(Q7) at=37.400n
-if (q_4_b7 > 0.3 * supply) | (q_4_b7 < -0.5)
+meas tran q_4_b7 find v(Q7) at=32.400n
+if q_4_b7 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b8 = -1
-meas tran q_4_b8 find v(Q8) at=37.400n
-if (q_4_b8 > 0.3 * supply) | (q_4_b8 < -0.5)
+meas tran q_4_b8 find v(Q8) at=32.400n
+if q_4_b8 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b9 = -1
-meas tran q_4_b9 find v(Q9) at=37.400n
-if (q_4_b9 > 0.3 * supply) | (q_4_b9 < -0.5)
+meas tran q_4_b9 find v(Q9) at=32.400n
+if q_4_b9 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b10 = -1
-meas tran q_4_b10 find v(Q10) at=37.400n
-if (q_4_b10 > 0.3 * supply) | (q_4_b10 < -0.5)
+meas tran q_4_b10 find v(Q10) at=32.400n
+if q_4_b10 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b11 = -1
-meas tran q_4_b11 find v(Q11) at=37.400n
-if (q_4_b11 > 0.3 * supply) | (q_4_b11 < -0.5)
+meas tran q_4_b11 find v(Q11) at=32.400n
+if q_4_b11 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b12 = -1
-meas tran q_4_b12 find v(Q12) at=37.400n
-if (q_4_b12 > 0.3 * supply) | (q_4_b12 < -0.5)
+meas tran q_4_b12 find v(Q12) at=32.400n
+if q_4_b12 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b13 = -1
-meas tran q_4_b13 find v(Q13) at=37.400n
-if (q_4_b13 > 0.3 * supply) | (q_4_b13 < -0.5)
+meas tran q_4_b13 find v(Q13) at=32.400n
+if q_4_b13 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b14 = -1
-meas tran q_4_b14 find v(Q14) at=37.400n
-if (q_4_b14 > 0.3 * supply) | (q_4_b14 < -0.5)
+meas tran q_4_b14 find v(Q14) at=32.400n
+if q_4_b14 < 0.7 * supply
   let errors = errors + 1
 end
 let q_4_b15 = -1
-meas tran q_4_b15 find v(Q15) at=37.400n
-if (q_4_b15 > 0.3 * supply) | (q_4_b15 < -0.5)
+meas tran q_4_b15 find v(Q15) at=32.400n
+if q_4_b15 < 0.7 * supply
   let errors = errors + 1
 end
 let q_5_b0 = -1
-meas tran q_5_b0 find v(Q0) at=42.400n
-if q_5_b0 < 0.7 * supply
+meas tran q_5_b0 find v(Q0) at=37.400n
+if (q_5_b0 > 0.3 * supply) | (q_5_b0 < -0.5)
   let errors = errors + 1
 end
 let q_5_b1 = -1
-meas tran q_5_b1 find v(Q1) at=42.400n
-if q_5_b1 < 0.7 * supply
+meas tran q_5_b1 find v(Q1) at=37.400n
+if (q_5_b1 > 0.3 * supply) | (q_5_b1 < -0.5)
   let errors = errors + 1
 end
 let q_5_b2 = -1
-meas tran q_5_b2 find v(Q2) at=42.400n
-if q_5_b2 < 0.7 * supply
+meas tran q_5_b2 find v(Q2) at=37.400n
+if (q_5_b2 > 0.3 * supply) | (q_5_b2 < -0.5)
   let errors = errors + 1
 end
 let q_5_b3 = -1
-meas tran q_5_b3 find v(Q3) at=42.400n
-if q_5_b3 < 0.7 * supply
+meas tran q_5_b3 find v(Q3) at=37.400n
+if (q_5_b3 > 0.3 * supply) | (q_5_b3 < -0.5)
   let errors = errors + 1
 end
 let q_5_b4 = -1
-meas tran q_5_b4 find v(Q4) at=42.400n
-if q_5_b4 < 0.7 * supply
+meas tran q_5_b4 find v(Q4) at=37.400n
+if (q_5_b4 > 0.3 * supply) | (q_5_b4 < -0.5)
   let errors = errors + 1
 end
 let q_5_b5 = -1
-meas tran q_5_b5 find v(Q5) at=42.400n
-if q_5_b5 < 0.7 * supply
+meas tran q_5_b5 find v(Q5) at=37.400n
+if (q_5_b5 > 0.3 * supply) | (q_5_b5 < -0.5)
   let errors = errors + 1
 end
 let q_5_b6 = -1
-meas tran q_5_b6 find v(Q6) at=42.400n
-if q_5_b6 < 0.7 * supply
+meas tran q_5_b6 find v(Q6) at=37.400n
+if (q_5_b6 > 0.3 * supply) | (q_5_b6 < -0.5)
   let errors = errors + 1
 end
 let q_5_b7 = -1
-meas tran q_5_b7 find v(Q7) at=42.400n
-if q_5_b7 < 0.7 * supply
+meas tran q_5_b7 find v(Q7) at=37.400n
+if (q_5_b7 > 0.3 * supply) | (q_5_b7 < -0.5)
   let errors = errors + 1
 end
 let q_5_b8 = -1
-meas tran q_5_b8 find v(Q8) at=42.400n
-if q_5_b8 < 0.7 * supply
+meas tran q_5_b8 find v(Q8) at=37.400n
+if (q_5_b8 > 0.3 * supply) | (q_5_b8 < -0.5)
   let errors = errors + 1
 end
 let q_5_b9 = -1
-meas tran q_5_b9 find v(Q9) at=42.400n
-if q_5_b9 < 0.7 * supply
+meas tran q_5_b9 find v(Q9) at=37.400n
+if (q_5_b9 > 0.3 * supply) | (q_5_b9 < -0.5)
   let errors = errors + 1
 end
 let q_5_b10 = -1
-meas tran q_5_b10 find v(Q10) at=42.400n
-if q_5_b10 < 0.7 * supply
+meas tran q_5_b10 find v(Q10) at=37.400n
+if (q_5_b10 > 0.3 * supply) | (q_5_b10 < -0.5)
   let errors = errors + 1
 end
 let q_5_b11 = -1
-meas tran q_5_b11 find v(Q11) at=42.400n
-if q_5_b11 < 0.7 * supply
+meas tran q_5_b11 find v(Q11) at=37.400n
+if (q_5_b11 > 0.3 * supply) | (q_5_b11 < -0.5)
   let errors = errors + 1
 end
 let q_5_b12 = -1
-meas tran q_5_b12 find v(Q12) at=42.400n
-if q_5_b12 < 0.7 * supply
+meas tran q_5_b12 find v(Q12) at=37.400n
+if (q_5_b12 > 0.3 * supply) | (q_5_b12 < -0.5)
   let errors = errors + 1
 end
 let q_5_b13 = -1
-meas tran q_5_b13 find v(Q13) at=42.400n
-if q_5_b13 < 0.7 * supply
+meas tran q_5_b13 find v(Q13) at=37.400n
+if (q_5_b13 > 0.3 * supply) | (q_5_b13 < -0.5)
   let errors = errors + 1
 end
 let q_5_b14 = -1
-meas tran q_5_b14 find v(Q14) at=42.400n
-if q_5_b14 < 0.7 * supply
+meas tran q_5_b14 find v(Q14) at=37.400n
+if (q_5_b14 > 0.3 * supply) | (q_5_b14 < -0.5)
   let errors = errors + 1
 end
 let q_5_b15 = -1
-meas tran q_5_b15 find v(Q15) at=42.400n
-if q_5_b15 < 0.7 * supply
-  let errors = errors + 1
-end
-let q_6_b0 = -1
-meas tran q_6_b0 find v(Q0) at=47.400n
-if (q_6_b0 > 0.3 * supply) | (q_6_b0 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b1 = -1
-meas tran q_6_b1 find v(Q1) at=47.400n
-if (q_6_b1 > 0.3 * supply) | (q_6_b1 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b2 = -1
-meas tran q_6_b2 find v(Q2) at=47.400n
-if (q_6_b2 > 0.3 * supply) | (q_6_b2 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b3 = -1
-meas tran q_6_b3 find v(Q3) at=47.400n
-if (q_6_b3 > 0.3 * supply) | (q_6_b3 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b4 = -1
-meas tran q_6_b4 find v(Q4) at=47.400n
-if (q_6_b4 > 0.3 * supply) | (q_6_b4 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b5 = -1
-meas tran q_6_b5 find v(Q5) at=47.400n
-if (q_6_b5 > 0.3 * supply) | (q_6_b5 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b6 = -1
-meas tran q_6_b6 find v(Q6) at=47.400n
-if (q_6_b6 > 0.3 * supply) | (q_6_b6 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b7 = -1
-meas tran q_6_b7 find v(Q7) at=47.400n
-if (q_6_b7 > 0.3 * supply) | (q_6_b7 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b8 = -1
-meas tran q_6_b8 find v(Q8) at=47.400n
-if (q_6_b8 > 0.3 * supply) | (q_6_b8 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b9 = -1
-meas tran q_6_b9 find v(Q9) at=47.400n
-if (q_6_b9 > 0.3 * supply) | (q_6_b9 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b10 = -1
-meas tran q_6_b10 find v(Q10) at=47.400n
-if (q_6_b10 > 0.3 * supply) | (q_6_b10 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b11 = -1
-meas tran q_6_b11 find v(Q11) at=47.400n
-if (q_6_b11 > 0.3 * supply) | (q_6_b11 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b12 = -1
-meas tran q_6_b12 find v(Q12) at=47.400n
-if (q_6_b12 > 0.3 * supply) | (q_6_b12 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b13 = -1
-meas tran q_6_b13 find v(Q13) at=47.400n
-if (q_6_b13 > 0.3 * supply) | (q_6_b13 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b14 = -1
-meas tran q_6_b14 find v(Q14) at=47.400n
-if (q_6_b14 > 0.3 * supply) | (q_6_b14 < -0.5)
-  let errors = errors + 1
-end
-let q_6_b15 = -1
-meas tran q_6_b15 find v(Q15) at=47.400n
-if (q_6_b15 > 0.3 * supply) | (q_6_b15 < -0.5)
+meas tran q_5_b15 find v(Q15) at=37.400n
+if (q_5_b15 > 0.3 * supply) | (q_5_b15 < -0.5)
   let errors = errors + 1
 end
 let access = 0
-let clk_3_0 = -1
-let q_3_0_at = -1
-meas tran clk_3_0 when v(CLK)=0.5*supply rise=1 from=27.300n
-meas tran q_3_0_at when v(Q0)=0.5*supply rise=1 from=27.300n
-if (clk_3_0 < 0) | (q_3_0_at < 0)
+let clk_1_0 = -1
+let q_1_0_at = -1
+meas tran clk_1_0 when v(CLK)=0.5*supply rise=1 from=12.300n
+meas tran q_1_0_at when v(Q0)=0.5*supply rise=1 from=12.300n
+if (clk_1_0 < 0) | (q_1_0_at < 0)
   let access = 99
 else
-  let delay = (q_3_0_at - clk_3_0) * 1e9
+  let delay = (q_1_0_at - clk_1_0) * 1e9
   if delay > access
     let access = delay
   end
 end
-let clk_3_15 = -1
-let q_3_15_at = -1
-meas tran clk_3_15 when v(CLK)=0.5*supply rise=1 from=27.300n
-meas tran q_3_15_at when v(Q15)=0.5*supply rise=1 from=27.300n
-if (clk_3_15 < 0) | (q_3_15_at < 0)
+let clk_1_15 = -1
+let q_1_15_at = -1
+meas tran clk_1_15 when v(CLK)=0.5*supply rise=1 from=12.300n
+meas tran q_1_15_at when v(Q15)=0.5*supply rise=1 from=12.300n
+if (clk_1_15 < 0) | (q_1_15_at < 0)
   let access = 99
 else
-  let delay = (q_3_15_at - clk_3_15) * 1e9
+  let delay = (q_1_15_at - clk_1_15) * 1e9
+  if delay > access
+    let access = delay
+  end
+end
+let clk_2_0 = -1
+let q_2_0_at = -1
+meas tran clk_2_0 when v(CLK)=0.5*supply rise=1 from=17.300n
+meas tran q_2_0_at when v(Q0)=0.5*supply fall=1 from=17.300n
+if (clk_2_0 < 0) | (q_2_0_at < 0)
+  let access = 99
+else
+  let delay = (q_2_0_at - clk_2_0) * 1e9
+  if delay > access
+    let access = delay
+  end
+end
+let clk_2_15 = -1
+let q_2_15_at = -1
+meas tran clk_2_15 when v(CLK)=0.5*supply rise=1 from=17.300n
+meas tran q_2_15_at when v(Q15)=0.5*supply fall=1 from=17.300n
+if (clk_2_15 < 0) | (q_2_15_at < 0)
+  let access = 99
+else
+  let delay = (q_2_15_at - clk_2_15) * 1e9
   if delay > access
     let access = delay
   end
 end
 let clk_4_0 = -1
 let q_4_0_at = -1
-meas tran clk_4_0 when v(CLK)=0.5*supply rise=1 from=32.300n
-meas tran q_4_0_at when v(Q0)=0.5*supply fall=1 from=32.300n
+meas tran clk_4_0 when v(CLK)=0.5*supply rise=1 from=27.300n
+meas tran q_4_0_at when v(Q0)=0.5*supply rise=1 from=27.300n
 if (clk_4_0 < 0) | (q_4_0_at < 0)
   let access = 99
 else
@@ -629,8 +733,8 @@ else
 end
 let clk_4_15 = -1
 let q_4_15_at = -1
-meas tran clk_4_15 when v(CLK)=0.5*supply rise=1 from=32.300n
-meas tran q_4_15_at when v(Q15)=0.5*supply fall=1 from=32.300n
+meas tran clk_4_15 when v(CLK)=0.5*supply rise=1 from=27.300n
+meas tran q_4_15_at when v(Q15)=0.5*supply rise=1 from=27.300n
 if (clk_4_15 < 0) | (q_4_15_at < 0)
   let access = 99
 else
@@ -641,8 +745,8 @@ else
 end
 let clk_5_0 = -1
 let q_5_0_at = -1
-meas tran clk_5_0 when v(CLK)=0.5*supply rise=1 from=37.300n
-meas tran q_5_0_at when v(Q0)=0.5*supply rise=1 from=37.300n
+meas tran clk_5_0 when v(CLK)=0.5*supply rise=1 from=32.300n
+meas tran q_5_0_at when v(Q0)=0.5*supply fall=1 from=32.300n
 if (clk_5_0 < 0) | (q_5_0_at < 0)
   let access = 99
 else
@@ -653,36 +757,12 @@ else
 end
 let clk_5_15 = -1
 let q_5_15_at = -1
-meas tran clk_5_15 when v(CLK)=0.5*supply rise=1 from=37.300n
-meas tran q_5_15_at when v(Q15)=0.5*supply rise=1 from=37.300n
+meas tran clk_5_15 when v(CLK)=0.5*supply rise=1 from=32.300n
+meas tran q_5_15_at when v(Q15)=0.5*supply fall=1 from=32.300n
 if (clk_5_15 < 0) | (q_5_15_at < 0)
   let access = 99
 else
   let delay = (q_5_15_at - clk_5_15) * 1e9
-  if delay > access
-    let access = delay
-  end
-end
-let clk_6_0 = -1
-let q_6_0_at = -1
-meas tran clk_6_0 when v(CLK)=0.5*supply rise=1 from=42.300n
-meas tran q_6_0_at when v(Q0)=0.5*supply fall=1 from=42.300n
-if (clk_6_0 < 0) | (q_6_0_at < 0)
-  let access = 99
-else
-  let delay = (q_6_0_at - clk_6_0) * 1e9
-  if delay > access
-    let access = delay
-  end
-end
-let clk_6_15 = -1
-let q_6_15_at = -1
-meas tran clk_6_15 when v(CLK)=0.5*supply rise=1 from=42.300n
-meas tran q_6_15_at when v(Q15)=0.5*supply fall=1 from=42.300n
-if (clk_6_15 < 0) | (q_6_15_at < 0)
-  let access = 99
-else
-  let delay = (q_6_15_at - clk_6_15) * 1e9
   if delay > access
     let access = delay
   end

@@ -187,9 +187,9 @@ Xsram CLK CE WE A0 A1 A2 A3
 .control
 option num_threads=1
 save i(Vdd) v(vdd)
-tran 0.5n 110.500n
+tran 0.5n 110.000n
 let idd = -1
-meas tran idd avg i(Vdd) from=90.500n to=110.500n
+meas tran idd avg i(Vdd) from=90.000n to=110.000n
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 quit 0

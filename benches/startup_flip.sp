@@ -84,7 +84,7 @@ Xsram CLK CE WE A0 A1 A2 A3
 .control
 option num_threads=1
 save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(xsram.PCH_B) v(xsram.WPULSE) v(xsram.RQB) v(xsram.WL0) v(xsram.WL1) v(xsram.WL2) v(xsram.WL3) v(xsram.WL4) v(xsram.WL5) v(xsram.WL6) v(xsram.WL7) v(xsram.WL8) v(xsram.WL9) v(xsram.WL10) v(xsram.WL11) v(xsram.WL12) v(xsram.WL13) v(xsram.WL14) v(xsram.WL15) v(vdd)
-tran 0.1n 53.000n 0 1n
+tran 0.1n 52.500n 0 1n
 let supply = v(vdd)[length(v(vdd)) - 1]
 let errors = 0
 let idle_faults = 0

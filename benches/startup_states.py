@@ -7,6 +7,9 @@ from pathlib import Path
 from back_to_back import CLOCK_LOAD, COLUMNS, EDGE_NS, ROWS, circuit
 
 IDLE_NS = 20.0
+# most of each case is idle, where 0.5 ns steps cost a quarter to nearly half less than 0.1 ns, with the same
+# counts and slowest_idle_ns within 0.9% (0.9 V mode at ss, 1.2 V mode at ff)
+MAX_STEP = "0.5n"
 
 MODES = {
     "1v2": {"period": 5.0, "supply": "vdd", "lvmode": False},
@@ -95,7 +98,7 @@ def deck(mode):
         lines.append(f"  let value_{name} = table_{name}[index]")
         lines.append(f"  alterparam f_{name} = $&value_{name}")
     lines += ["  reset",
-              f"  tran 0.05n {stop:.3f}n 0 0.1n",
+              f"  tran 0.05n {stop:.3f}n 0 {MAX_STEP}",
               "  let level = v(vdd)[0]",
               "  let low = level / 10",
               "  let found = 1",

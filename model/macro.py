@@ -15,19 +15,9 @@ TIMED = ((0, True), (1, False))
 BITS = (0, 15)
 SAVED = ["v(vdd)", "v(clk)"] + [f"v(q{bit})" for bit in BITS]
 STEP_LIMIT = 20000
-# the 0.9 V mode stopped on 'timestep too small' at a 0.2 ns maximum step, in the second read
-MAX_STEP_NS = {"1v2": 0.1, "0v9": 0.12}
-
-
-def initial_state(supply):
-    """The project's defined start, with row 15 holding ones."""
-    lines = []
-    for line in gen_benches.defined_start(supply):
-        if ".xr15c" in line:
-            line = line.replace("_q)=0", "_q)=HIGH").replace("_qb)={" + supply + "}", "_qb)=0")
-            line = line.replace("HIGH", "{" + supply + "}")
-        lines.append(line)
-    return lines
+# The 1.2 V mode takes read_access's step, which took 10% fewer iterations than 0.1 ns at tt for the same access
+# to 0.01%. The 0.9 V mode stopped on 'timestep too small' at a 0.2 ns maximum step, in the second read.
+MAX_STEP_NS = {"1v2": 0.5, "0v9": 0.12}
 
 
 def deck(mode, header_path, netlist_path, output):
@@ -37,7 +27,7 @@ def deck(mode, header_path, netlist_path, output):
              f'.include "{header_path}"', f'.include "{netlist_path}"',
              f'.include "{ROOT / "cells" / "welltimed_sram.spice"}"', gen_benches.POWERED_OPTIONS, "",
              f"Vdd vdd 0 {{{setting['supply']}}}"]
-    lines += gen_benches.sources(timeline, mode) + [""] + initial_state(setting["supply"])
+    lines += gen_benches.sources(timeline, mode) + [""] + gen_benches.defined_start(setting["supply"], ones=(15,))
     control = ngspice.control(SAVED, output, timeline.stop, MAX_STEP_NS[mode], STEP_LIMIT)
     lines += ["", gen_benches.instance(), "", control, ".end", ""]
     return timeline, "\n".join(lines)
