@@ -744,3 +744,20 @@ differential at SAE fell to 271 mV at ss. The read chain now has two stages in t
 had none, and four in the 0.9 V mode, where it had two. The differential is 412 mV in the 1.2 V mode and
 325 mV in the 0.9 V mode at ss at the nominal sample, and read access at ss and 1.08 V is 2.60 ns with
 the drawn strip, against 2.20 ns before (read_access).
+
+The margin benches ran without the strips' wire
+-----------------------------------------------
+
+signoff gives a command bench only the cells that its configuration lists. The write-margin, T_CRIT
+and Vmin benches listed neither row_decoder nor column_periphery, and the slices skipped the wire of
+a strip that was missing from the netlist as if it were still a schematic. Those benches therefore
+ran without the strips' wire on WLEN, PCH_B, WDEN, SAE and the far bitlines, and the model bench,
+whose whole-macro read instantiates the column strip, stopped on an unknown subcircuit. Every margin
+and model bench now lists both strips, and a slice stops with an error when a strip is missing from
+its netlist. With the wire, `make tcrit` gives P 0.749 ns against 0.728 ns and T_CRIT 0.201 ns
+against 0.202 ns at ss in the 1.2 V mode, and P 2.137 ns against 2.079 ns in the 0.9 V mode.
+
+The first guess of the bisection was taken on those netlists, at 1.78 and 2.15 times the WLEN rise
+time, and cost 6 to 10 trials a polarity. With the wire the critical pulse is 1.42 to 1.58 times the
+rise time in the 1.2 V mode and 1.74 to 2.03 times in the 0.9 V mode at sf and ss (two samples at
+each), and 1.29 to 1.36 and 1.62 at tt. The guess is now kept for each corner.

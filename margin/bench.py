@@ -10,10 +10,18 @@ from . import MarginError, decks, measure, netlist, ngspice, search, waveform, w
 
 # the shortest pulse that a source with 50 ps edges makes at full swing, with a little room
 SHORTEST_NS = 1.2 * decks.EDGE_NS
-# the shortest WLEN pulse that writes has come out at 1.68 to 1.88 (1.2 V mode) and 2.13 to 2.17 (0.9 V mode)
-# times the 10% to 90% rise time of WLEN at sf and ss on the drawn strips, because the word-line driver passes
-# no shorter pulse. The guess is the middle of each range and only sets where the first search starts.
-FIRST_GUESS = {"1v2": 1.78, "0v9": 2.15}
+# The shortest WLEN pulse that writes, as a multiple of the 10% to 90% rise time of WLEN, because the
+# word-line driver passes no shorter pulse: passing ends of two samples a corner with the strips' wire in the
+# slice (runs of write_margin at ss and sf, and of write_margin and model at tt). The guess only sets where the
+# first search starts; a corner not measured starts from tt's.
+FIRST_GUESS = {"1v2": {"tt": 1.32, "ss": 1.58, "sf": 1.43},
+               "0v9": {"tt": 1.62, "ss": 1.99, "sf": 1.78}}
+
+
+def first_guess(mode_name, corner=None):
+    """The first guess of the critical WLEN pulse over the rise time of WLEN, at this corner."""
+    guesses = FIRST_GUESS[mode_name]
+    return guesses.get(corner or os.environ.get("SIGNOFF_CORNER", "tt"), guesses["tt"])
 FIRST_STEP = search.RELATIVE
 RERUNS = 2
 
@@ -194,7 +202,7 @@ def write_margin(mode_name, settle=False):
     paths = (folder, header, netlist_path)
 
     _, _, result = timing_slice(mode, cells, paths)
-    hint = FIRST_GUESS[mode.name] * result.wlen_rise_ns
+    hint = first_guess(mode.name) * result.wlen_rise_ns
     critical, _, runs = critical_widths(mode, result, cells, paths, settle, hint)
 
     name = "tcrit" if settle else "tcrit_raw"

@@ -134,12 +134,16 @@ STRIPS = {"wlen": ("row_decoder", "WLEN", (("wl_driver", "WLEN"),)),
 def strip_wire(cells, lines=("wlen", "pch_b", "wden", "sae")):
     """Wire of each line inside its drawn strip, beyond the units that the slice holds on it.
 
-    A strip that is still a schematic carries no wire, as in the macro.
+    A strip that is still a schematic carries no wire, as in the macro. A strip missing from the netlist is an
+    error: a bench whose cell list leaves it out would otherwise lose its wire without a word.
     """
     wire = {}
     for node in lines:
         strip, port, units = STRIPS[node]
-        if not cells.get(strip) or not cells[strip].capacitors:
+        if strip not in cells:
+            raise MarginError(f"the netlist has no {strip}, so the wire of {port} inside it is unknown; "
+                              f"the bench's cell list must name it")
+        if not cells[strip].capacitors:
             continue
         value = netlist.net_capacitance(cells, strip, port)
         for unit, unit_port in units:

@@ -60,9 +60,10 @@ def text(entries):
              "state, with no read. It is bisected on the bisection slice of the write-margin bench, with the edges",
              "of precharge and WDEN taken from the timing slice at the same corner, for both polarities. P is the",
              "generated pulse of the second of two back-to-back writes. Every figure comes from the extracted",
-             "bitcell, array, replica column, word-line driver and column units, with the control and the pulse",
-             "generator as schematics loaded by the top level's wire list, at the nominal sample of the corner, and",
-             "every width is the 50% width of WL at the far cell's gate.", "",
+             "bitcell, array, replica column, word-line driver and column units, with the wire of the drawn row",
+             "decoder and column strip on WLEN, PCH_B, WDEN, SAE and the far bitlines, and with the control and",
+             "the pulse generator as schematics loaded by the top level's wire list. Every figure is at the",
+             "nominal sample of the corner, and every width is the 50% width of WL at the far cell's gate.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Mode", "     - Corner", "     - Supply (V)", "     - Temperature (C)", "     - P (ns)",
              "     - T_CRIT writing 0 (ns)", "     - T_CRIT writing 1 (ns)", "     - P / T_CRIT"]

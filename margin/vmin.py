@@ -188,7 +188,7 @@ def run():
         raise netlist.NetlistError(f"write_pulse_gen has no net {', '.join(missing)}, so the end of the pulse "
                                    "cannot be told")
 
-    steps, ratio = [], bench.FIRST_GUESS["0v9"]
+    steps, ratio = [], bench.first_guess("0v9")
     for supply in supplies(top):
         paths = (folder / f"{round(supply * 1000)}mv", header, netlist_path)
         step, ratio = one_step(supply, cells, paths, ratio)

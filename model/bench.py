@@ -25,7 +25,7 @@ def parameters(mode, cells, paths):
     bench.note(f"{mode.name}: reading {int(slowest.one)} resolves last, {slowest.resolve_ns(development):.4f} ns "
                f"after SAE")
 
-    hint = bench.FIRST_GUESS[mode.name] * result.wlen_rise_ns
+    hint = bench.first_guess(mode.name) * result.wlen_rise_ns
     critical, _, _ = bench.critical_widths(mode, result, cells, paths, False, hint)
     _, tcrit_raw = worst.worst_polarity(critical)
 

@@ -201,14 +201,14 @@ with the schematic control and the top level's wire list):
 
 | Event | 1.2 V mode, 1.08 V | 0.9 V mode, 0.81 V |
 |---|---|---|
-| WDEN rises | 0.93 ns | 2.47 ns |
-| precharge released, write | 0.93 ns | 2.47 ns |
-| WLEN rises, write | 0.99 ns | 2.66 ns |
-| WLEN rises, read | 1.03 ns | 2.76 ns |
-| SAE rises | 1.75 ns | 5.07 ns |
-| WLEN falls, write | 1.84 ns | 5.17 ns |
-| generated pulse P, far word line | 0.73 ns | 2.08 ns |
-| precharge returns, write | 2.39 ns | 6.70 ns |
+| WDEN rises | 0.95 ns | 2.52 ns |
+| precharge released, write | 0.95 ns | 2.51 ns |
+| WLEN rises, write | 1.02 ns | 2.72 ns |
+| WLEN rises, read | 1.05 ns | 2.81 ns |
+| SAE rises | 1.80 ns | 5.19 ns |
+| WLEN falls, write | 1.88 ns | 5.29 ns |
+| generated pulse P, far word line | 0.75 ns | 2.14 ns |
+| precharge returns, write | 2.45 ns | 6.86 ns |
 
 ## Layout
 
