@@ -25,7 +25,7 @@ UNIT_LOADS = {"PCH_B": "66f", "WDEN": "93f", "SAE": "159f"}
 # after the clock in the 1.2 V mode (access time 3.5 ns) and 5 ns after SAE at ss in the 0.9 V mode
 MODES = {
     "1v2": {"period": 5.0, "supply": "vdd", "lvmode": False, "step": "0.2n", "window": 0.9},
-    "0v9": {"period": 20.0, "supply": "vdd_low", "lvmode": True, "step": "0.2n", "window": 0.5},
+    "0v9": {"period": 20.0, "supply": "vdd_low", "lvmode": True, "step": "0.15n", "window": 0.5},
 }
 
 

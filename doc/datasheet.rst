@@ -8,9 +8,12 @@ inside the macro. The word-line pulse of a write is ended by a replica write-com
 joined bitcells, so the pulse follows the critical write time of the array over process, supply and
 temperature. Each of the 16 columns is one data bit, with no column multiplexer.
 
-Figures below name their source: the extracted core (bitcell, array and replica column extracted
-by Magic, with a schematic periphery) in ngspice, the schematic alone, or the real-number model. The
-run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit f806eb0.
+Figures below name their source: the extracted core in ngspice, the schematic alone, or the
+real-number model. The extracted core is every drawn block as Magic extracts it (bitcell, array,
+replica column, row decoder with its word-line drivers, and column strip with its precharge and
+write units and sense amplifiers), with the control, the pulse generator and the input registers as
+schematics, and every line between blocks that are not drawn together loaded by its estimated wire.
+The run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit RECORD.
 
 Pins
 ----
@@ -85,10 +88,12 @@ returns once the replica word line has fallen below 10% of VDD.
 
 A write turns on the write drivers and starts the pulse latch on the same edge. The replica's own
 write driver, enabled at the far end of WDEN, flips the replica cells after the slowest data
-column has started. When the replica's storage node crosses the detector threshold the pulse latch
-clears and the word line falls. Precharge and WDEN return only once the replica word line is low,
-and the replica is then reset until the next access. A backstop delay on the pulse's own level ends
-any pulse whose replica does not flip. CE low, or a clock stopped high or low, starts nothing.
+column has started. When the replica's storage node crosses the detector threshold, the detector
+pulls the input of the WLEN driver high, so the word line falls two gates later, and clears the
+pulse latch. Precharge and WDEN return as soon as the replica word line is low, ahead of the access
+latch, and the replica is then reset until the next access. A backstop delay on the pulse's own
+level ends any pulse whose replica does not flip. CE low, or a clock stopped high or low, starts
+nothing.
 
 Timing of a read and a write at tt, 1.2 V and 25 C. The sketch is not to scale; the times on the
 right are in ns after the rising clock edge, at 50% of VDD, from the model bench at tt in the run of
@@ -367,6 +372,84 @@ Layout
 
 The bitcell tile is 3.18 by 3.315 um. The array steps it 16 by 16 with odd rows and columns mirrored
 (50.9 by 53.0 um), and the replica column holds the four joined cells, twelve held-off cells, a
-column of word-line load cells and the reset device (7.4 by 53.6 um). The periphery is not drawn.
+column of word-line load cells and the reset device (7.4 by 53.6 um). The row decoder steps 16
+word-line drivers at the row pitch west of the array, each output continuing the array's Metal3 word
+line, with its predecoders below row 0. The column strip steps 16 units of precharge and write
+driver over sense amplifier at the column pitch under the array, so BL and BLB continue the array's
+Metal2 lines, and PCH_B, WDEN and SAE cross all 16 columns on Metal3. The control, the pulse
+generator and the input registers are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Devices in the extraction
+   * - bitcell
+     - 3.18 x 3.315 um
+     - 6
+   * - array_16x16
+     - 50.9 x 53.0 um
+     - 1,536
+   * - replica_column
+     - 7.4 x 53.6 um
+     - 169
+   * - wl_driver
+     - 8.21 x 3.315 um
+     - 15
+   * - row_decoder
+     - 23.4 x 73.3 um
+     - 296
+   * - precharge_write
+     - 3.18 x 10.3 um
+     - 9
+   * - sense_amp
+     - 3.18 x 48.0 um
+     - 49
+   * - column_periphery
+     - 50.9 x 58.3 um
+     - 928
 
 .. image:: layout.png
+
+Every drawn block is simulated as extracted, with capacitance and no resistance. Every line between
+blocks that are not drawn together carries an estimated wire, its floorplan length times 0.21 fF/um
+(the mean of the extracted array's far BL and BLB), and the wire of WLEN inside the row decoder and
+of PCH_B, WDEN and SAE inside the column strip is extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Length
+     - Estimate
+   * - CLK, pin to the 23 registers
+     - 40 um
+     - 8.4 fF
+   * - WLEN, control corner to the row decoder and along the strip to the replica's driver
+     - 70 um
+     - 14.7 fF
+   * - PCH_B, SAE, control corner to the strip
+     - 8 um
+     - 1.7 fF
+   * - WDEN, to the strip and from its east end to the replica's driver
+     - 11 um
+     - 2.3 fF
+   * - WSTART, WPULSE, RWL_LOW, along the strip
+     - 62 um
+     - 13.0 fF
+   * - RRST, RDONE_B, along the strip and up the replica column
+     - 116 um
+     - 24.4 fF
+   * - RWL, RBL, RBLB, replica column to its driver
+     - 3 um
+     - 0.6 fF
+   * - RQ, replica column to its detector
+     - 2 um
+     - 0.4 fF
+   * - AQ0 to AQ3, registers to the predecoders
+     - 10 um
+     - 2.1 fF
+   * - DQ0 to DQ15, registers along the south edge of the strip
+     - 9.6 um plus 3.18 um a column
+     - 2.0 to 12.0 fF

@@ -761,3 +761,12 @@ The first guess of the bisection was taken on those netlists, at 1.78 and 2.15 t
 time, and cost 6 to 10 trials a polarity. With the wire the critical pulse is 1.42 to 1.58 times the
 rise time in the 1.2 V mode and 1.74 to 2.03 times in the 0.9 V mode at sf and ss (two samples at
 each), and 1.29 to 1.36 and 1.62 at tt. The guess is now kept for each corner.
+
+Timestep too small in the 0.9 V read-margin slice with the strips' wire
+-----------------------------------------------------------------------
+
+With the strips' wire in the slice, sample 23 of read_margin_0v9 at ff stopped on 'timestep too small'
+3.79 ns after the start, after SAE, as samples 10 and 37 had done at a 0.4 ns maximum step. The slice
+now takes a 0.15 ns maximum step in the 0.9 V mode. Sample 23 then ran through with the same bl_diff
+(475.9 mV, to the last digit, since the step does not bind before SAE) and no more CPU, and the 40
+samples at ff all ran (read_margin_0v9 at ff, 40 samples, 86 s of CPU).
