@@ -28,9 +28,11 @@ OPTIONS = ".option reltol=1e-3"
 # plain Newton never finds the powered operating point of the whole macro and spends 100 slow
 # iterations before gmin stepping takes over, so powered runs go to gmin stepping at once
 POWERED_OPTIONS = OPTIONS + " noopiter"
-# the pattern decks judge bits, the overlap and the hazards, none of which is an edge time of the
-# specification, so they take a truncation error three times the default
-PATTERN_OPTIONS = " trtol=20"
+# The pattern decks judge bits, the overlap and the hazards, none of which is an edge time of the
+# specification. The 1.2 V mode takes a truncation error three times the default and the 0.9 V mode a
+# 0.5 ns maximum step, each of which ran through at every corner. Both together stopped the 0.9 V mode at
+# ss, and trtol 20 alone stopped it at ff, on 'timestep too small'.
+PATTERN_OPTIONS = {"1v2": " trtol=20", "0v9": ""}
 PATTERN_MAX_STEP = {"1v2": "0.1n", "0v9": "0.5n"}
 
 
@@ -257,9 +259,8 @@ def pattern(mode):
     saves = " ".join(f"v(Q{bit})" for bit in range(BITS))
     saves += " " + " ".join(f"v(xsram.WL{row})" for row in range(ROWS)) + " v(xsram.PCH_B) v(vdd)"
     saves += " " + " ".join(f"v({node})" for node in bitlines)
-    # A looser truncation error and, in the 0.9 V mode, a 0.5 ns maximum step take a quarter off the CPU. 1 ns
-    # moved overlap_ns of pattern_1v2 by 2%, and stopped pattern_0v9 at ff on 'timestep too small' 2.4 ns after
-    # a read's clock edge, as 2 ns had done before.
+    # 1 ns moved overlap_ns of pattern_1v2 by 2%, and stopped pattern_0v9 at ff on 'timestep too small' 2.4 ns
+    # after a read's clock edge, as 2 ns had done before
     control = [f"save {saves}", tran(setting["step"], timeline.stop, PATTERN_MAX_STEP[mode]),
                "let supply = v(vdd)[0]", "let errors = 0"]
     control += read_checks(ops, timeline)
@@ -268,7 +269,7 @@ def pattern(mode):
     control += ['echo "errors = $&errors"', 'echo "overlap_ns = $&overlap"', 'echo "bl_droop_mv = $&droop_mv"',
                 'echo "stray_wl_pct = $&stray_pct"']
     title = f"welltimed-sram pattern_{mode}: checkerboard, inverse rows 0 and 15, read back"
-    return deck(title, mode, body, control, extra_options=PATTERN_OPTIONS)
+    return deck(title, mode, body, control, extra_options=PATTERN_OPTIONS[mode])
 
 
 # Rows 15 and 0 start holding ones and zeros, and Q low. The dummy register toggles on every edge, so

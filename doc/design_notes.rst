@@ -770,3 +770,47 @@ With the strips' wire in the slice, sample 23 of read_margin_0v9 at ff stopped o
 now takes a 0.15 ns maximum step in the 0.9 V mode. Sample 23 then ran through with the same bl_diff
 (475.9 mV, to the last digit, since the step does not bind before SAE) and no more CPU, and the 40
 samples at ff all ran (read_margin_0v9 at ff, 40 samples, 86 s of CPU).
+
+CPU of the whole run with the drawn strips
+------------------------------------------
+
+The clean-clone .ci/run of commit c02ddd9, the first with every margin bench holding the strips,
+took 238 CPU minutes, 227 of them in the benches of the macro, against the 165 that this step
+allows. The strips themselves cost little. One read_access run alone took 103 s and 4,011 Newton
+iterations with the extracted strips, and 98 s and 4,228 iterations with their schematics in their
+place. About 22 ms of each iteration goes to evaluating the devices, whatever the strips hold. Eight
+copies of the same run at once took 112 s to 121 s each, so a run on all eight threads counts about a
+tenth more CPU than the same run alone.
+
+Each move below was run once at tt against the deck that it replaces, on the same netlists, with one
+`signoff sim` a bench.
+
+* The hazard benches are gone. The pattern now reads row 3 before and after a write of the opposite
+  data to row 4, and reads row 0 right after the inverse write to row 15, and the hazard rows read
+  its bitline droop and stray word line. The old hazard decks gave 1.566 mV and 1.260% in the 1.2 V
+  mode and 0.982 mV and 1.247% in the 0.9 V mode, and the pattern gives 1.34 mV and 1.286%, and
+  0.868 mV and 1.246%, against limits of 50 mV and 10%. The two extra reads cost the pattern 3%
+  (508 s against 492 s in the 1.2 V mode, overlap_ns 0.19491 ns against 0.19493 ns), and the six
+  hazard runs, 138 s and 163 s each, are saved.
+* read_access reads rows 0 and 15 preset by .ic, after one idle cycle, where it wrote them after
+  two. Two runs cost 214 s against 255 s, and access_ns came out 2.099 ns and 2.077 ns at 0 C and
+  85 C against 2.037 ns and 2.011 ns, 3% later, as a single idle cycle did before.
+* The model bench's whole-macro read in the 1.2 V mode takes a 0.5 ns maximum step instead of
+  0.1 ns, with the same access (1.6462 ns) to the last digit.
+* pattern_1v2 runs at trtol 20 instead of the default 7. It cost 398 s against 508 s, with
+  overlap_ns 0.1840 ns against 0.1949 ns, droop 1.15 mV against 1.34 mV and stray 1.05% against
+  1.29%, and read every bit right.
+* pattern_0v9 takes a 0.5 ns maximum step instead of its 0.2 ns print step. At tt and at 0.8 V it
+  cost 1,186 s against 1,272 s, with overlap_ns 0.4029 ns against 0.4027 ns and droop and stray
+  within 0.05%.
+* The bisection's first guess is kept for each corner (see above), which cut the first polarity's
+  search from 6 to 10 trials to 2 to 6.
+
+Tried and not kept: trtol 20 in pattern_0v9 cost 948 s against 1,272 s at tt and at 0.8 V, with
+overlap_ns 0.3759 ns against 0.4027 ns, but it stopped on 'timestep too small' at ff 173 ns into the
+run, and with the 0.5 ns step also at ss 434 ns into the run. A 0.5 ns maximum step saved nothing in
+pattern_1v2 (508 s both) and 3% in active_0v9. trtol 20 in read_access saved a fifth of its CPU but
+moved access_ns by 3.3% at tt and 1.9% at ss, and trtol 12 moved it by 0.9% with no CPU saved, so
+read_access and the model keep the default.
+Leaving the array and the strips out of the netlist that a bisection trial reads saved nothing,
+because the kit's model libraries take 0.54 s of each 0.9 s trial to load.

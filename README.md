@@ -147,12 +147,22 @@ Rows on the drawn blocks alone, from the same run:
 | bitcell | VWL of the extracted bitcell, mean minus 3 sigma of 40 samples, at 0.81 V | at least 80 mV | 120.11 | sf, 0 C |
 | array_16x16 | read current of the cell in row 15, column 15, 0.9 V mode | at least 5.1 uA | 6.92 | ss |
 | replica_column | RWL at 50% to RQB at 50%, RBL pulled low first, 0.9 V mode | at most 1.0 ns | 0.698 | ss |
+| wl_driver | WLEN at 50% to WL at 50% into the heaviest word line of the extracted array | at most 0.3 ns | 0.251 | ss |
+| row_decoder | word lines wrongly above 50% or below 10% of VDD over all 16 addresses | at most 0 faults | 0 | tt |
+| row_decoder | WLEN at 50% at the decoder's south edge to WL15 at 50% | at most 0.35 ns | 0.323 | ss |
+| precharge_write | PCH_B at 50% falling to a written-low 35 fF BL within 10 mV of VDD | at most 1.1 ns | 0.619 | ss |
+| sense_amp | input-referred offset, one sigma of 40 samples, 1.2 V mode | at most 12 mV | 7.64 | ff |
+| sense_amp | input-referred offset, mean of the same 40 samples, 1.2 V mode | at least -3, at most 3 mV | 0.73 | ff |
+| sense_amp | input-referred offset, one sigma of 40 samples, 0.9 V mode | at most 12 mV | 7.41 | ff |
+| sense_amp | input-referred offset, mean of the same 40 samples, 0.9 V mode | at least -3, at most 3 mV | 1.35 | ff |
+| column_periphery | PCH_B at 50% falling at the west end to BL15 within 10 mV of VDD, all 16 BL written low, 35 fF a line | at most 1.1 ns | 0.857 | ss |
 
 The line_caps bench measures the far column and row of the extracted array at tt, by the time a
-5 uA current takes over the top 0.2 V of a bitline or from 10% to 90% of a word line. BLB15, with
-its precharge, write driver and sense amplifier, has 29.1 fF against the plan's 35 fF, and WL15
-across the 16 cells 30.0 fF against 40 fF, without its driver. BL15 gave 22.3 fF in the same run.
-BLB is the larger line because mirrored neighbouring columns put two BLB lines 0.31 um apart. The drawn bitcell is 10.5 um2 at its pitch (12.4 um2 over its
+5 uA current takes over the top 0.2 V of a bitline or from 10% to 90% of a word line. BLB15, through
+the extracted column strip with its precharge, write driver and sense amplifier, has 33.3 fF against
+the plan's 35 fF, and WL15 across the 16 cells 30.1 fF against 40 fF, without its driver. BL15 gave
+25.0 fF in the same run, against 22.3 fF and 29.1 fF for BL15 and BLB15 with the schematic
+periphery. BLB is the larger line because mirrored neighbouring columns put two BLB lines 0.31 um apart. The drawn bitcell is 10.5 um2 at its pitch (12.4 um2 over its
 bounding box, which takes in the rails and well shared with its neighbours).
 
 ## Pins
