@@ -13,7 +13,7 @@ real-number model. The extracted core is every drawn block as Magic extracts it 
 replica column, row decoder with its word-line drivers, and column strip with its precharge and
 write units and sense amplifiers), with the control, the pulse generator and the input registers as
 schematics, and every line between blocks that are not drawn together loaded by its estimated wire.
-The run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit RECORD.
+The run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 6701002.
 
 Pins
 ----
@@ -101,17 +101,17 @@ record (the edges of its timing slice, and Q from the model and from the whole-m
 
    read
    CLK      ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-   WLEN     ________/~~~~~~~~~~~~~~~~~\______________    rises 0.67, falls 1.06
-   far WL   ___________/~~~~~~~~~~~~~~~~~\___________    rises 0.84
-   SAE      ______________________/~~~~~~~~~~~~~~~~~~    rises 1.03
-   Q        xxxxxxxxxxxxxxxxxxxxxxxxxxxx==============    valid 1.40 (model), 1.39 (extracted core)
+   WLEN     ________/~~~~~~~~~~~~~~~~~\______________    rises 0.69, falls 1.21
+   far WL   ___________/~~~~~~~~~~~~~~~~~\___________    rises 0.85
+   SAE      ______________________/~~~~~~~~~~~~~~~~~~    rises 1.15
+   Q        xxxxxxxxxxxxxxxxxxxxxxxxxxxx==============    valid 1.69 (model), 1.65 (extracted core)
 
    write
    CLK      ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-   PCH_B    _______/~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____    rises 0.55, falls 2.05
-   WLEN     ________/~~~~~~~~~~~~~~~~~~~\____________    rises 0.60, falls 1.39
-   far WL   ___________/~~~~~~~~~~~~~~~~~~~\_________    P = 0.75
-   RQB      _______________/~~~~~~~~~~~~~~~~~~~~~~\__    0.24 after the replica word line
+   PCH_B    _______/~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____    rises 0.63, falls 1.55
+   WLEN     ________/~~~~~~~~~~~~~~~~~~~\____________    rises 0.67, falls 1.20
+   far WL   ___________/~~~~~~~~~~~~~~~~~~~\_________    P = 0.46
+   RQB      _______________/~~~~~~~~~~~~~~~~~~~~~~\__    0.26 after the replica word line
 
 Characteristics
 ---------------
@@ -145,37 +145,37 @@ cold) and over 40 fixed-seed mismatch samples where a row asks for them, from th
      - extracted core
    * - Read access at 1.08 V, 1.2 V mode
      - at most 3.5 ns
-     - 2.196 ns
+     - 2.677 ns
      - ss, 0 C
      - extracted core
    * - Shortest P over worst T_CRIT-RAW, 1.2 V mode, 1.08 V
      - at least 1.5
-     - 5.10 (ss), 5.05 (sf)
+     - 3.08 (ss), 3.09 (sf)
      - 40 samples
      - extracted core
    * - Shortest P over worst T_CRIT-RAW, 0.9 V mode, 0.81 V
      - at least 1.5
-     - 4.41 (ss), 4.36 (sf)
+     - 2.60 (ss), 2.62 (sf)
      - 40 samples
      - extracted core
    * - Shortest generated pulse P, 1.2 V mode
      - at least 0 ns
-     - 0.901 ns
+     - 0.571 ns
      - sf
      - extracted core
    * - Worst T_CRIT-RAW, 1.2 V mode
      - at most 5 ns
-     - 0.225 ns
+     - 0.235 ns
      - ss
      - extracted core
    * - Shortest generated pulse P, 0.9 V mode
      - at least 0 ns
-     - 2.096 ns
+     - 1.394 ns
      - sf
      - extracted core
    * - Worst T_CRIT-RAW, 0.9 V mode
      - at most 20 ns
-     - 0.704 ns
+     - 0.768 ns
      - ss
      - extracted core
    * - VWL at 0.81 V, mean minus 3 sigma of 40 samples
@@ -185,57 +185,57 @@ cold) and over 40 fixed-seed mismatch samples where a row asks for them, from th
      - extracted core
    * - Bitline differential at sense enable, 1.2 V mode, worst of 40
      - at least 100 mV
-     - 271.7 mV
+     - 316.0 mV
      - sf
      - extracted core
    * - Bitline differential at sense enable, 0.9 V mode, worst of 40
      - at least 100 mV
-     - 184.1 mV
+     - 187.4 mV
      - sf
      - extracted core
    * - StrongARM offset, one sigma of 40 samples
      - at most 12 mV
-     - 8.88 mV
+     - 7.64 mV
      - ff, 1.2 V mode
-     - schematic
+     - extracted core
    * - Standby current, 0.9 V, 85 C
      - at most 0.6 uA
-     - 0.209 uA
+     - 0.222 uA
      - tt
      - extracted core
    * - Standby current, 1.2 V, 85 C
      - at most 1.5 uA
-     - 0.310 uA
+     - 0.326 uA
      - tt
      - extracted core
    * - Average current, 0.9 V mode at 50 MHz, reads and writes alternating
      - at most 150 uA
-     - 112.2 uA
+     - 138.7 uA
      - tt
      - extracted core
    * - Model read access against the transistors, 1.2 V mode
      - at most 10%
-     - 2.36%
+     - 3.56%
      - ff
      - model and extracted core
    * - Model read access against the transistors, 0.9 V mode
      - at most 10%
-     - 2.84%
-     - fs
+     - 1.26%
+     - sf
      - model and extracted core
    * - Minimum supply of a write, 0.9 V mode (stretch)
      - at most 0.80 V
-     - 0.72 V
+     - 0.66 V
      - sf
      - extracted core
    * - Bitline capacitance, BLB15 with its periphery
      - at most 35 fF
-     - 29.1 fF
+     - 33.3 fF
      - tt
      - extracted core
    * - Word-line capacitance, WL15 across the array
      - at most 40 fF
-     - 30.0 fF
+     - 30.1 fF
      - tt
      - extracted core
 
@@ -253,15 +253,16 @@ T_CRIT-RAW is printed above each group.
 .. image:: pulse_margin.png
 
 The minimum supply of a write in the 0.9 V mode, found by stepping the supply down at sf until the
-replica no longer ends a pulse longer than T_CRIT, is 0.72 V (P 3.66 ns against a T_CRIT of 0.73 ns at 0.72 V, nominal sample) (stretch goal 0.80 V). At
-0.69 V the replica's reset device no longer clears the joined cells between writes.
+replica no longer ends a pulse longer than T_CRIT, is 0.66 V (P 4.20 ns against a T_CRIT of 1.22 ns at
+0.66 V, nominal sample), against the stretch goal of 0.80 V. At 0.63 V no write pulse starts before
+the write window of timing_ctrl closes.
 
 Read access
 -----------
 
 Read access against supply, on the extracted core (whole-macro read of the far cell) and from the
 model, at the supply of each corner (figure: doc/read_access.png). The model stays within
-2.4% (1.2 V mode, ff) and 2.9% (0.9 V mode, fs) of the transistors at every corner in both modes.
+3.6% (1.2 V mode, ff) and 1.3% (0.9 V mode, sf) of the transistors at every corner in both modes.
 
 .. image:: read_access.png
 

@@ -32,31 +32,34 @@ written as a reference manual for integration, is doc/datasheet.rst.
 
 ## Results
 
-From the whole `signoff run` of `.ci/run` on a clean clone of commit f806eb0: SIGNOFF PASS for the
-macro and for bitcell, array_16x16 and replica_column, with every row, the four pulse-margin goals
-and the three planted faults of the macro passing. Every bench but sa_offset simulates the extracted
-bitcell, array and replica column from Magic, with capacitance only, beside a periphery that is still
-a schematic with estimated wire loads; the Netlist column says which. signoff writes 'met on the
-schematic' for such a row because part of its circuit is not drawn. Worst is the worst value over
-the row's corners and samples, and Where says where it fell. A run of commit 30f4e5a, before the
-two self-test scripts were merged into one runner and the model bench's measurements were split into
-tested functions, gave the same table to the last digit.
+From the whole `signoff run` of `.ci/run` on a clean clone of commit 6701002: SIGNOFF PASS for the
+macro and for each of its eight drawn blocks (bitcell, array_16x16, replica_column, wl_driver,
+row_decoder, precharge_write, sense_amp and column_periphery), with every row, the four pulse-margin
+goals and the four planted faults passing. Every bench simulates the drawn blocks as Magic extracts
+them, with capacitance only, beside the control, the pulse generator and the input registers, which
+are still schematics loaded by the wire list. signoff writes 'met on the schematic' for such a row
+because part of its circuit is not drawn. Worst is the worst value over the row's corners and
+samples, and Where says where it fell.
 
 The pulse-margin goals, the shortest generated pulse of 40 samples over the worst T_CRIT-RAW of 40,
-came out at 5.10 (1.2 V mode, ss), 5.05 (1.2 V mode, sf), 4.41 (0.9 V mode, ss) and 4.36 (0.9 V mode,
-sf), against 1.5. On the schematic they were 5.73, 5.57, 5.26 and 4.97: the drawn bitlines carry more
-wire than was estimated, which lengthens T_CRIT-RAW, and the drawn replica flips later, which
-lengthens the pulse. The extraction also took 0.33 ns off the 1.2 V mode's margin for the replica
-reset and bitline restore, now 1.14 ns before the next edge at ss against 1.0 ns. The model's read
-access stayed within 2.4% of the whole-macro read in the 1.2 V mode (ff) and 2.9% in the 0.9 V mode
-(fs). The Vmin stretch bench gave 0.72 V at sf, where the replica still ends a pulse of 3.66 ns
-against a T_CRIT of 0.73 ns.
+came out at 3.08 (1.2 V mode, ss), 3.09 (1.2 V mode, sf), 2.60 (0.9 V mode, ss) and 2.62 (0.9 V mode,
+sf), against 1.5. With the schematic periphery and the longer write loop they were 5.10, 5.05, 4.41
+and 4.36. The detector now ends WLEN directly, which took about a third off the pulse (shortest P
+0.571 ns at sf in the 1.2 V mode against 0.901 ns), while the strips' wire lengthened T_CRIT-RAW a
+little (worst 0.235 ns at ss against 0.225 ns). The write loop takes 0.30 ns from RQB to the far word
+line and its return 0.41 ns to precharge at ss and 1.08 V, against 0.5 ns each, and the replica reset
+and bitline restore end 1.38 ns before the next edge at ss, against 1.0 ns. The model's read access
+stayed within 3.6% of the whole-macro read in the 1.2 V mode (ff) and 1.3% in the 0.9 V mode (sf).
+The Vmin stretch bench gave 0.66 V at sf, where the replica still ends a pulse of 4.20 ns against a
+T_CRIT of 1.22 ns.
 
-The planted faults were caught: tests/faults/detector_on_bitline.patch by pulse_count_1v2_low,
+The planted faults were caught: tests/faults/detector_on_bitline.patch by write_loop_1v2_low,
 tests/faults/detector_delay_inverter.patch (the completion detector drawn as a long-channel delay
-inverter, which lengthens the model's pulse from 0.75 ns to 1.01 ns at tt) by reset_slack_1v2_low,
-tests/faults/march_element_skipped.patch (the last march element skipped) by bist_bench, and
-tests/faults/blb_via_missing.patch (a missing BLB via in the tile) by LVS of array_16x16.
+inverter, which lengthens the model's pulse from 0.46 ns to 0.92 ns at tt, in a model bench run with the patch applied) by reset_slack_1v2_low,
+tests/faults/march_element_skipped.patch (the last march element skipped) by bist_bench,
+tests/faults/blb_via_missing.patch (a missing BLB via in the tile) by LVS of array_16x16, and
+tests/faults/strip_d_via_missing.patch (the Via4 of column 7's data line left out of the column strip)
+by LVS of column_periphery.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -65,23 +68,23 @@ tests/faults/blb_via_missing.patch (a missing BLB via in the tile) by LVS of arr
 | pattern read-back errors, 1.2 V mode at 200 MHz | at most 0 bits | 0 | tt | extracted core | met on the schematic |
 | pattern read-back errors, 0.9 V mode at 50 MHz | at most 0 bits | 0 | tt | extracted core | met on the schematic |
 | pattern read-back errors, 0.9 V mode at 50 MHz with a 0.8 V supply | at most 0 bits | 0 | tt vdd_low=0.8 | extracted core | met on the schematic (stretch) |
-| read access time at 1.08 V | at most 3.5 ns | 2.1962 | ss temp=0 vdd=1.08 | extracted core | met on the schematic |
-| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, ss | at least 0 ns | 1.1454 | ss sample 28 | extracted core | met on the schematic |
-| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, ss | at most 5 ns | 0.22476 | ss sample 23 | extracted core | met on the schematic |
-| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, sf | at least 0 ns | 0.90101 | sf sample 28 | extracted core | met on the schematic |
-| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, sf | at most 5 ns | 0.17854 | sf sample 23 | extracted core | met on the schematic |
-| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, ss | at least 0 ns | 3.1055 | ss sample 28 | extracted core | met on the schematic |
-| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, ss | at most 20 ns | 0.70412 | ss sample 23 | extracted core | met on the schematic |
-| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, sf | at least 0 ns | 2.0961 | sf sample 28 | extracted core | met on the schematic |
-| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, sf | at most 20 ns | 0.48109 | sf sample 23 | extracted core | met on the schematic |
+| read access time at 1.08 V | at most 3.5 ns | 2.6772 | ss temp=0 vdd=1.08 | extracted core | met on the schematic |
+| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, ss | at least 0 ns | 0.72348 | ss sample 27 | extracted core | met on the schematic |
+| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, ss | at most 5 ns | 0.23502 | ss sample 9 | extracted core | met on the schematic |
+| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, sf | at least 0 ns | 0.57116 | sf sample 27 | extracted core | met on the schematic |
+| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, sf | at most 5 ns | 0.18488 | sf sample 9 | extracted core | met on the schematic |
+| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, ss | at least 0 ns | 1.9997 | ss sample 18 | extracted core | met on the schematic |
+| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, ss | at most 20 ns | 0.76847 | ss sample 9 | extracted core | met on the schematic |
+| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, sf | at least 0 ns | 1.394 | sf sample 27 | extracted core | met on the schematic |
+| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, sf | at most 20 ns | 0.53291 | sf sample 9 | extracted core | met on the schematic |
 | VWL, mean minus 3 sigma of 40 samples, at 0.81 V | at least 80 mV | 117.87 | ss temp=0 vdd=0.81, 3sigma of 40 samples | extracted core | met |
-| bitline differential at sense enable, 1.2 V mode, worst of 40 samples | at least 100 mV | 271.73 | sf sample 28 | extracted core | met on the schematic |
-| bitline differential at sense enable, 0.9 V mode, worst of 40 samples | at least 100 mV | 184.1 | sf sample 29 | extracted core | met on the schematic |
-| standby current, clock stopped, word lines low, 0.9 V, 85 C | at most 0.6 uA | 0.20933 | tt temp=85 | extracted core | met on the schematic |
-| standby current, clock stopped, word lines low, 1.2 V, 85 C | at most 1.5 uA | 0.30971 | tt temp=85 | extracted core | met on the schematic |
-| average current, 0.9 V mode at 50 MHz, reads and writes alternating | at most 150 uA | 112.2 | tt | extracted core | met on the schematic |
-| model read access time against the transistors, 1.2 V mode | at most 10 % | 2.3635 | ff | extracted core | met on the schematic |
-| model read access time against the transistors, 0.9 V mode | at most 10 % | 2.8438 | fs | extracted core | met on the schematic |
+| bitline differential at sense enable, 1.2 V mode, worst of 40 samples | at least 100 mV | 315.96 | sf sample 1 | extracted core | met on the schematic |
+| bitline differential at sense enable, 0.9 V mode, worst of 40 samples | at least 100 mV | 187.43 | sf sample 1 | extracted core | met on the schematic |
+| standby current, clock stopped, word lines low, 0.9 V, 85 C | at most 0.6 uA | 0.22246 | tt temp=85 | extracted core | met on the schematic |
+| standby current, clock stopped, word lines low, 1.2 V, 85 C | at most 1.5 uA | 0.32615 | tt temp=85 | extracted core | met on the schematic |
+| average current, 0.9 V mode at 50 MHz, reads and writes alternating | at most 150 uA | 138.74 | tt | extracted core | met on the schematic |
+| model read access time against the transistors, 1.2 V mode | at most 10 % | 3.5589 | ff | extracted core | met on the schematic |
+| model read access time against the transistors, 0.9 V mode | at most 10 % | 1.2595 | sf | extracted core | met on the schematic |
 | self-checking march bench around the model | at most 0 checks | 0 | tt | RTL and model | met |
 | outputs left unknown after reset, in Icarus | at most 0 outputs | 0 | tt | RTL and model | met |
 | violations after detailed routing of the march self-test | at most 0 violations | 0 | tt | routed self-test | met |
@@ -89,56 +92,60 @@ tests/faults/blb_via_missing.patch (a missing BLB via in the tile) by LVS of arr
 | hold slack at the slow corner, 5% derate | at least 0 ns | 0.2558 | tt | routed self-test | met |
 | setup slack at the fast corner, 5% derate | at least 0 ns | 1.3614 | tt | routed self-test | met |
 | hold slack at the fast corner, 5% derate | at least 0 ns | 0.1076 | tt | routed self-test | met |
-| lowest supply at which the generated pulse still exceeds T_CRIT, 0.9 V mode | at most 0.8 V | 0.72 | sf | extracted core | met on the schematic (stretch) |
+| lowest supply at which the generated pulse still exceeds T_CRIT, 0.9 V mode | at most 0.8 V | 0.66 | sf | extracted core | met on the schematic (stretch) |
 | control nodes not idle 20 ns after the supply reaches 90%, supply ramped from 0 V in 1 us | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
 | wrong bits in the first writes and reads after the supply ramp | at most 0 bits | 0 | tt | extracted core | met on the schematic |
 | control nodes not idle 20 ns after a power-up with the replica flipped, WPULSE and a word line high | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
 | wrong bits in the first writes and reads after that power-up | at most 0 bits | 0 | tt | extracted core | met on the schematic |
-| largest bitline droop below VDD before a read's word line rises, 1.2 V mode | at most 50 mV | 0.727 | ff | extracted core | met on the schematic |
-| highest unaddressed word line, in percent of VDD, 1.2 V mode | at most 10 % | 1.4378 | ff | extracted core | met on the schematic |
-| largest bitline droop below VDD before a read's word line rises, 0.9 V mode | at most 50 mV | 0.534 | ss | extracted core | met on the schematic |
-| highest unaddressed word line, in percent of VDD, 0.9 V mode | at most 10 % | 1.3037 | ff | extracted core | met on the schematic |
-| precharge fall after the word line falls through 10%, shortest over the pattern, 1.2 V mode | at least 0 ns | 0.3475 | ff | extracted core | met on the schematic |
-| precharge fall after the word line falls through 10%, shortest over the pattern, 0.9 V mode | at least 0 ns | 0.59591 | ff | extracted core | met on the schematic |
-| StrongARM input-referred offset, one sigma of 40 samples, 1.2 V mode | at most 12 mV | 8.8783 | ff, sigma of 40 samples | schematic | met on the schematic |
-| StrongARM input-referred offset, one sigma of 40 samples, 0.9 V mode | at most 12 mV | 7.1314 | ff, sigma of 40 samples | schematic | met on the schematic |
+| largest bitline droop below VDD before a read's word line rises, 1.2 V mode | at most 50 mV | 1.539 | ff | extracted core | met on the schematic |
+| highest unaddressed word line, in percent of VDD, 1.2 V mode | at most 10 % | 1.3164 | ff | extracted core | met on the schematic |
+| largest bitline droop below VDD before a read's word line rises, 0.9 V mode | at most 50 mV | 1.2256 | ff | extracted core | met on the schematic |
+| highest unaddressed word line, in percent of VDD, 0.9 V mode | at most 10 % | 1.5487 | ff | extracted core | met on the schematic |
+| precharge fall after the word line falls through 10%, shortest over the pattern, 1.2 V mode | at least 0 ns | 0.12778 | ff | extracted core | met on the schematic |
+| precharge fall after the word line falls through 10%, shortest over the pattern, 0.9 V mode | at least 0 ns | 0.2261 | ff | extracted core | met on the schematic |
+| StrongARM input-referred offset, one sigma of 40 samples, 1.2 V mode | at most 12 mV | 7.6428 | ff, sigma of 40 samples | extracted core | met |
+| StrongARM input-referred offset, one sigma of 40 samples, 0.9 V mode | at most 12 mV | 7.4127 | ff, sigma of 40 samples | extracted core | met |
 | word lines wrongly above 50% or below 10% of VDD over all 16 addresses, 1.2 V mode | at most 0 faults | 0 | tt | extracted core | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting low | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting low | at most 5 % | 1.7209 | tt | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting low | at most 5 % | 0.017531 | tt | extracted core | met on the schematic |
 | far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting low | at most 0 bits | 0 | tt | extracted core | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting low | at least 0 ns | 0.37915 | tt | extracted core | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting low | at least 1 ns | 1.1533 | ss | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting low | at least 0 ns | 0.45447 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting low | at least 1 ns | 1.3821 | ss | extracted core | met on the schematic |
+| RQB at 50% to the far word line falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting low | at most 0.5 ns | 0.30114 | ss | extracted core | met on the schematic |
+| far word line falling through 50% to PCH_B falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting low | at most 0.5 ns | 0.40623 | ss | extracted core | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting high | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting high | at most 5 % | 1.793 | tt | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting high | at most 5 % | 0.013705 | sf | extracted core | met on the schematic |
 | far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting high | at most 0 bits | 0 | tt | extracted core | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting high | at least 0 ns | 0.37976 | tt | extracted core | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting high | at least 1 ns | 1.1378 | ss | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting high | at least 0 ns | 0.45414 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting high | at least 1 ns | 1.3813 | ss | extracted core | met on the schematic |
+| RQB at 50% to the far word line falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting high | at most 0.5 ns | 0.30119 | ss | extracted core | met on the schematic |
+| far word line falling through 50% to PCH_B falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting high | at most 0.5 ns | 0.40619 | ss | extracted core | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting low | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting low | at most 5 % | 0.32367 | tt | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting low | at most 5 % | 0.055265 | tt | extracted core | met on the schematic |
 | far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting low | at most 0 bits | 0 | tt | extracted core | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting low | at least 0 ns | 0.82719 | tt | extracted core | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting low | at least 4 ns | 8.6007 | ss | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting low | at least 0 ns | 0.98326 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting low | at least 4 ns | 9.7759 | ss | extracted core | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting high | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting high | at most 5 % | 0.28312 | tt | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting high | at most 5 % | 0.077565 | tt | extracted core | met on the schematic |
 | far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting high | at most 0 bits | 0 | tt | extracted core | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting high | at least 0 ns | 0.82723 | tt | extracted core | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting high | at least 4 ns | 8.6086 | ss | extracted core | met on the schematic |
-| sigma over mean of the generated pulse over 40 samples, 1.2 V mode at 1.08 V | at most 0.05 ratio | 0.012634 | sf, sigma/mean of 40 samples | extracted core | met on the schematic |
-| sigma over mean of the generated pulse over 40 samples, 0.9 V mode at 0.81 V | at most 0.05 ratio | 0.022435 | sf, sigma/mean of 40 samples | extracted core | met on the schematic |
-| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 1.2 V mode | at least 0 ns | 0.59876 | sf sample 20 | extracted core | met on the schematic |
-| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 0.9 V mode | at least 0 ns | 1.5065 | sf sample 20 | extracted core | met on the schematic |
-| WPULSE fall after the backstop delay, replica held in reset, 1.2 V mode | at least 0, at most 1 ns | 0.22222 | ff | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting high | at least 0 ns | 0.98321 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting high | at least 4 ns | 9.7758 | ss | extracted core | met on the schematic |
+| sigma over mean of the generated pulse over 40 samples, 1.2 V mode at 1.08 V | at most 0.05 ratio | 0.014988 | ss, sigma/mean of 40 samples | extracted core | met on the schematic |
+| sigma over mean of the generated pulse over 40 samples, 0.9 V mode at 0.81 V | at most 0.05 ratio | 0.029837 | ss, sigma/mean of 40 samples | extracted core | met on the schematic |
+| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 1.2 V mode | at least 0 ns | 0.23667 | sf sample 3 | extracted core | met on the schematic |
+| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 0.9 V mode | at least 0 ns | 0.55497 | sf sample 21 | extracted core | met on the schematic |
+| WPULSE fall after the backstop delay, replica word line held low, 1.2 V mode | at least 0 ns, at most 1 ns | 0.23931 | ff | extracted core | met on the schematic |
 | word line, WPULSE or precharge not idle before the next edge after a backstop pulse, 1.2 V mode | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
-| WPULSE fall after the backstop delay, replica held in reset, 0.9 V mode | at least 0, at most 2.5 ns | 0.37024 | ff | extracted core | met on the schematic |
+| WPULSE fall after the backstop delay, replica word line held low, 0.9 V mode | at least 0 ns, at most 2.5 ns | 0.39794 | ff | extracted core | met on the schematic |
 | word line, WPULSE or precharge not idle before the next edge after a backstop pulse, 0.9 V mode | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
 | control nodes not idle 20 ns after any forced power-up state of the control latches, 1.2 V mode | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
 | forced power-up states whose first write and read of the far cell are wrong, 1.2 V mode | at most 0 cases | 0 | tt | extracted core | met on the schematic |
 | control nodes not idle 20 ns after any forced power-up state of the control latches, 0.9 V mode | at most 0 nodes | 0 | ss | extracted core | met on the schematic |
 | forced power-up states whose first write and read of the far cell are wrong, 0.9 V mode | at most 0 cases | 0 | ss | extracted core | met on the schematic |
-| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 1.2 V mode | at least 0 ns | 0.048015 | sf sample 13 | extracted core | met on the schematic |
-| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 0.9 V mode | at least 0 ns | 0.11618 | sf sample 13 | extracted core | met on the schematic |
-| BLB15 with the extracted array, precharge, write driver and sense amplifier, in the top 0.2 V of its swing | at most 35 fF | 29.105 | tt | extracted core | met on the schematic |
-| WL15 across the extracted array, 10% to 90% of the supply, without its driver | at most 40 fF | 30.008 | tt | extracted core | met on the schematic |
+| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 1.2 V mode | at least 0 ns | 0.045683 | sf sample 20 | extracted core | met on the schematic |
+| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 0.9 V mode | at least 0 ns | 0.10787 | sf sample 20 | extracted core | met on the schematic |
+| BLB15 with the extracted array, precharge, write driver and sense amplifier, in the top 0.2 V of its swing | at most 35 fF | 33.324 | tt | extracted core | met |
+| WL15 across the extracted array, 10% to 90% of the supply, without its driver | at most 40 fF | 30.14 | tt | extracted core | met |
 
 Rows on the drawn blocks alone, from the same run:
 
@@ -329,8 +336,8 @@ the tests are:
     python3 -m pip install numpy pytest klayout && make test
 
 `.ci/run` installs what it uses, runs the tests and the rule checks of the drawn blocks, draws and
-extracts the core, regenerates the array netlist and the whole-macro and slice benches from their
-scripts, runs `signoff run` whole on every configuration in signoff/, and prints
+extracts the core and strips, regenerates the array and column-strip netlists and the whole-macro
+and slice benches from their scripts, runs `signoff run` whole on every configuration in signoff/, and prints
 signoff/pending. `make tcrit` bisects the critical write time T_CRIT at the nominal sample of tt, ss
 and sf in both modes and writes doc/tcrit.rst. `make crossings` runs each block's shortest bench once,
 at the nominal sample, at the crossings of the ranges that the sign-off corners leave out (slow and
@@ -347,57 +354,54 @@ everything that failed stands in signoff/pending with its reason.
 
 ## Run time
 
-Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit f806eb0,
-from the files of its run folder, with eight jobs on this machine's eight threads; each run is one
+Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit 6701002,
+from the files of its run folder, with eight jobs on this machine's eight threads. Each run is one
 ngspice, Icarus or OpenROAD process on one thread, so the time stands for its CPU. A run of a
-mismatch row is one sample.
+mismatch row is one sample, and a command bench's run holds all of its ngspice runs.
 
 | Bench | Runs in a whole run | Seconds a run | Minutes in a whole run |
 |---|---|---|---|
-| active_0v9 | 1 | 286.8 | 4.8 |
-| back_to_back_0v9_high | 3 | 23.0 | 1.1 |
-| back_to_back_0v9_low | 3 | 24.3 | 1.2 |
-| back_to_back_1v2_high | 3 | 17.4 | 0.9 |
-| back_to_back_1v2_low | 3 | 16.8 | 0.8 |
-| backstop_0v9 | 3 | 22.1 | 1.1 |
-| backstop_1v2 | 3 | 14.7 | 0.7 |
+| active_0v9 | 1 | 398.7 | 6.6 |
+| back_to_back_0v9_high | 3 | 31.5 | 1.6 |
+| back_to_back_0v9_low | 3 | 32.1 | 1.6 |
+| back_to_back_1v2_high | 3 | 24.1 | 1.2 |
+| back_to_back_1v2_low | 3 | 22.5 | 1.1 |
+| backstop_0v9 | 3 | 30.1 | 1.5 |
+| backstop_1v2 | 3 | 19.7 | 1.0 |
 | bist | 1 | 0.1 | 0.0 |
-| bist_flow | 1 | 56.5 | 0.9 |
+| bist_flow | 1 | 69.8 | 1.2 |
 | bist_reset | 1 | 0.0 | 0.0 |
-| decoder | 2 | 98.8 | 3.3 |
-| hazard_0v9 | 3 | 123.9 | 6.2 |
-| hazard_1v2 | 3 | 100.3 | 5.0 |
-| line_caps | 1 | 79.7 | 1.3 |
-| model | 5 | 161.1 | 13.4 |
-| pattern_0v9 | 6 | 455.5 | 45.5 |
-| pattern_1v2 | 5 | 382.5 | 31.9 |
-| read_access | 10 | 101.2 | 16.9 |
-| read_margin_0v9 | 200 | 1.5 | 5.2 |
-| read_margin_1v2 | 200 | 1.5 | 5.1 |
-| sa_offset | 200 | 1.6 | 5.3 |
-| standby_0v9 | 1 | 57.4 | 1.0 |
-| standby_1v2 | 1 | 40.7 | 0.7 |
-| startup_flip | 1 | 66.1 | 1.1 |
-| startup_ramp | 1 | 105.6 | 1.8 |
-| startup_states_0v9 | 1 | 263.3 | 4.4 |
-| startup_states_1v2 | 2 | 218.2 | 7.3 |
-| vmin | 1 | 58.6 | 1.0 |
-| vwl | 400 | 0.2 | 1.3 |
-| write_margin_0v9 | 80 | 14.2 | 19.0 |
-| write_margin_1v2 | 80 | 12.3 | 16.4 |
-| total | | | 205 |
+| decoder | 2 | 18.5 | 0.6 |
+| line_caps | 1 | 39.8 | 0.7 |
+| model | 5 | 212.6 | 17.7 |
+| pattern_0v9 | 6 | 697.2 | 69.7 |
+| pattern_1v2 | 5 | 462.9 | 38.6 |
+| read_access | 10 | 138.8 | 23.1 |
+| read_margin_0v9 | 200 | 2.4 | 8.0 |
+| read_margin_1v2 | 200 | 2.2 | 7.2 |
+| sa_offset | 200 | 2.5 | 8.4 |
+| standby_0v9 | 1 | 77.1 | 1.3 |
+| standby_1v2 | 1 | 68.0 | 1.1 |
+| startup_flip | 1 | 83.3 | 1.4 |
+| startup_ramp | 1 | 124.8 | 2.1 |
+| startup_states_0v9 | 1 | 276.9 | 4.6 |
+| startup_states_1v2 | 2 | 252.0 | 8.4 |
+| vmin | 1 | 109.5 | 1.8 |
+| vwl | 400 | 0.3 | 1.9 |
+| write_margin_0v9 | 80 | 21.6 | 28.8 |
+| write_margin_1v2 | 80 | 18.8 | 25.1 |
+| total | | | 266 |
 
-The three drawn blocks' configurations (DRC, LVS, extraction, their rows and the layout fault) took
-under a minute each, and the macro's three planted faults 35 s. The whole `.ci/run` took 29.7
-minutes of wall time and 209 CPU minutes (`/usr/bin/time`: 12,483 s user and 64 s system), against
-the 200 CPU minutes that a two-core CI machine allows. The runs of commit 30f4e5a and of commit
-1f36478 (the slice code shared between the margin benches, decks unchanged), with the same benches
-and the same results table, took 29.0 and 30.8 minutes and 203 and 217 CPU minutes, and earlier runs without the model, self-test, flow
-and Vmin benches took 206 and 208 (commits 8fb204d and 1b337a1), so the run time of the heavy
-whole-macro benches moves by several percent with the load of the host. The pattern runs and
-read_access stay well over the plan's 270 s and 60 s, and the model bench costs about 2.6 minutes a
-corner against about 2, most of it in its two whole-macro reads. The design notes say what was tried,
-and signoff/pending keeps the budget open.
+The eight drawn blocks' configurations (DRC, LVS, extraction, their rows and the layout faults) took
+under three minutes of wall time together, and the macro's three planted faults 54 s. The whole `.ci/run` took
+40 minutes of wall time and 276 CPU minutes (`/usr/bin/time`: 16,394 s user and 167 s system),
+against the 165 CPU minutes that this step allows and the 200 that a two-core CI machine with its
+120-minute stop can take, so such a machine would stop this run. The run of commit c02ddd9, with the
+same decks but for pattern_0v9 and the 0.9 V read-margin slice, took 238 CPU minutes, and its
+pattern_1v2 and read_access runs, whose decks did not change, 10% to 15% less than here, so the
+heavy whole-macro benches move by that much with the load of the host. The pattern benches, whose
+locked rows run at every corner and at 0.8 V, take 108 of the 266 minutes of the macro's benches. The
+design notes say what was tried, and signoff/pending keeps the budget open.
 
 ## Repository
 
