@@ -35,7 +35,7 @@ written as a reference manual for integration, is doc/datasheet.rst.
 From the whole `signoff run` of `.ci/run` on a clean clone of commit 6701002: SIGNOFF PASS for the
 macro and for each of its eight drawn blocks (bitcell, array_16x16, replica_column, wl_driver,
 row_decoder, precharge_write, sense_amp and column_periphery), with every row, the four pulse-margin
-goals and the four planted faults passing. Every bench simulates the drawn blocks as Magic extracts
+goals and the five planted faults passing. Every bench simulates the drawn blocks as Magic extracts
 them, with capacitance only, beside the control, the pulse generator and the input registers, which
 are still schematics loaded by the wire list. signoff writes 'met on the schematic' for such a row
 because part of its circuit is not drawn. Worst is the worst value over the row's corners and
