@@ -13,7 +13,7 @@ real-number model. The extracted core is every drawn block as Magic extracts it 
 replica column, row decoder with its word-line drivers, and column strip with its precharge and
 write units and sense amplifiers), with the control, the pulse generator and the input registers as
 schematics, and every line between blocks that are not drawn together loaded by its estimated wire.
-The run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 6701002.
+The run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit e3a2045.
 
 Pins
 ----

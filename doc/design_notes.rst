@@ -815,10 +815,9 @@ read_access and the model keep the default.
 Leaving the array and the strips out of the netlist that a bisection trial reads saved nothing,
 because the kit's model libraries take 0.54 s of each 0.9 s trial to load.
 
-The clean-clone .ci/run of commit 6701002, with these moves, took 276 CPU minutes, 266 of them in the
-macro's benches. pattern_0v9 at the 0.5 ns step cost about 700 s a run, where the failed trtol 20 had
-cost about 470 s, and the decks that did not change between the two runs (pattern_1v2, read_access,
-the margin and model benches) took 10% to 15% longer than in the run of commit c02ddd9 on the same
-host. The budget stays open in signoff/pending. What is left to cut lies in the circuit or in the
+The clean-clone .ci/run of commit e3a2045, with these moves, took 250 CPU minutes, 240 of them in the
+macro's benches, with pattern_0v9 at about 590 s a run and pattern_1v2 at about 380 s. The run of
+commit 6701002, with the same decks, took 276 CPU minutes while two more ngspice runs shared the host,
+and its pattern runs took 18% to 21% longer. The budget stays open in signoff/pending. What is left to cut lies in the circuit or in the
 benches' structure, not in a deck setting: the eleven pattern runs that the locked rows ask for take
-108 minutes.
+91 minutes.

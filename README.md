@@ -32,7 +32,7 @@ written as a reference manual for integration, is doc/datasheet.rst.
 
 ## Results
 
-From the whole `signoff run` of `.ci/run` on a clean clone of commit 6701002: SIGNOFF PASS for the
+From the whole `signoff run` of `.ci/run` on a clean clone of commit e3a2045: SIGNOFF PASS for the
 macro and for each of its eight drawn blocks (bitcell, array_16x16, replica_column, wl_driver,
 row_decoder, precharge_write, sense_amp and column_periphery), with every row, the four pulse-margin
 goals and the five planted faults passing. Every bench simulates the drawn blocks as Magic extracts
@@ -354,54 +354,54 @@ everything that failed stands in signoff/pending with its reason.
 
 ## Run time
 
-Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit 6701002,
+Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit e3a2045,
 from the files of its run folder, with eight jobs on this machine's eight threads. Each run is one
 ngspice, Icarus or OpenROAD process on one thread, so the time stands for its CPU. A run of a
 mismatch row is one sample, and a command bench's run holds all of its ngspice runs.
 
 | Bench | Runs in a whole run | Seconds a run | Minutes in a whole run |
 |---|---|---|---|
-| active_0v9 | 1 | 398.7 | 6.6 |
-| back_to_back_0v9_high | 3 | 31.5 | 1.6 |
-| back_to_back_0v9_low | 3 | 32.1 | 1.6 |
-| back_to_back_1v2_high | 3 | 24.1 | 1.2 |
-| back_to_back_1v2_low | 3 | 22.5 | 1.1 |
-| backstop_0v9 | 3 | 30.1 | 1.5 |
-| backstop_1v2 | 3 | 19.7 | 1.0 |
+| active_0v9 | 1 | 410.5 | 6.8 |
+| back_to_back_0v9_high | 3 | 31.7 | 1.6 |
+| back_to_back_0v9_low | 3 | 31.6 | 1.6 |
+| back_to_back_1v2_high | 3 | 24.0 | 1.2 |
+| back_to_back_1v2_low | 3 | 22.1 | 1.1 |
+| backstop_0v9 | 3 | 29.5 | 1.5 |
+| backstop_1v2 | 3 | 21.7 | 1.1 |
 | bist | 1 | 0.1 | 0.0 |
-| bist_flow | 1 | 69.8 | 1.2 |
+| bist_flow | 1 | 68.1 | 1.1 |
 | bist_reset | 1 | 0.0 | 0.0 |
-| decoder | 2 | 18.5 | 0.6 |
-| line_caps | 1 | 39.8 | 0.7 |
-| model | 5 | 212.6 | 17.7 |
-| pattern_0v9 | 6 | 697.2 | 69.7 |
-| pattern_1v2 | 5 | 462.9 | 38.6 |
-| read_access | 10 | 138.8 | 23.1 |
-| read_margin_0v9 | 200 | 2.4 | 8.0 |
-| read_margin_1v2 | 200 | 2.2 | 7.2 |
-| sa_offset | 200 | 2.5 | 8.4 |
-| standby_0v9 | 1 | 77.1 | 1.3 |
-| standby_1v2 | 1 | 68.0 | 1.1 |
-| startup_flip | 1 | 83.3 | 1.4 |
-| startup_ramp | 1 | 124.8 | 2.1 |
-| startup_states_0v9 | 1 | 276.9 | 4.6 |
-| startup_states_1v2 | 2 | 252.0 | 8.4 |
-| vmin | 1 | 109.5 | 1.8 |
-| vwl | 400 | 0.3 | 1.9 |
-| write_margin_0v9 | 80 | 21.6 | 28.8 |
-| write_margin_1v2 | 80 | 18.8 | 25.1 |
-| total | | | 266 |
+| decoder | 2 | 18.7 | 0.6 |
+| line_caps | 1 | 41.4 | 0.7 |
+| model | 5 | 216.4 | 18.0 |
+| pattern_0v9 | 6 | 587.9 | 58.8 |
+| pattern_1v2 | 5 | 382.6 | 31.9 |
+| read_access | 10 | 109.9 | 18.3 |
+| read_margin_0v9 | 200 | 2.1 | 7.1 |
+| read_margin_1v2 | 200 | 2.0 | 6.7 |
+| sa_offset | 200 | 2.6 | 8.7 |
+| standby_0v9 | 1 | 76.7 | 1.3 |
+| standby_1v2 | 1 | 73.9 | 1.2 |
+| startup_flip | 1 | 83.7 | 1.4 |
+| startup_ramp | 1 | 128.8 | 2.1 |
+| startup_states_0v9 | 1 | 261.4 | 4.4 |
+| startup_states_1v2 | 2 | 246.3 | 8.2 |
+| vmin | 1 | 117.2 | 2.0 |
+| vwl | 400 | 0.3 | 1.7 |
+| write_margin_0v9 | 80 | 20.5 | 27.3 |
+| write_margin_1v2 | 80 | 18.0 | 24.0 |
+| total | | | 240 |
 
 The eight drawn blocks' configurations (DRC, LVS, extraction, their rows and the layout faults) took
-under three minutes of wall time together, and the macro's three planted faults 54 s. The whole `.ci/run` took
-40 minutes of wall time and 276 CPU minutes (`/usr/bin/time`: 16,394 s user and 167 s system),
-against the 165 CPU minutes that this step allows and the 200 that a two-core CI machine with its
-120-minute stop can take, so such a machine would stop this run. The run of commit c02ddd9, with the
-same decks but for pattern_0v9 and the 0.9 V read-margin slice, took 238 CPU minutes, and its
-pattern_1v2 and read_access runs, whose decks did not change, 10% to 15% less than here, so the
-heavy whole-macro benches move by that much with the load of the host. The pattern benches, whose
-locked rows run at every corner and at 0.8 V, take 108 of the 266 minutes of the macro's benches. The
-design notes say what was tried, and signoff/pending keeps the budget open.
+under three minutes of wall time together, and the macro's three planted faults 48 s. The whole
+`.ci/run` took 36 minutes of wall time and 250 CPU minutes (`/usr/bin/time`: 14,849 s user and 156 s
+system), against the 165 CPU minutes that this step allows and the 200 that a two-core CI machine with
+its 120-minute stop can take, so such a machine would stop this run. The run of commit 6701002, with
+the same decks and the same results table, took 276 CPU minutes while two more ngspice runs shared the
+host, and its pattern runs 18% to 21% longer than here, so the heavy whole-macro benches move by that
+much with the load of the host. The pattern benches, whose locked rows run at every corner and at
+0.8 V, take 91 of the 240 minutes of the macro's benches. The design notes say what was tried, and
+signoff/pending keeps the budget open.
 
 ## Repository
 
