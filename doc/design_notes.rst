@@ -821,3 +821,10 @@ commit 6701002, with the same decks, took 276 CPU minutes while two more ngspice
 and its pattern runs took 18% to 21% longer. The budget stays open in signoff/pending. What is left to cut lies in the circuit or in the
 benches' structure, not in a deck setting: the eleven pattern runs that the locked rows ask for take
 91 minutes.
+
+On the first 130 ns of pattern_0v9 at tt (one run alone, 105 s), ngspice took 688 accepted and 147
+rejected time points and 3,567 transient Newton iterations, 5.2 for each accepted point. In each
+20 ns cycle about 75 points fall in the 5 ns after the rising clock edge, about 15 around the falling
+edge where the inputs change, and 2 a nanosecond, the maximum step, in the rest. The cost therefore
+follows the switching after each edge and the Newton iterations that each point takes, not the idle
+part of the cycle.
