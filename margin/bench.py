@@ -16,14 +16,14 @@ SHORTEST_NS = 1.2 * decks.EDGE_NS
 # first search starts; a corner not measured starts from tt's.
 FIRST_GUESS = {"1v2": {"tt": 1.32, "ss": 1.58, "sf": 1.43},
                "0v9": {"tt": 1.62, "ss": 1.99, "sf": 1.78}}
-
-
-def first_guess(mode_name, corner=None):
-    """The first guess of the critical WLEN pulse over the rise time of WLEN, at this corner."""
-    guesses = FIRST_GUESS[mode_name]
-    return guesses.get(corner or os.environ.get("SIGNOFF_CORNER", "tt"), guesses["tt"])
 FIRST_STEP = search.RELATIVE
 RERUNS = 2
+
+
+def first_guess(mode_name):
+    """The first guess of the critical WLEN pulse over the rise time of WLEN, at the corner that signoff gives."""
+    guesses = FIRST_GUESS[mode_name]
+    return guesses.get(os.environ.get("SIGNOFF_CORNER", "tt"), guesses["tt"])
 
 
 def environment():

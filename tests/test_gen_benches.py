@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 from benches import gen_benches
 
 ROWS = gen_benches.ROWS
@@ -76,3 +79,11 @@ def test_timeline_stops_at_the_edge_after_the_last_operation():
     timeline = gen_benches.Timeline(gen_benches.ACCESS_OPS, "1v2", idle=1)
     assert timeline.edge(0) == 7.5
     assert timeline.stop == timeline.edge(len(gen_benches.ACCESS_OPS))
+
+
+def test_pattern_benches_may_fail_exactly_the_reads_word_line_rises():
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "welltimed_sram.toml").read_text())
+    reads = {f"wl_rise_{index}" for index in gen_benches.expected_reads(gen_benches.pattern_ops())}
+    for bench in config["bench"]:
+        if bench["name"] in ("pattern_1v2", "pattern_0v9"):
+            assert {name for name in bench["may_fail"] if name.startswith("wl_rise_")} == reads
