@@ -73,9 +73,11 @@ Operating conditions
      - 0 to 85 C
 
 Inputs are specified for a driver of 1 kohm with 50 ps edges from the same supply, and each Q for a
-load of 10 fF. The macro has no reset pin. From any power-up state, with CLK held low or high, the
-control reaches idle (precharge on, every word line low, write pulse low, replica reset) within
-20 ns, and the first access after that is correct.
+load of 10 fF. CE, WE, A and D are specified to change at the falling clock edge, half a period
+before the rising edge that samples them. Setup and hold times are not characterised. The macro has
+no reset pin. From any power-up state, with CLK held low or high, the control reaches idle
+(precharge on, every word line low, write pulse low, replica reset) within 20 ns, and the first
+access after that is correct.
 
 Operation
 ---------
