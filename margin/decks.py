@@ -98,8 +98,9 @@ def lumped(name, node, widths):
     return lines
 
 
-def line_loads(cells, bisection):
-    """Gates of the other 15 units on each shared line, and its wire.
+def line_loads(cells, bisection, columns=1):
+    """Gates of the units that the slice does not hold on each shared line, and its wire; the slice holds one
+    word-line driver and the units of columns columns.
 
     The gates are summed from the cells' netlist into one kit device for each model and length. Against the
     15 units instantiated, at tt in the 1.2 V mode, the timing slice gave P 0.3% longer and every edge within
@@ -107,7 +108,7 @@ def line_loads(cells, bisection):
     """
     lines = []
     for node, (port, unit) in LINES.items():
-        widths = scaled(netlist.gate_load(cells, unit, port), COLUMNS - 1)
+        widths = scaled(netlist.gate_load(cells, unit, port), ROWS - 1 if node == "wlen" else COLUMNS - columns)
         if bisection:
             # the control is not in this slice, so its gates on the line are added too
             widths = merged(widths, netlist.gate_load(cells, "timing_ctrl", port))
@@ -224,6 +225,59 @@ def array_wire(cells, drawn=1, column=COLUMNS - 1, row=ROWS - 1):
     return wire
 
 
+def bitline_wire(cells, columns, strip=True):
+    """Wire of the bitlines of the given columns: the extracted array's, and the column strip's where strip.
+
+    Each line holds one lone extracted cell and, where strip, its precharge_write and sense_amp, whose own
+    capacitance comes off the line's. A capacitor between two lines of these columns is kept between them, as
+    (line, line, farads); every other one is counted to ground. Lines are named bl15, blb15 and so on.
+    A schematic bitcell takes no wire, as in array_wire.
+    """
+    if not cells.get("bitcell") or not cells["bitcell"].capacitors:
+        return {}, []
+    if "array_16x16" not in cells or not cells["array_16x16"].capacitors:
+        raise MarginError("the bitcell is extracted but the netlist has no extracted array_16x16 for the line wire")
+    lines = [f"{kind}{column}" for column in columns for kind in ("bl", "blb")]
+    holders, units = ["array_16x16"], ["bitcell"]
+    if strip:
+        if "column_periphery" not in cells:
+            raise MarginError("the netlist has no column_periphery, so the bitline wire inside it is unknown; "
+                              "the bench's cell list must name it")
+        if cells["column_periphery"].capacitors:
+            for unit in ("precharge_write", "sense_amp"):
+                if not cells.get(unit) or not cells[unit].capacitors:
+                    raise MarginError(f"column_periphery is extracted but the netlist has no extracted {unit}")
+            holders.append("column_periphery")
+            units += ["precharge_write", "sense_amp"]
+
+    couplings = {}
+    for block in holders:
+        for first, second, value in cells[block].capacitors:
+            if first in lines and second in lines and first != second:
+                if value is None:
+                    raise MarginError(f"a capacitor of {block} between {first} and {second} is set by a parameter")
+                pair = tuple(sorted((first, second)))
+                couplings[pair] = couplings.get(pair, 0.0) + value
+
+    ground = {}
+    for line in lines:
+        port = line.rstrip("0123456789")
+        value = sum(netlist.net_capacitance(cells, block, line) for block in holders)
+        value -= sum(netlist.net_capacitance(cells, unit, port) for unit in units)
+        value -= sum(farads for pair, farads in couplings.items() if line in pair)
+        if value < 0:
+            raise MarginError(f"the lone units on {line} carry {-value * 1e15:.3g} fF more than its extracted "
+                              "wire")
+        ground[line] = value
+    return ground, [(*pair, farads) for pair, farads in sorted(couplings.items())]
+
+
+def coupling_lines(couplings, nodes):
+    """One kit capacitor between the slice's nodes of each pair of lines."""
+    return [f"Xcouple_{first}_{second} {nodes[first]} {nodes[second]} cparasitic c={farads * 1e15:.4g}f"
+            for first, second, farads in couplings]
+
+
 def wire_lines(wire, nodes=None):
     """One kit capacitor to ground a line, on the slice's node of each name (the name itself by default,
     less a strip_ prefix)."""
@@ -232,36 +286,63 @@ def wire_lines(wire, nodes=None):
             for name, value in sorted(wire.items())]
 
 
-def far_row_and_column(cells, data):
+def far_row_and_column(cells, data, neighbour=None):
     """The far row on wl and the far column on bl and blb, far cell Xfar, with its periphery.
 
     The other cells of the row and of the column are each one multiplied copy, which is exact at the
     nominal sample because each group is in one state: both bitlines of a row cell are at VDD, so its two
     halves are alike whichever data it holds. Their mismatch is then one draw for the group, which the
     slice does not measure.
+
+    With neighbour, the node of its write data, column 14 is held as well, cell Xnear on nbl and nblb with its
+    own periphery, and the capacitors between its bitlines and the far column's stay between them, so that a
+    read of the far cell sees its neighbour's falling line. Its other bitline's coupling to column 13 is
+    counted to ground.
     """
     lines = ["* far row, the far cell last", "Xdrv vdd vdd wlen wl vdd 0 wl_driver"]
-    lines += copies(cells, "bitcell", "row", ["vdd", "vdd", "wl", "vdd", "0"], COLUMNS - 1)
+    lines += copies(cells, "bitcell", "row", ["vdd", "vdd", "wl", "vdd", "0"], COLUMNS - (2 if neighbour else 1))
+    if neighbour:
+        lines += ["Xnear nbl nblb wl vdd 0 bitcell"]
     lines += ["Xfar bl blb wl vdd 0 bitcell", "", "* far column, word lines held low"]
     lines += copies(cells, "bitcell", "col", ["bl", "blb", "0", "vdd", "0"], ROWS - 1)
-    wire = {**array_wire(cells), **strip_wire(cells, ("bl", "blb"))}
-    if wire:
-        lines += ["", "* extracted wire of the far column and row, and of the far column in the column strip"]
-        lines += wire_lines(wire)
+    if neighbour:
+        lines += copies(cells, "bitcell", "ncol", ["nbl", "nblb", "0", "vdd", "0"], ROWS - 1)
+        ground, couplings = bitline_wire(cells, (COLUMNS - 2, COLUMNS - 1))
+        far, near = COLUMNS - 1, COLUMNS - 2
+        nodes = {f"bl{far}": "bl", f"blb{far}": "blb", f"bl{near}": "nbl", f"blb{near}": "nblb"}
+        if ground:
+            wordline = (netlist.net_capacitance(cells, "array_16x16", f"wl{ROWS - 1}")
+                        - 2 * netlist.net_capacitance(cells, "bitcell", "wl"))
+            lines += ["", "* extracted wire of the far two columns and the far row, in the array and the column strip,",
+                      "* with each capacitor between two of their bitlines kept"]
+            lines += wire_lines(ground, nodes) + coupling_lines(couplings, nodes) + wire_lines({"wl": wordline})
+    else:
+        wire = {**array_wire(cells), **strip_wire(cells, ("bl", "blb"))}
+        if wire:
+            lines += ["", "* extracted wire of the far column and row, and of the far column in the column strip"]
+            lines += wire_lines(wire)
     lines += ["", "* column periphery", f"Xpw bl blb pch_b wden {data} vdd 0 precharge_write",
               "Xsa bl blb sae q vdd 0 sense_amp", f"Xcq q 0 cparasitic c={Q_LOAD}"]
+    if neighbour:
+        lines += [f"Xpwn nbl nblb pch_b wden {neighbour} vdd 0 precharge_write", "Xsan nbl nblb sae nq vdd 0 sense_amp",
+                  f"Xcnq nq 0 cparasitic c={Q_LOAD}"]
     return lines
 
 
-def initial_state(far, background, latch):
-    """.ic of the far cell, the column cells, the row cells and the sense amplifier's latch."""
+def initial_state(far, background, latch, neighbour=False):
+    """.ic of the far cell, the column cells, the row cells and the sense amplifier's latch, and with neighbour
+    the inverse of each in column 14."""
     high, low = "{supply}", "0"
 
     def pair(true, false, one):
         return f".ic v({true})={high if one else low} v({false})={low if one else high}"
 
-    return [pair("xfar.q", "xfar.qb", far), pair("col_q", "col_qb", background), pair("row_q", "row_qb", True),
-            pair("xsa.hold", "xsa.hold_b", latch)]
+    lines = [pair("xfar.q", "xfar.qb", far), pair("col_q", "col_qb", background), pair("row_q", "row_qb", True),
+             pair("xsa.hold", "xsa.hold_b", latch)]
+    if neighbour:
+        lines += [pair("xnear.q", "xnear.qb", not far), pair("ncol_q", "ncol_qb", not background),
+                  pair("xsan.hold", "xsan.hold_b", not latch)]
+    return lines
 
 
 # the direct operating point of both slices fails after its 100 iterations, so gmin stepping starts at once
@@ -361,6 +442,11 @@ class BisectionPlan:
     free: tuple = (("wlen", 0), ("wlen", 1))
 
 
+# The bisection slice holds the far column and column 14, written with opposite data, so that the read one cycle
+# later sees a neighbouring bitline fall beside the line that stays high.
+BISECTION_COLUMNS = 2
+
+
 def bisection_plan(mode, timing, pulse_ns, settle):
     period = mode.period_ns
     lead = max(0.3, 0.05 * period)
@@ -421,10 +507,12 @@ def drives(mode, timing, pulse_ns, cells, delays, header_path, netlist_path, out
     plan = bisection_plan(mode, timing, pulse_ns, settle)
     lines = header(f"welltimed-sram write margin, line drives, {mode.name} mode", mode, header_path, netlist_path)
     lines += ["", "* drives"] + line_drives(plan, pulse_ns, cells, delays)
-    lines += ["", "* other 15 units on the shared lines"] + line_loads(cells, bisection=True)
+    lines += ["", "* units outside the slice on the shared lines"]
+    lines += line_loads(cells, bisection=True, columns=BISECTION_COLUMNS)
     lines += ["", "* the units of the slice"]
     for node, (port, unit) in LINES.items():
-        lines += lumped(f"unit_{node}", node, netlist.gate_load(cells, unit, port))
+        count = 1 if node == "wlen" else BISECTION_COLUMNS
+        lines += lumped(f"unit_{node}", node, scaled(netlist.gate_load(cells, unit, port), count))
     lines += ["", ngspice.control(DRIVES_SAVED, output, plan.stop, mode.bisection_step_ns, BISECTION_STEP_LIMIT),
               ".end", ""]
     return plan, "\n".join(lines)
@@ -446,11 +534,13 @@ def bisection(mode, timing, new, pulse_ns, cells, delays, header_path, netlist_p
     lines += ["", "* each shared line is driven through a copy of its output inverter in timing_ctrl, so that its",
               "* edges keep the macro's slope; the bench source drives that inverter's input"]
     lines += line_drives(plan, pulse_ns, cells, delays)
-    lines += held("d", "d", new)
-    lines += [""] + far_row_and_column(cells, "d")
-    lines += ["", "* other 15 units on the shared lines"] + line_loads(cells, bisection=True)
-    lines += ["", "* old data in the far cell and the latch, the inverse of the new data in the column"]
-    lines += initial_state(not new, not new, not new)
+    lines += held("d", "d", new) + held("dn", "dn", not new)
+    lines += [""] + far_row_and_column(cells, "d", neighbour="dn")
+    lines += ["", "* units outside the slice on the shared lines"]
+    lines += line_loads(cells, bisection=True, columns=BISECTION_COLUMNS)
+    lines += ["", "* old data in the far cell and the latch, the inverse of the new data in the column, and the",
+              "* neighbour written with the opposite data, as in a checkerboard"]
+    lines += initial_state(not new, not new, not new, neighbour=True)
     lines += ["", ngspice.control(BISECTION_SAVED, output, plan.stop, mode.bisection_step_ns, BISECTION_STEP_LIMIT),
               ".end", ""]
     return plan, "\n".join(lines)

@@ -1,5 +1,5 @@
 """Parameters of the model from block runs: the timing slice of the write-margin bench and a read of the far
-column with its sense amplifier."""
+column with its sense amplifier, beside column 14 holding the opposite data."""
 
 import dataclasses
 import math
@@ -82,11 +82,13 @@ def column_deck(mode, cells, result, one, strobe_ns, header_path, netlist_path, 
             continue
         edges = [time - lead for time, lead in zip(wanted[node], leads[node]) if time < stop]
         lines += decks.line_drive(cells, node, port, edges)
-    lines += decks.held("wden", "wden", False) + decks.held("d", "d", False)
-    lines += [""] + decks.far_row_and_column(cells, "d")
-    lines += ["", "* other 15 units on the shared lines"] + decks.line_loads(cells, bisection=True)
-    lines += ["", "* data in the far cell, its inverse in the column and the latch"]
-    lines += decks.initial_state(one, not one, not one)
+    lines += decks.held("wden", "wden", False) + decks.held("d", "d", False) + decks.held("dn", "dn", False)
+    lines += [""] + decks.far_row_and_column(cells, "d", neighbour="dn")
+    lines += ["", "* units outside the slice on the shared lines"]
+    lines += decks.line_loads(cells, bisection=True, columns=decks.BISECTION_COLUMNS)
+    lines += ["", "* data in the far cell, its inverse in the column and the latch, and the inverse of each in",
+              "* column 14"]
+    lines += decks.initial_state(one, not one, not one, neighbour=True)
     lines += ["", ngspice.control(COLUMN_SAVED, output, stop, mode.bisection_step_ns / 5, COLUMN_STEP_LIMIT),
               ".end", ""]
     return stop, "\n".join(lines)
