@@ -25,12 +25,23 @@ Xwri wr_b wr VDD VSS inv wn=0.60u wp=1.20u
 Xlv LVMODE lv_b VDD VSS inv
 
 * read chain, bitline development before sense: two stages in the 1.2 V mode, which make up for WLEN's
-* wire up the decoder and along the strip, and two more in the 0.9 V mode
+* wire up the decoder and along the strip
 Xr1 rd r1 VDD VSS inv
 Xr2 r1 r2 VDD VSS inv
-Xr3 r2 r3 VDD VSS inv
-Xr4 r3 r4 VDD VSS inv
-Xrm r2 lv_b r4 LVMODE sense_go_b VDD VSS aoi22
+* in the 0.9 V mode a long NMOS, started by WLEN, discharges rdev: the delay follows the NMOS current of
+* the cells, so it is longest where the cells are weakest, and the PMOS of the gates, fast at sf, no longer
+* cuts it short; rdev is recharged only while idle, so the sense stays on until done
+Mdp rdev rd VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* 0.3/0.7 um sets the delay: the worst column of 40 samples gets 127.2 mV at sf and 109.1 mV at ss, and
+* longer would hold the latches at ss later still
+Mdn rdev WLEN dn1 VSS sg13_lv_nmos w=0.30u l=0.70u
+* off while idle and in a write, so no current flows against Mdp
+Mds dn1 rd VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+* gate capacitor on rdev, the load that Mdn discharges
+Mdc VSS rdev VSS VSS sg13_lv_nmos w=1.00u l=0.60u
+* NMOS wide against its PMOS, so the trip point follows the NMOS threshold more than the PMOS one
+Xdv rdev rdev_b VDD VSS inv wn=1.00u wp=0.60u
+Xrm r2 lv_b rdev_b LVMODE sense_go_b VDD VSS aoi22
 
 * WLEN from the access latch on a read and a write alike, in one gate; a read holds it until the sense
 * delay, a write until WPULSE has come and gone, or until the window ends if no pulse has come
@@ -45,8 +56,10 @@ Mwn_wl wn4 wr_late_b VSS VSS sg13_lv_nmos w=3.00u l=0.13u
 Mwp_act wlen_b act VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 * WPULSE next to the output, so the stack above it is already high when a pulse ends
 Mwp_rd wp1 weq_b VDD VDD sg13_lv_pmos w=5.00u l=0.13u
-Mwp_sg wp1 sense_go_b VDD VDD sg13_lv_pmos w=3.60u l=0.13u
-Mwp_wr wlen_b WEQ wp1 VDD sg13_lv_pmos w=2.40u l=0.13u
+* Mwp_sg and Mwp_wr wide, so that a read's word line falls soon after SAE and the cells stop pulling the
+* bitlines down while the latches decide
+Mwp_sg wp1 sense_go_b VDD VDD sg13_lv_pmos w=7.20u l=0.13u
+Mwp_wr wlen_b WEQ wp1 VDD sg13_lv_pmos w=4.80u l=0.13u
 Mwp_sn wp2 seen_b wp1 VDD sg13_lv_pmos w=5.00u l=0.13u
 Mwp_wl wp2 wr_late_b wp1 VDD sg13_lv_pmos w=3.60u l=0.13u
 Mwp_pu wlen_b WPULSE wp2 VDD sg13_lv_pmos w=5.00u l=0.13u

@@ -83,10 +83,11 @@ Operation
 ---------
 
 A read raises the addressed word line and the replica word line together. The far cell develops a
-bitline differential until the sense enable, which follows the far end of the replica word line by
-one buffer in the 1.2 V mode and by two stages more in the 0.9 V mode. The StrongARM latch of each
-column resolves, and an SR latch drives Q, which holds the word until the next read. Precharge
-returns once the replica word line has fallen below 10% of VDD.
+bitline differential until the sense enable. In the 1.2 V mode the sense enable follows the far end
+of the replica word line by one buffer. In the 0.9 V mode it waits until a long NMOS, started by
+WLEN, has discharged a node of the control, so the delay follows the NMOS current of the cells. The
+StrongARM latch of each column resolves, and an SR latch drives Q, which holds the word until the
+next read. Precharge returns once the replica word line has fallen below 10% of VDD.
 
 A write turns on the write drivers and starts the pulse latch on the same edge. The replica's own
 write driver, enabled at the far end of WDEN, flips the replica cells after the slowest data

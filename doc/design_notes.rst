@@ -828,3 +828,98 @@ rejected time points and 3,567 transient Newton iterations, 5.2 for each accepte
 edge where the inputs change, and 2 a nanosecond, the maximum step, in the rest. The cost therefore
 follows the switching after each edge and the Newton iterations that each point takes, not the idle
 part of the cycle.
+
+Bitline differential lost to the coupling of neighbouring columns
+-----------------------------------------------------------------
+
+A whole-macro read of row 15 holding the checkerboard (0xAAAA, so each column reads the opposite of
+both of its neighbours), at sf, 0.81 V and 0 C in the 0.9 V mode over 40 samples, was reported at
+66.1 mV for the worst column against at least 100 mV, with 8 samples below 100 mV. The array mirrors
+odd columns, so like bitlines of neighbouring columns run 0.31 um apart (BL1 beside BL2, BLB0 beside
+BLB1 and so on), and each such pair carries 8.67 fF in the extraction, a quarter of an interior
+line's 34 fF. When a neighbour's line falls, the line that must stay high follows it down. The
+read-margin slice read column 15 alone with its far cell at 0, so its falling line was BL15, the
+array's edge line with no bitline beside it (25.5 fF), the 8.67 fF from BLB15 to BLB14 went to
+ground, and the other columns' lines were held at VDD: it measured the most favourable column and
+gave 187.4 mV.
+
+read_margin_0v9 and read_margin_1v2 now read the whole far row: every column has an extracted cell
+of its own (its own mismatch), the other 15 cells of each column are one multiplied copy holding the
+inverse of the read cell, the array's extracted bitline wire keeps each capacitor between the two
+lines that it joins, the whole extracted column strip senses, the row holds the checkerboard and the
+figure is the worst of the 16 columns. The bisection slice of the write-margin benches and the
+model's column slice put column 14 beside the far column, reading the opposite data, with the
+coupling between the two kept, so T_CRIT-RAW's read one cycle later sees the same neighbour.
+
+With the read chain as it was (two inverters more in the 0.9 V mode), the new bench gave 61.5 mV at
+sf (sample 20, 22 of 40 samples below 100 mV) and 53.4 mV at ss in the 0.9 V mode, and 120.1 mV at
+sf and 112.1 mV at ss in the 1.2 V mode. At the nominal sample at sf in the 0.9 V mode its worst
+column gave 138.6 mV, against 160 to 165 mV for the interior columns of a whole-macro read of the same
+row (run outside the project's benches): the slice's far word line rises in 0.352 ns (10% to 90%),
+against 0.263 ns in the macro, so the slice reads about 14% low. The slice takes trapezoidal
+integration at a 50 ps maximum step: at sf and 0.81 V a 0.15 ns step with gear put SAE 0.14 ns late
+and the differential 7% high against reltol 1e-4 and a 5 ps step, while this setting came within
+0.5%, and within 1% in the 1.2 V mode.
+
+The chain's delay was set by the PMOS of its gates: from the far word line to SAE it took 0.92 ns at
+sf, where the PMOS is fast, and 1.40 ns at ss, while the cells' NMOS is slow at both. Three repairs
+were tried in the 0.9 V mode.
+
+1. A delay pair (two inverters at L = 0.6 um) after the fourth inverter. The worst column at sf came
+   to 122.65 mV, but at ss the pair's slow PMOS stretched the development to 2.3 to 2.5 ns, the
+   bitlines fell to about 0.4 V, and in every sample the latches of 15 columns had not decided
+   9.9 ns after the clock. Not kept.
+2. SAE waiting for RWL_LOW, so that no cell pulls a bitline while the latches decide. The latches'
+   own kickback still lowered both bitlines by about 0.2 V (the coupling capacitors carry none of it,
+   since all lines fall together), and at ss the input pair was left near its threshold and
+   stalled; taken from the 1.2 V mode's tap, SAE also began to rise at the start of the read, while
+   RWL_LOW was still high before the word line rose. Not kept.
+3. Kept: in the 0.9 V mode a long NMOS (0.3/0.7 um), started by WLEN and recharged only while idle,
+   discharges a node loaded by a gate capacitor, and an inverter with a strong NMOS detects it,
+   so the delay follows the NMOS current of the cells. The WLEN pull-up that ends a read is twice
+   as wide (Mwp_sg 7.2 um, Mwp_wr 4.8 um), so at ss the far word line falls 0.4 ns after SAE in
+   the slice, where it fell 0.9 ns after it with the first sizes of this repair (0.3 ns in the
+   whole-macro read). A first sizing, with the gate before the pull-up twice as wide as well,
+   gave 97.0 mV at sf and 91.2 mV at ss in the 1.2 V mode; that gate keeps its size.
+
+read_margin_0v9 and read_margin_1v2, 40 samples at each corner on the extracted core with the
+control as a schematic (signoff sim on the working tree of this repair):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0.9 V (mV)
+     - 235.3
+     - 109.1
+     - 387.8
+     - 127.2
+     - 236.6
+   * - 1.2 V (mV)
+     - 200.7
+     - 110.7
+     - 251.5
+     - 158.1
+     - 188.5
+
+Every SR latch held the stored bit at the end of every run. Against the control before this repair,
+the 1.2 V mode gains 38 mV at sf and loses 1.4 mV at ss; the cause of the loss at ss was not looked
+into.
+
+At ss and 0.81 V the latches of the interior columns decide 4.5 to 5.3 ns after SAE, after
+precharge has returned, in the whole-macro read of row 15 at the nominal sample (run outside the
+project's benches), and Q settles 11.77 to 12.73 ns after the clock edge, against 10.69 to 11.71 ns
+before, and against the plan's 12 ns for Q valid in the 0.9 V mode. The cause is each latch's
+kickback of about 0.2 V on both of its bitlines, which leaves the input pair near its threshold at
+ss; the remedy lies in the drawn sense amplifier, and signoff/pending keeps the budget open. The
+slice holds every column's SR latch to the stored bit 0.1 ns before the next rising edge, where the
+pattern bench reads Q.
+
+The whole-row slice costs about 14 s of CPU a sample in the 0.9 V mode and about 8 s in the 1.2 V
+mode, against 2.1 s and 2.0 s for the single column, so the two benches take about 74 CPU minutes of a
+whole run (47 and 27, in these runs), against 14.

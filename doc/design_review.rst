@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by hand and reported the faults below. A second reading of the plan added cases
 S1 to S4, a review of the revised plan, after the first cut had been simulated, added DR10 to
-DR14, and a review of the steps beyond the specification added DR15 to DR21. Each row names the failing case, its severity, the fix, and the test or run that covers
+DR14, and a review of the steps beyond the specification added DR15 to DR21, and a whole-macro read added DR22. Each row names the failing case, its severity, the fix, and the test or run that covers
 it. A row whose covering run is not met yet stands in signoff/pending.
 
 .. list-table::
@@ -196,3 +196,9 @@ it. A row whose covering run is not met yet stands in signoff/pending.
        condition ahead of the access latch.
      - write_loop_1v2 and write_return_1v2 rows of back_to_back_1v2 at tt, ss and sf, each at most
        0.5 ns, and reset_slack_1v2 at least 1.0 ns
+   * - DR22
+     - The read slice lumped the neighbouring bitlines' coupling to ground; a checkerboard gave 66 mV
+       at sf.
+     - serious
+     - An NMOS discharge started by WLEN times SAE in the 0.9 V mode.
+     - read_margin at five corners, whole far row, couplings kept, 40 samples

@@ -193,8 +193,9 @@ idle (precharge on, every word line and WPULSE low, replica reset) within 20 ns.
 Each rising clock edge toggles a dummy register clocked with the input registers, and its edge sets
 the access latch when CE was high. The latch releases precharge and raises WLEN in one gate, on a
 read and a write alike, so the addressed word line rises together with WDEN on a write. A read
-holds the word line through the read chain, two inverters in the 1.2 V mode and four in the 0.9 V
-mode, and SAE rises as the word line falls. The StrongARM latches resolve and
+holds the word line through the read chain, two inverters in the 1.2 V mode and, in the 0.9 V mode,
+a long NMOS that WLEN starts and that discharges a node of the control, so that the delay follows the
+cells' NMOS current; SAE rises as the word line falls. The StrongARM latches resolve and
 Q is held by an SR latch until the next read.
 
 A write sets the pulse latch on the rising edge of WSTART. The replica column's four joined cells
