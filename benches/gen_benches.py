@@ -31,9 +31,10 @@ POWERED_OPTIONS = OPTIONS + " noopiter"
 # The pattern decks judge bits, the overlap and the hazards, none of which is an edge time of the
 # specification. The 1.2 V mode takes a truncation error three times the default and the 0.9 V mode a
 # 0.5 ns maximum step, each of which ran through at every corner. Both together stopped the 0.9 V mode at
-# ss, and trtol 20 alone stopped it at ff, on 'timestep too small'.
+# ss, and trtol 20 alone stopped it at ff, on 'timestep too small'. With the NMOS-timed sense delay the
+# 0.9 V mode stopped on it at fs, 496 ns into the run, and now takes a 0.2 ns maximum step.
 PATTERN_OPTIONS = {"1v2": " trtol=20", "0v9": ""}
-PATTERN_MAX_STEP = {"1v2": "0.1n", "0v9": "0.5n"}
+PATTERN_MAX_STEP = {"1v2": "0.1n", "0v9": "0.2n"}
 
 
 def checkerboard(row):
@@ -149,15 +150,17 @@ def instance():
             + "\n+ " + " ".join(PINS[23:39]) + "\n+ " + " ".join(PINS[39:]) + " welltimed_sram")
 
 
-def defined_start(supply, ones=()):
+def defined_start(supply, ones=(), words=None):
     """.ic of every storage node, so that no latch starts metastable from the operating point. Rows in ones
-    start holding ones, every other row zeros."""
+    start holding ones, every other row zeros, unless words gives each row's word."""
     high = f"{{{supply}}}"
     lines = ["* defined start: array and latches cleared, replica reset, control idle"]
     for row in range(ROWS):
-        stored, other = (high, "0") if row in ones else ("0", high)
-        cells = [f"v(xsram.xarr.xr{row}c{column}_q)={stored} v(xsram.xarr.xr{row}c{column}_qb)={other}"
-                 for column in range(BITS)]
+        word = words[row] if words is not None else ((1 << BITS) - 1 if row in ones else 0)
+        cells = []
+        for column in range(BITS):
+            stored, other = (high, "0") if word >> column & 1 else ("0", high)
+            cells.append(f"v(xsram.xarr.xr{row}c{column}_q)={stored} v(xsram.xarr.xr{row}c{column}_qb)={other}")
         for start in range(0, BITS, 4):
             lines.append(".ic " + " ".join(cells[start:start + 4]))
     for bit in range(BITS):

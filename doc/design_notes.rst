@@ -923,3 +923,41 @@ pattern bench reads Q.
 The whole-row slice costs about 14 s of CPU a sample in the 0.9 V mode and about 8 s in the 1.2 V
 mode, against 2.1 s and 2.0 s for the single column, so the two benches take about 74 CPU minutes of a
 whole run (47 and 27, in these runs), against 14.
+
+The clean-clone .ci/run of commit 6e620c2 then failed three benches that the repair moved, and each was
+mended in its bench:
+
+* vmin stopped at sf and 0.66 V, where the timing slice's read found no SAE within half a cycle of
+  its clock edge: the NMOS-timed delay follows the cells' current, which falls steeply near the
+  threshold. The slice now follows the read for 0.9 of the cycle, and vmin_v is 0.66 V again.
+* pattern_0v9 stopped on 'timestep too small' at fs, 495.7 ns into the run, with the header's gear
+  integration and a 0.5 ns maximum step. Up to 520 ns at fs, trapezoidal integration ran through in
+  295 s of CPU, 1 Tohm from every node to ground (rshunt) in 391 s, reltol 5e-4 in 465 s and a 0.2 ns
+  maximum step in 415 s, against 352 s for the gear run up to its stop; but trapezoidal integration
+  stopped at ff 173 ns into the run and rshunt at tt and 0.8 V 176 ns into it, while the 0.2 ns step
+  ran through the first 200 ns at 0.8 V in 192 s against 181 s at 0.5 ns. The deck takes the 0.2 ns
+  step, which it had before the CPU work.
+* The model bench's column read ended 0.3 of the period after SAE, and at ss in the 0.9 V mode its
+  latch drove Q 6.9 ns after SAE, with the neighbouring column reading the opposite data. It now runs
+  0.45 of the period past SAE.
+
+The model's read access is held to a whole-macro read. That read held ones in row 15 and zeros in
+row 0, so no column read the opposite of its neighbours, while the model's column slice now has such
+a neighbour. Three whole-macro reads with every row holding the checkerboard were compared with the
+model at ss and sf (model bench, nominal sample):
+
+1. Bits 1 and 13, reading 1 in row 15 and 0 in row 0: 11.535 ns at ss against the model's 12.887 ns
+   (11.7%), 7.411 ns at sf against 7.904 ns (6.7%).
+2. Bits 2 and 12, reading 1 in row 0 and 0 in the far row 15: 11.460 ns at ss (12.5%), 7.326 ns at
+   sf (7.9%).
+3. Kept: bits 13 and 15, with rows 0 and 15 inverted as in the pattern, so the far cell reads 0 beside
+   a column reading 1, as in the model's column slice: 11.418 ns at ss (12.9%), 7.312 ns at sf (8.1%).
+   In the 1.2 V mode the model stays within 0.47% at ss and 0.55% at sf.
+
+At ss the column slice's latch drives Q 6.92 ns after SAE, against about 5.6 ns in the whole macro,
+in the slow regime of the latch that the pending budget q_valid_budget_0v9 describes, where its
+kickback leaves the input pair near its threshold and the delay follows the bitlines' common mode
+more than their differential (a strobe at half the development gave Q 6.34 ns after SAE). Without the
+neighbour in the column slice and with the old whole-macro read, the model came within 1.4% at ss
+(8.861 ns against 8.739 ns, the slice's latch 2.89 ns after SAE), but it would then hold a read with no
+neighbour reading the opposite data, which is not the worst read, and miss the checkerboard's 11.4 ns. model_access_0v9 at ss stays in signoff/pending with its figure.

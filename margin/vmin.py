@@ -10,8 +10,10 @@ STEP_V = 0.03
 # eight steps at most from 0.81 V. A step costs about 12 s of CPU, so a run that passes the floor still stays
 # well within 4 minutes.
 FLOOR_V = 0.60
-# the read follows the writes in the timing slice, and at the lowest steps its strobe comes late in the cycle
-READ_WINDOW = 0.5
+# the read follows the writes in the timing slice, and at the lowest steps its strobe comes late in the cycle:
+# the 0.9 V mode's sense delay follows the NMOS current, which falls steeply near the threshold, and at sf and
+# 0.66 V SAE came more than half a cycle after the read's clock edge
+READ_WINDOW = 0.9
 # a write that needs more than three times the generated WLEN pulse is taken as no write at all
 LONGEST = 3.0
 

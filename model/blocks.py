@@ -14,6 +14,9 @@ EARLY = 0.5
 COLUMN_SAVED = ["v(vdd)", "v(pch_b)", "v(wlen)", "v(wl)", "v(sae)", "v(bl)", "v(blb)", "v(q)"]
 TIMING_EXTRA = ["v(rwl)", "v(rqb)", "v(blb)"]
 COLUMN_STEP_LIMIT = 5000
+# the column read runs this fraction of the period past SAE: at ss and 0.81 V the latch of a column with its
+# neighbour reading the opposite data drives Q about 7 ns after SAE
+COLUMN_WINDOW = 0.45
 
 
 @dataclasses.dataclass(frozen=True)
@@ -70,7 +73,7 @@ def column_deck(mode, cells, result, one, strobe_ns, header_path, netlist_path, 
     wlen_rise = start + timing.read_wlen_rise
     wanted = {"pch_b": [start + timing.read_pch_rise], "wlen": [wlen_rise, start + timing.read_wlen_fall],
               "sae": [wlen_rise + strobe_ns]}
-    stop = wanted["sae"][0] + 0.3 * mode.period_ns
+    stop = wanted["sae"][0] + COLUMN_WINDOW * mode.period_ns
     leads = {"pch_b": [result.delays["pch_b"][2]], "wlen": result.delays["wlen"][2:4],
              "sae": result.delays["sae"][0:1]}
 

@@ -7,12 +7,15 @@ from margin import MarginError, measure, ngspice, waveform
 
 NS = measure.NS
 ROOT = Path(__file__).resolve().parent.parent
-# rows 15 and 0 hold ones and zeros, and Q starts low. The dummy register's toggle makes alternate accesses
-# start at different times, so the rising edge is timed after one phase and the falling edge after the other.
-# At tt five reads that time both edges after both phases gave the same longest access to 0.1 ps.
-READS = (15, 0)
+# every row holds the checkerboard of the pattern, with its inverse in rows 0 and 15, so each column reads the
+# opposite of both of its neighbours, as in the model's column slice, and Q starts low. Bits 13 and 15 read 1
+# in row 0 (0xAAAA) and then 0 in the far row 15 (0x5555), the slower polarity, and bit 15 is the far cell,
+# the column slice's own. The dummy register's toggle makes alternate accesses start at different times, so
+# the rising edge is timed after one phase and the falling edge after the other. At tt five reads that time
+# both edges after both phases gave the same longest access to 0.1 ps.
+READS = (0, 15)
 TIMED = ((0, True), (1, False))
-BITS = (0, 15)
+BITS = (13, 15)
 SAVED = ["v(vdd)", "v(clk)"] + [f"v(q{bit})" for bit in BITS]
 STEP_LIMIT = 20000
 # The 1.2 V mode takes read_access's step, which took 10% fewer iterations than 0.1 ns at tt for the same access
@@ -27,7 +30,9 @@ def deck(mode, header_path, netlist_path, output):
              f'.include "{header_path}"', f'.include "{netlist_path}"',
              f'.include "{ROOT / "cells" / "welltimed_sram.spice"}"', gen_benches.POWERED_OPTIONS, "",
              f"Vdd vdd 0 {{{setting['supply']}}}"]
-    lines += gen_benches.sources(timeline, mode) + [""] + gen_benches.defined_start(setting["supply"], ones=(15,))
+    lines += gen_benches.sources(timeline, mode) + [""] + gen_benches.defined_start(
+        setting["supply"], words={row: gen_benches.checkerboard(row) ^ (0xFFFF if row in READS else 0)
+               for row in range(gen_benches.ROWS)})
     control = ngspice.control(SAVED, output, timeline.stop, MAX_STEP_NS[mode], STEP_LIMIT)
     lines += ["", gen_benches.instance(), "", control, ".end", ""]
     return timeline, "\n".join(lines)

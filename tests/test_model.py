@@ -95,7 +95,7 @@ def macro_wave(rise_ns, fall_ns, missing=False):
     q = numpy.zeros_like(time)
     if not missing:
         q[(time >= (timeline.edge(0) + rise_ns) * NS) & (time < (timeline.edge(1) + fall_ns) * NS)] = VDD
-    signals = {"v(vdd)": numpy.full_like(time, VDD), "v(clk)": clock, "v(q0)": q, "v(q15)": q}
+    signals = {"v(vdd)": numpy.full_like(time, VDD), "v(clk)": clock, **{f"v(q{bit})": q for bit in macro.BITS}}
     return Waveform(time, signals), timeline
 
 
