@@ -13,7 +13,7 @@ real-number model. The extracted core is every drawn block as Magic extracts it 
 replica column, row decoder with its word-line drivers, and column strip with its precharge and
 write units and sense amplifiers), with the control, the pulse generator and the input registers as
 schematics, and every line between blocks that are not drawn together loaded by its estimated wire.
-The run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit e3a2045.
+The run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit c891641.
 
 Pins
 ----
@@ -104,15 +104,15 @@ record (the edges of its timing slice, and Q from the model and from the whole-m
 
    read
    CLK      ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-   WLEN     ________/~~~~~~~~~~~~~~~~~\______________    rises 0.69, falls 1.21
-   far WL   ___________/~~~~~~~~~~~~~~~~~\___________    rises 0.85
-   SAE      ______________________/~~~~~~~~~~~~~~~~~~    rises 1.15
-   Q        xxxxxxxxxxxxxxxxxxxxxxxxxxxx==============    valid 1.69 (model), 1.65 (extracted core)
+   WLEN     ________/~~~~~~~~~~~~~~~~~\______________    rises 0.71, falls 1.14
+   far WL   ___________/~~~~~~~~~~~~~~~~~\___________    rises 0.87
+   SAE      ______________________/~~~~~~~~~~~~~~~~~~    rises 1.19
+   Q        xxxxxxxxxxxxxxxxxxxxxxxxxxxx==============    valid 1.79 (model), 1.79 (extracted core)
 
    write
    CLK      ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-   PCH_B    _______/~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____    rises 0.63, falls 1.55
-   WLEN     ________/~~~~~~~~~~~~~~~~~~~\____________    rises 0.67, falls 1.20
+   PCH_B    _______/~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____    rises 0.63, falls 1.56
+   WLEN     ________/~~~~~~~~~~~~~~~~~~~\____________    rises 0.68, falls 1.21
    far WL   ___________/~~~~~~~~~~~~~~~~~~~\_________    P = 0.46
    RQB      _______________/~~~~~~~~~~~~~~~~~~~~~~\__    0.26 after the replica word line
 
@@ -148,37 +148,37 @@ cold) and over 40 fixed-seed mismatch samples where a row asks for them, from th
      - extracted core
    * - Read access at 1.08 V, 1.2 V mode
      - at most 3.5 ns
-     - 2.677 ns
+     - 2.734 ns
      - ss, 0 C
      - extracted core
    * - Shortest P over worst T_CRIT-RAW, 1.2 V mode, 1.08 V
      - at least 1.5
-     - 3.08 (ss), 3.09 (sf)
+     - 3.08 (ss), 3.13 (sf)
      - 40 samples
      - extracted core
    * - Shortest P over worst T_CRIT-RAW, 0.9 V mode, 0.81 V
      - at least 1.5
-     - 2.60 (ss), 2.62 (sf)
+     - 2.56 (ss), 2.59 (sf)
      - 40 samples
      - extracted core
    * - Shortest generated pulse P, 1.2 V mode
      - at least 0 ns
-     - 0.571 ns
+     - 0.569 ns
      - sf
      - extracted core
    * - Worst T_CRIT-RAW, 1.2 V mode
      - at most 5 ns
-     - 0.235 ns
+     - 0.234 ns
      - ss
      - extracted core
    * - Shortest generated pulse P, 0.9 V mode
      - at least 0 ns
-     - 1.394 ns
+     - 1.386 ns
      - sf
      - extracted core
    * - Worst T_CRIT-RAW, 0.9 V mode
      - at most 20 ns
-     - 0.768 ns
+     - 0.778 ns
      - ss
      - extracted core
    * - VWL at 0.81 V, mean minus 3 sigma of 40 samples
@@ -188,13 +188,13 @@ cold) and over 40 fixed-seed mismatch samples where a row asks for them, from th
      - extracted core
    * - Bitline differential at sense enable, 1.2 V mode, worst of 40
      - at least 100 mV
-     - 316.0 mV
-     - sf
+     - 146.5 mV
+     - ss
      - extracted core
    * - Bitline differential at sense enable, 0.9 V mode, worst of 40
      - at least 100 mV
-     - 187.4 mV
-     - sf
+     - 109.1 mV
+     - ss
      - extracted core
    * - StrongARM offset, one sigma of 40 samples
      - at most 12 mV
@@ -208,23 +208,23 @@ cold) and over 40 fixed-seed mismatch samples where a row asks for them, from th
      - extracted core
    * - Standby current, 1.2 V, 85 C
      - at most 1.5 uA
-     - 0.326 uA
+     - 0.327 uA
      - tt
      - extracted core
    * - Average current, 0.9 V mode at 50 MHz, reads and writes alternating
      - at most 150 uA
-     - 138.7 uA
+     - 142.6 uA
      - tt
      - extracted core
    * - Model read access against the transistors, 1.2 V mode
      - at most 10%
-     - 3.56%
-     - ff
+     - 1.15%
+     - fs
      - model and extracted core
    * - Model read access against the transistors, 0.9 V mode
      - at most 10%
-     - 1.26%
-     - sf
+     - 12.9%, not met (signoff/pending)
+     - ss
      - model and extracted core
    * - Minimum supply of a write, 0.9 V mode (stretch)
      - at most 0.80 V
@@ -263,9 +263,11 @@ the write window of timing_ctrl closes.
 Read access
 -----------
 
-Read access against supply, on the extracted core (whole-macro read of the far cell) and from the
-model, at the supply of each corner (figure: doc/read_access.png). The model stays within
-3.6% (1.2 V mode, ff) and 1.3% (0.9 V mode, sf) of the transistors at every corner in both modes.
+Read access against supply, on the extracted core (whole-macro read of the far cell, every row
+holding the checkerboard, so the far cell reads 0 beside a column reading 1) and from the model, at
+the supply of each corner (figure: doc/read_access.png). The model stays within 1.2% of the
+transistors at every corner in the 1.2 V mode and within 8.1% at tt, ff, sf and fs in the 0.9 V mode,
+and comes out 12.9% above them at ss in the 0.9 V mode, where the sense amplifiers resolve slowly.
 
 .. image:: read_access.png
 

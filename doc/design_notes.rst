@@ -883,7 +883,8 @@ were tried in the 0.9 V mode.
    gave 97.0 mV at sf and 91.2 mV at ss in the 1.2 V mode; that gate keeps its size.
 
 read_margin_0v9 and read_margin_1v2, 40 samples at each corner on the extracted core with the
-control as a schematic (signoff sim on the working tree of this repair):
+control as a schematic (the clean-clone .ci/run of commit c891641, whose figures are those of signoff
+sim on the working tree of this repair):
 
 .. list-table::
    :header-rows: 1
@@ -902,14 +903,16 @@ control as a schematic (signoff sim on the working tree of this repair):
      - 236.6
    * - 1.2 V (mV)
      - 200.7
-     - 110.7
+     - 146.5
      - 251.5
      - 158.1
      - 188.5
 
 Every SR latch held the stored bit at the end of every run. Against the control before this repair,
-the 1.2 V mode gains 38 mV at sf and loses 1.4 mV at ss; the cause of the loss at ss was not looked
-into.
+the 1.2 V mode gains 38 mV at sf and 34 mV at ss: SAE comes later there (1.87 ns after the clock at
+ss against 1.80 ns, `make tcrit`), since the wider WLEN pull-up loads the gate that starts it. The
+figure of 110.7 mV at ss for the 1.2 V mode in the message of commit 6e620c2 came from a run that
+simulated the control before this repair part way through, and is void.
 
 At ss and 0.81 V the latches of the interior columns decide 4.5 to 5.3 ns after SAE, after
 precharge has returned, in the whole-macro read of row 15 at the nominal sample (run outside the
@@ -921,8 +924,10 @@ slice holds every column's SR latch to the stored bit 0.1 ns before the next ris
 pattern bench reads Q.
 
 The whole-row slice costs about 14 s of CPU a sample in the 0.9 V mode and about 8 s in the 1.2 V
-mode, against 2.1 s and 2.0 s for the single column, so the two benches take about 74 CPU minutes of a
-whole run (47 and 27, in these runs), against 14.
+mode when run alone, against 2.1 s and 2.0 s for the single column. In the clean-clone .ci/run of
+commit c891641, with eight jobs on eight threads, a sample took 18.9 s and 11.6 s of wall time, and the
+two benches 102 minutes of the whole run's 414 CPU minutes; the write-margin benches' two-column
+bisection slice took 84 minutes, against 51. signoff/pending keeps the budget open.
 
 The clean-clone .ci/run of commit 6e620c2 then failed three benches that the repair moved, and each was
 mended in its bench:
@@ -961,3 +966,6 @@ more than their differential (a strobe at half the development gave Q 6.34 ns af
 neighbour in the column slice and with the old whole-macro read, the model came within 1.4% at ss
 (8.861 ns against 8.739 ns, the slice's latch 2.89 ns after SAE), but it would then hold a read with no
 neighbour reading the opposite data, which is not the worst read, and miss the checkerboard's 11.4 ns. model_access_0v9 at ss stays in signoff/pending with its figure.
+
+`make crossings` was not run again for this repair, so doc/crossings.rst still records its earlier run
+on the schematic, with the single-column read-margin slice.

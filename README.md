@@ -32,26 +32,28 @@ written as a reference manual for integration, is doc/datasheet.rst.
 
 ## Results
 
-From the whole `signoff run` of `.ci/run` on a clean clone of commit e3a2045: SIGNOFF PASS for the
-macro and for each of its eight drawn blocks (bitcell, array_16x16, replica_column, wl_driver,
-row_decoder, precharge_write, sense_amp and column_periphery), with every row, the four pulse-margin
-goals and the five planted faults passing. Every bench simulates the drawn blocks as Magic extracts
-them, with capacitance only, beside the control, the pulse generator and the input registers, which
-are still schematics loaded by the wire list. signoff writes 'met on the schematic' for such a row
-because part of its circuit is not drawn. Worst is the worst value over the row's corners and
-samples, and Where says where it fell.
+From the whole `signoff run` of `.ci/run` on a clean clone of commit c891641: SIGNOFF OPEN for the
+macro, where every row, the four pulse-margin goals and the five planted faults pass except the model's
+read access in the 0.9 V mode at ss, which stands in signoff/pending, and SIGNOFF PASS for each of its
+eight drawn blocks (bitcell, array_16x16, replica_column, wl_driver, row_decoder, precharge_write,
+sense_amp and column_periphery). Every bench simulates the drawn blocks as Magic extracts them, with
+capacitance only, beside the control, the pulse generator and the input registers, which are still
+schematics loaded by the wire list. signoff writes 'met on the schematic' for such a row because part
+of its circuit is not drawn. Worst is the worst value over the row's corners and samples, and Where
+says where it fell.
 
 The pulse-margin goals, the shortest generated pulse of 40 samples over the worst T_CRIT-RAW of 40,
-came out at 3.08 (1.2 V mode, ss), 3.09 (1.2 V mode, sf), 2.60 (0.9 V mode, ss) and 2.62 (0.9 V mode,
-sf), against 1.5. With the schematic periphery and the longer write loop they were 5.10, 5.05, 4.41
-and 4.36. The detector now ends WLEN directly, which took about a third off the pulse (shortest P
-0.571 ns at sf in the 1.2 V mode against 0.901 ns), while the strips' wire lengthened T_CRIT-RAW a
-little (worst 0.235 ns at ss against 0.225 ns). The write loop takes 0.30 ns from RQB to the far word
-line and its return 0.41 ns to precharge at ss and 1.08 V, against 0.5 ns each, and the replica reset
-and bitline restore end 1.38 ns before the next edge at ss, against 1.0 ns. The model's read access
-stayed within 3.6% of the whole-macro read in the 1.2 V mode (ff) and 1.3% in the 0.9 V mode (sf).
-The Vmin stretch bench gave 0.66 V at sf, where the replica still ends a pulse of 4.20 ns against a
-T_CRIT of 1.22 ns.
+came out at 3.08 (1.2 V mode, ss), 3.13 (1.2 V mode, sf), 2.56 (0.9 V mode, ss) and 2.59 (0.9 V mode,
+sf), against 1.5; T_CRIT-RAW's read one cycle later has column 14 beside the far column reading the
+opposite data. The write loop takes 0.30 ns from RQB to the far word line and its return 0.41 ns to
+precharge at ss and 1.08 V, against 0.5 ns each, and the replica reset and bitline restore end
+1.37 ns before the next edge at ss, against 1.0 ns. The bitline differential rows read the whole far
+row holding the checkerboard, with the coupling between neighbouring columns kept, and the 0.9 V
+mode's sense delay is timed by an NMOS discharge: its worst is 109.1 mV at ss and 127.2 mV at sf. The
+model's read access stays within 1.2% of the whole-macro read in the 1.2 V mode (fs) and within 8.1%
+in the 0.9 V mode at tt, ff, sf and fs, but comes out 12.9% above it at ss, where the sense
+amplifiers resolve slowly (signoff/pending). The Vmin stretch bench gave 0.66 V at sf, where the
+replica still ends a pulse of 4.20 ns against a T_CRIT of 1.26 ns.
 
 The planted faults were caught: tests/faults/detector_on_bitline.patch by write_loop_1v2_low,
 tests/faults/detector_delay_inverter.patch (the completion detector drawn as a long-channel delay
@@ -68,23 +70,23 @@ by LVS of column_periphery.
 | pattern read-back errors, 1.2 V mode at 200 MHz | at most 0 bits | 0 | tt | extracted core | met on the schematic |
 | pattern read-back errors, 0.9 V mode at 50 MHz | at most 0 bits | 0 | tt | extracted core | met on the schematic |
 | pattern read-back errors, 0.9 V mode at 50 MHz with a 0.8 V supply | at most 0 bits | 0 | tt vdd_low=0.8 | extracted core | met on the schematic (stretch) |
-| read access time at 1.08 V | at most 3.5 ns | 2.6772 | ss temp=0 vdd=1.08 | extracted core | met on the schematic |
-| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, ss | at least 0 ns | 0.72348 | ss sample 27 | extracted core | met on the schematic |
-| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, ss | at most 5 ns | 0.23502 | ss sample 9 | extracted core | met on the schematic |
-| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, sf | at least 0 ns | 0.57116 | sf sample 27 | extracted core | met on the schematic |
-| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, sf | at most 5 ns | 0.18488 | sf sample 9 | extracted core | met on the schematic |
-| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, ss | at least 0 ns | 1.9997 | ss sample 18 | extracted core | met on the schematic |
-| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, ss | at most 20 ns | 0.76847 | ss sample 9 | extracted core | met on the schematic |
-| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, sf | at least 0 ns | 1.394 | sf sample 27 | extracted core | met on the schematic |
-| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, sf | at most 20 ns | 0.53291 | sf sample 9 | extracted core | met on the schematic |
+| read access time at 1.08 V | at most 3.5 ns | 2.7339 | ss temp=0 vdd=1.08 | extracted core | met on the schematic |
+| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, ss | at least 0 ns | 0.72076 | ss sample 17 | extracted core | met on the schematic |
+| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, ss | at most 5 ns | 0.23405 | ss sample 31 | extracted core | met on the schematic |
+| generated word-line pulse, 1.2 V mode at 1.08 V, shortest of 40 samples, sf | at least 0 ns | 0.56903 | sf sample 17 | extracted core | met on the schematic |
+| T_CRIT-RAW, 1.2 V mode at 1.08 V, worst of 40 samples, sf | at most 5 ns | 0.18208 | sf sample 31 | extracted core | met on the schematic |
+| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, ss | at least 0 ns | 1.99 | ss sample 17 | extracted core | met on the schematic |
+| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, ss | at most 20 ns | 0.77812 | ss sample 31 | extracted core | met on the schematic |
+| generated word-line pulse, 0.9 V mode at 0.81 V, shortest of 40 samples, sf | at least 0 ns | 1.3857 | sf sample 17 | extracted core | met on the schematic |
+| T_CRIT-RAW, 0.9 V mode at 0.81 V, worst of 40 samples, sf | at most 20 ns | 0.53513 | sf sample 31 | extracted core | met on the schematic |
 | VWL, mean minus 3 sigma of 40 samples, at 0.81 V | at least 80 mV | 117.87 | ss temp=0 vdd=0.81, 3sigma of 40 samples | extracted core | met |
-| bitline differential at sense enable, 1.2 V mode, worst of 40 samples | at least 100 mV | 315.96 | sf sample 1 | extracted core | met on the schematic |
-| bitline differential at sense enable, 0.9 V mode, worst of 40 samples | at least 100 mV | 187.43 | sf sample 1 | extracted core | met on the schematic |
-| standby current, clock stopped, word lines low, 0.9 V, 85 C | at most 0.6 uA | 0.22246 | tt temp=85 | extracted core | met on the schematic |
-| standby current, clock stopped, word lines low, 1.2 V, 85 C | at most 1.5 uA | 0.32615 | tt temp=85 | extracted core | met on the schematic |
-| average current, 0.9 V mode at 50 MHz, reads and writes alternating | at most 150 uA | 138.74 | tt | extracted core | met on the schematic |
-| model read access time against the transistors, 1.2 V mode | at most 10 % | 3.5589 | ff | extracted core | met on the schematic |
-| model read access time against the transistors, 0.9 V mode | at most 10 % | 1.2595 | sf | extracted core | met on the schematic |
+| bitline differential at sense enable, 1.2 V mode, worst of 40 samples | at least 100 mV | 146.45 | ss sample 11 | extracted core | met on the schematic |
+| bitline differential at sense enable, 0.9 V mode, worst of 40 samples | at least 100 mV | 109.08 | ss sample 24 | extracted core | met on the schematic |
+| standby current, clock stopped, word lines low, 0.9 V, 85 C | at most 0.6 uA | 0.22248 | tt temp=85 | extracted core | met on the schematic |
+| standby current, clock stopped, word lines low, 1.2 V, 85 C | at most 1.5 uA | 0.32658 | tt temp=85 | extracted core | met on the schematic |
+| average current, 0.9 V mode at 50 MHz, reads and writes alternating | at most 150 uA | 142.62 | tt | extracted core | met on the schematic |
+| model read access time against the transistors, 1.2 V mode | at most 10 % | 1.1533 | fs | extracted core | met on the schematic |
+| model read access time against the transistors, 0.9 V mode | at most 10 % | 12.867 | ss | extracted core | missed on the schematic |
 | self-checking march bench around the model | at most 0 checks | 0 | tt | RTL and model | met |
 | outputs left unknown after reset, in Icarus | at most 0 outputs | 0 | tt | RTL and model | met |
 | violations after detailed routing of the march self-test | at most 0 violations | 0 | tt | routed self-test | met |
@@ -97,53 +99,53 @@ by LVS of column_periphery.
 | wrong bits in the first writes and reads after the supply ramp | at most 0 bits | 0 | tt | extracted core | met on the schematic |
 | control nodes not idle 20 ns after a power-up with the replica flipped, WPULSE and a word line high | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
 | wrong bits in the first writes and reads after that power-up | at most 0 bits | 0 | tt | extracted core | met on the schematic |
-| largest bitline droop below VDD before a read's word line rises, 1.2 V mode | at most 50 mV | 1.539 | ff | extracted core | met on the schematic |
-| highest unaddressed word line, in percent of VDD, 1.2 V mode | at most 10 % | 1.3164 | ff | extracted core | met on the schematic |
-| largest bitline droop below VDD before a read's word line rises, 0.9 V mode | at most 50 mV | 1.2256 | ff | extracted core | met on the schematic |
-| highest unaddressed word line, in percent of VDD, 0.9 V mode | at most 10 % | 1.5487 | ff | extracted core | met on the schematic |
-| precharge fall after the word line falls through 10%, shortest over the pattern, 1.2 V mode | at least 0 ns | 0.12778 | ff | extracted core | met on the schematic |
-| precharge fall after the word line falls through 10%, shortest over the pattern, 0.9 V mode | at least 0 ns | 0.2261 | ff | extracted core | met on the schematic |
+| largest bitline droop below VDD before a read's word line rises, 1.2 V mode | at most 50 mV | 1.544 | ff | extracted core | met on the schematic |
+| highest unaddressed word line, in percent of VDD, 1.2 V mode | at most 10 % | 1.3302 | ff | extracted core | met on the schematic |
+| largest bitline droop below VDD before a read's word line rises, 0.9 V mode | at most 50 mV | 1.2272 | ff | extracted core | met on the schematic |
+| highest unaddressed word line, in percent of VDD, 0.9 V mode | at most 10 % | 1.7625 | ff | extracted core | met on the schematic |
+| precharge fall after the word line falls through 10%, shortest over the pattern, 1.2 V mode | at least 0 ns | 0.127 | ff | extracted core | met on the schematic |
+| precharge fall after the word line falls through 10%, shortest over the pattern, 0.9 V mode | at least 0 ns | 0.2265 | ff | extracted core | met on the schematic |
 | StrongARM input-referred offset, one sigma of 40 samples, 1.2 V mode | at most 12 mV | 7.6428 | ff, sigma of 40 samples | extracted core | met |
 | StrongARM input-referred offset, one sigma of 40 samples, 0.9 V mode | at most 12 mV | 7.4127 | ff, sigma of 40 samples | extracted core | met |
 | word lines wrongly above 50% or below 10% of VDD over all 16 addresses, 1.2 V mode | at most 0 faults | 0 | tt | extracted core | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting low | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting low | at most 5 % | 0.017531 | tt | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting low | at most 5 % | 0.017095 | sf | extracted core | met on the schematic |
 | far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting low | at most 0 bits | 0 | tt | extracted core | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting low | at least 0 ns | 0.45447 | tt | extracted core | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting low | at least 1 ns | 1.3821 | ss | extracted core | met on the schematic |
-| RQB at 50% to the far word line falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting low | at most 0.5 ns | 0.30114 | ss | extracted core | met on the schematic |
-| far word line falling through 50% to PCH_B falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting low | at most 0.5 ns | 0.40623 | ss | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting low | at least 0 ns | 0.45428 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting low | at least 1 ns | 1.3726 | ss | extracted core | met on the schematic |
+| RQB at 50% to the far word line falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting low | at most 0.5 ns | 0.3028 | ss | extracted core | met on the schematic |
+| far word line falling through 50% to PCH_B falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting low | at most 0.5 ns | 0.40598 | ss | extracted core | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 1.2 V mode at 200 MHz, RQB starting high | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting high | at most 5 % | 0.013705 | sf | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 1.2 V mode at 200 MHz, RQB starting high | at most 5 % | 0.025642 | sf | extracted core | met on the schematic |
 | far cell not holding the written data at the next edge, 1.2 V mode at 200 MHz, RQB starting high | at most 0 bits | 0 | tt | extracted core | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting high | at least 0 ns | 0.45414 | tt | extracted core | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting high | at least 1 ns | 1.3813 | ss | extracted core | met on the schematic |
-| RQB at 50% to the far word line falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting high | at most 0.5 ns | 0.30119 | ss | extracted core | met on the schematic |
-| far word line falling through 50% to PCH_B falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting high | at most 0.5 ns | 0.40619 | ss | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 1.2 V mode at 200 MHz, RQB starting high | at least 0 ns | 0.45427 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 1.2 V mode at 200 MHz, RQB starting high | at least 1 ns | 1.3742 | ss | extracted core | met on the schematic |
+| RQB at 50% to the far word line falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting high | at most 0.5 ns | 0.3028 | ss | extracted core | met on the schematic |
+| far word line falling through 50% to PCH_B falling through 50%, worse of two writes, 1.2 V mode at 200 MHz, RQB starting high | at most 0.5 ns | 0.40599 | ss | extracted core | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting low | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting low | at most 5 % | 0.055265 | tt | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting low | at most 5 % | 0.044544 | sf | extracted core | met on the schematic |
 | far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting low | at most 0 bits | 0 | tt | extracted core | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting low | at least 0 ns | 0.98326 | tt | extracted core | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting low | at least 4 ns | 9.7759 | ss | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting low | at least 0 ns | 0.98302 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting low | at least 4 ns | 9.7498 | ss | extracted core | met on the schematic |
 | cycles without exactly one WPULSE a write and none idle, 0.9 V mode at 50 MHz, RQB starting high | at most 0 cycles | 0 | tt | extracted core | met on the schematic |
-| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting high | at most 5 % | 0.077565 | tt | extracted core | met on the schematic |
+| change of the far word-line pulse from the first write to the second, 0.9 V mode at 50 MHz, RQB starting high | at most 5 % | 0.063097 | ss | extracted core | met on the schematic |
 | far cell not holding the written data at the next edge, 0.9 V mode at 50 MHz, RQB starting high | at most 0 bits | 0 | tt | extracted core | met on the schematic |
-| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting high | at least 0 ns | 0.98321 | tt | extracted core | met on the schematic |
-| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting high | at least 4 ns | 9.7758 | ss | extracted core | met on the schematic |
-| sigma over mean of the generated pulse over 40 samples, 1.2 V mode at 1.08 V | at most 0.05 ratio | 0.014988 | ss, sigma/mean of 40 samples | extracted core | met on the schematic |
-| sigma over mean of the generated pulse over 40 samples, 0.9 V mode at 0.81 V | at most 0.05 ratio | 0.029837 | ss, sigma/mean of 40 samples | extracted core | met on the schematic |
-| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 1.2 V mode | at least 0 ns | 0.23667 | sf sample 3 | extracted core | met on the schematic |
-| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 0.9 V mode | at least 0 ns | 0.55497 | sf sample 21 | extracted core | met on the schematic |
-| WPULSE fall after the backstop delay, replica word line held low, 1.2 V mode | at least 0 ns, at most 1 ns | 0.23931 | ff | extracted core | met on the schematic |
+| replica reset start after the far replica word line of the pulse falls, 0.9 V mode at 50 MHz, RQB starting high | at least 0 ns | 0.98325 | tt | extracted core | met on the schematic |
+| replica reset and bitline restore done before the next clock edge, 0.9 V mode at 50 MHz, RQB starting high | at least 4 ns | 9.733 | ss | extracted core | met on the schematic |
+| sigma over mean of the generated pulse over 40 samples, 1.2 V mode at 1.08 V | at most 0.05 ratio | 0.0143 | sf, sigma/mean of 40 samples | extracted core | met on the schematic |
+| sigma over mean of the generated pulse over 40 samples, 0.9 V mode at 0.81 V | at most 0.05 ratio | 0.028218 | sf, sigma/mean of 40 samples | extracted core | met on the schematic |
+| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 1.2 V mode | at least 0 ns | 0.2358 | sf sample 14 | extracted core | met on the schematic |
+| precharge fall after the far word line falls through 10%, worse of two writes, shortest of 40 samples, 0.9 V mode | at least 0 ns | 0.52324 | sf sample 14 | extracted core | met on the schematic |
+| WPULSE fall after the backstop delay, replica word line held low, 1.2 V mode | at least 0, at most 1 ns | 0.23934 | ff | extracted core | met on the schematic |
 | word line, WPULSE or precharge not idle before the next edge after a backstop pulse, 1.2 V mode | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
-| WPULSE fall after the backstop delay, replica word line held low, 0.9 V mode | at least 0 ns, at most 2.5 ns | 0.39794 | ff | extracted core | met on the schematic |
+| WPULSE fall after the backstop delay, replica word line held low, 0.9 V mode | at least 0, at most 2.5 ns | 0.3968 | ff | extracted core | met on the schematic |
 | word line, WPULSE or precharge not idle before the next edge after a backstop pulse, 0.9 V mode | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
 | control nodes not idle 20 ns after any forced power-up state of the control latches, 1.2 V mode | at most 0 nodes | 0 | tt | extracted core | met on the schematic |
 | forced power-up states whose first write and read of the far cell are wrong, 1.2 V mode | at most 0 cases | 0 | tt | extracted core | met on the schematic |
 | control nodes not idle 20 ns after any forced power-up state of the control latches, 0.9 V mode | at most 0 nodes | 0 | ss | extracted core | met on the schematic |
 | forced power-up states whose first write and read of the far cell are wrong, 0.9 V mode | at most 0 cases | 0 | ss | extracted core | met on the schematic |
-| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 1.2 V mode | at least 0 ns | 0.045683 | sf sample 20 | extracted core | met on the schematic |
-| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 0.9 V mode | at least 0 ns | 0.10787 | sf sample 20 | extracted core | met on the schematic |
+| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 1.2 V mode | at least 0 ns | 0.037972 | sf sample 5 | extracted core | met on the schematic |
+| RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 0.9 V mode | at least 0 ns | 0.08411 | sf sample 5 | extracted core | met on the schematic |
 | BLB15 with the extracted array, precharge, write driver and sense amplifier, in the top 0.2 V of its swing | at most 35 fF | 33.324 | tt | extracted core | met |
 | WL15 across the extracted array, 10% to 90% of the supply, without its driver | at most 40 fF | 30.14 | tt | extracted core | met |
 
@@ -221,12 +223,12 @@ with the schematic control and the top level's wire list):
 |---|---|---|
 | WDEN rises | 0.95 ns | 2.52 ns |
 | precharge released, write | 0.95 ns | 2.51 ns |
-| WLEN rises, write | 1.02 ns | 2.72 ns |
-| WLEN rises, read | 1.05 ns | 2.81 ns |
-| SAE rises | 1.80 ns | 5.19 ns |
-| WLEN falls, write | 1.88 ns | 5.29 ns |
+| WLEN rises, write | 1.03 ns | 2.76 ns |
+| WLEN rises, read | 1.08 ns | 2.89 ns |
+| SAE rises | 1.87 ns | 5.97 ns |
+| WLEN falls, write | 1.89 ns | 5.34 ns |
 | generated pulse P, far word line | 0.75 ns | 2.14 ns |
-| precharge returns, write | 2.45 ns | 6.86 ns |
+| precharge returns, write | 2.46 ns | 6.90 ns |
 
 ## Layout
 
@@ -355,54 +357,53 @@ everything that failed stands in signoff/pending with its reason.
 
 ## Run time
 
-Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit e3a2045,
+Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit c891641,
 from the files of its run folder, with eight jobs on this machine's eight threads. Each run is one
 ngspice, Icarus or OpenROAD process on one thread, so the time stands for its CPU. A run of a
 mismatch row is one sample, and a command bench's run holds all of its ngspice runs.
 
 | Bench | Runs in a whole run | Seconds a run | Minutes in a whole run |
 |---|---|---|---|
-| active_0v9 | 1 | 410.5 | 6.8 |
-| back_to_back_0v9_high | 3 | 31.7 | 1.6 |
-| back_to_back_0v9_low | 3 | 31.6 | 1.6 |
-| back_to_back_1v2_high | 3 | 24.0 | 1.2 |
-| back_to_back_1v2_low | 3 | 22.1 | 1.1 |
-| backstop_0v9 | 3 | 29.5 | 1.5 |
-| backstop_1v2 | 3 | 21.7 | 1.1 |
-| bist | 1 | 0.1 | 0.0 |
-| bist_flow | 1 | 68.1 | 1.1 |
+| active_0v9 | 1 | 439.0 | 7.3 |
+| back_to_back_0v9_high | 3 | 31.9 | 1.6 |
+| back_to_back_0v9_low | 3 | 32.4 | 1.6 |
+| back_to_back_1v2_high | 3 | 25.4 | 1.3 |
+| back_to_back_1v2_low | 3 | 23.5 | 1.2 |
+| backstop_0v9 | 3 | 28.8 | 1.4 |
+| backstop_1v2 | 3 | 20.2 | 1.0 |
+| bist | 1 | 0.2 | 0.0 |
+| bist_flow | 1 | 75.4 | 1.3 |
 | bist_reset | 1 | 0.0 | 0.0 |
 | decoder | 2 | 18.7 | 0.6 |
-| line_caps | 1 | 41.4 | 0.7 |
-| model | 5 | 216.4 | 18.0 |
-| pattern_0v9 | 6 | 587.9 | 58.8 |
-| pattern_1v2 | 5 | 382.6 | 31.9 |
-| read_access | 10 | 109.9 | 18.3 |
-| read_margin_0v9 | 200 | 2.1 | 7.1 |
-| read_margin_1v2 | 200 | 2.0 | 6.7 |
-| sa_offset | 200 | 2.6 | 8.7 |
-| standby_0v9 | 1 | 76.7 | 1.3 |
-| standby_1v2 | 1 | 73.9 | 1.2 |
-| startup_flip | 1 | 83.7 | 1.4 |
-| startup_ramp | 1 | 128.8 | 2.1 |
-| startup_states_0v9 | 1 | 261.4 | 4.4 |
-| startup_states_1v2 | 2 | 246.3 | 8.2 |
-| vmin | 1 | 117.2 | 2.0 |
-| vwl | 400 | 0.3 | 1.7 |
-| write_margin_0v9 | 80 | 20.5 | 27.3 |
-| write_margin_1v2 | 80 | 18.0 | 24.0 |
-| total | | | 240 |
+| line_caps | 1 | 46.4 | 0.8 |
+| model | 5 | 247.6 | 20.6 |
+| pattern_0v9 | 6 | 796.0 | 79.6 |
+| pattern_1v2 | 5 | 515.2 | 42.9 |
+| read_access | 10 | 122.9 | 20.5 |
+| read_margin_0v9 | 200 | 18.9 | 63.1 |
+| read_margin_1v2 | 200 | 11.6 | 38.7 |
+| sa_offset | 200 | 2.6 | 8.5 |
+| standby_0v9 | 1 | 85.0 | 1.4 |
+| standby_1v2 | 1 | 57.0 | 0.9 |
+| startup_flip | 1 | 88.9 | 1.5 |
+| startup_ramp | 1 | 140.9 | 2.3 |
+| startup_states_0v9 | 1 | 334.0 | 5.6 |
+| startup_states_1v2 | 2 | 279.7 | 9.3 |
+| vmin | 1 | 160.3 | 2.7 |
+| vwl | 400 | 0.4 | 2.6 |
+| write_margin_0v9 | 80 | 37.0 | 49.4 |
+| write_margin_1v2 | 80 | 25.8 | 34.3 |
+| total | | | 402 |
 
 The eight drawn blocks' configurations (DRC, LVS, extraction, their rows and the layout faults) took
-under three minutes of wall time together, and the macro's three planted faults 48 s. The whole
-`.ci/run` took 36 minutes of wall time and 250 CPU minutes (`/usr/bin/time`: 14,849 s user and 156 s
+under three minutes of wall time together, and the macro's three planted faults 38 s. The whole
+`.ci/run` took 58 minutes of wall time and 414 CPU minutes (`/usr/bin/time`: 24,617 s user and 232 s
 system), against the 165 CPU minutes that this step allows and the 200 that a two-core CI machine with
-its 120-minute stop can take, so such a machine would stop this run. The run of commit 6701002, with
-the same decks and the same results table, took 276 CPU minutes while two more ngspice runs shared the
-host, and its pattern runs 18% to 21% longer than here, so the heavy whole-macro benches move by that
-much with the load of the host. The pattern benches, whose locked rows run at every corner and at
-0.8 V, take 91 of the 240 minutes of the macro's benches. The design notes say what was tried, and
-signoff/pending keeps the budget open.
+its 120-minute stop can take, so such a machine would stop this run. Against the run of commit e3a2045
+(250 CPU minutes), the whole-row read-margin slices add 88 minutes, the two-column bisection slice of
+the write-margin benches 32 and pattern_0v9, with its 0.2 ns step, 21, while the whole-macro benches
+whose decks did not change took 7% (active_0v9) to 35% (pattern_1v2) longer on the same host. The design notes say what was
+tried, and signoff/pending keeps the budget open.
 
 ## Repository
 
