@@ -211,7 +211,7 @@ cold) and over 40 fixed-seed mismatch samples where a row asks for them, from th
      - 0.327 uA
      - tt
      - extracted core
-   * - Average current, 0.9 V mode at 50 MHz, reads and writes alternating
+   * - Average current, 0.9 V mode at 50 MHz, reads and writes alternating, each write storing a checkerboard word in a cleared row and each read returning it
      - at most 150 uA
      - 142.6 uA
      - tt
