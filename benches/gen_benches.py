@@ -150,9 +150,10 @@ def instance():
             + "\n+ " + " ".join(PINS[23:39]) + "\n+ " + " ".join(PINS[39:]) + " welltimed_sram")
 
 
-def defined_start(supply, ones=(), words=None):
+def defined_start(supply, ones=(), words=None, latched=0):
     """.ic of every storage node, so that no latch starts metastable from the operating point. Rows in ones
-    start holding ones, every other row zeros, unless words gives each row's word."""
+    start holding ones, every other row zeros, unless words gives each row's word. The columns' SR latches,
+    and so Q, start holding latched."""
     high = f"{{{supply}}}"
     lines = ["* defined start: array and latches cleared, replica reset, control idle"]
     for row in range(ROWS):
@@ -164,7 +165,8 @@ def defined_start(supply, ones=(), words=None):
         for start in range(0, BITS, 4):
             lines.append(".ic " + " ".join(cells[start:start + 4]))
     for bit in range(BITS):
-        lines.append(f".ic v(xsram.xcol.xsa{bit}_hold)=0 v(xsram.xcol.xsa{bit}_hold_b)={high}")
+        held, other = (high, "0") if latched >> bit & 1 else ("0", high)
+        lines.append(f".ic v(xsram.xcol.xsa{bit}_hold)={held} v(xsram.xcol.xsa{bit}_hold_b)={other}")
     for register in REGISTERS + ["xctl.xtq"]:
         lines.append(f".ic v(xsram.{register}.s)={high}")
     lines.append(f".ic v(xsram.RQ)={high} v(xsram.RQB)=0")

@@ -1,5 +1,5 @@
 """The model bench: block runs give the parameters, the model runs with them, and its read access is held
-against a whole-macro read on the same netlist, in each mode at the corner that signoff gives."""
+against the whole macro's read access on the same netlist, in each mode at the corner that signoff gives."""
 
 import os
 import re
@@ -93,12 +93,14 @@ def run():
     for name, index in MODES.items():
         model = simulate(params, folder, index)
         before = bench.cpu_seconds()
-        transistors = macro.access(name, (folder / name, header, netlist_path))
-        bench.note(f"{name}: whole-macro read {transistors:.4f} ns, {bench.cpu_seconds() - before:.1f} s of CPU; "
-                   f"model {model['access_ns']:.4f} ns")
+        transistors, reads = macro.access(name, (folder / name, header, netlist_path), bench.note)
+        bench.note(f"{name}: whole-macro read access {transistors:.4f} ns, {bench.cpu_seconds() - before:.1f} s of "
+                   f"CPU; model {model['access_ns']:.4f} ns")
         figures[f"access_error_{name}_pct"] = 100 * abs(model["access_ns"] - transistors) / transistors
         figures[f"model_access_{name}_ns"] = model["access_ns"]
         figures[f"macro_access_{name}_ns"] = transistors
+        for read, delay in reads.items():
+            figures[f"macro_{read}_read_{name}_ns"] = delay
         figures[f"model_pulse_{name}_ns"] = model["pulse_ns"]
         figures[f"model_pulse_margin_{name}"] = model["pulse_margin"]
         figures[f"model_differential_{name}_mv"] = model["differential_mv"]

@@ -1,4 +1,5 @@
-"""A whole-macro read of the far cell, the transistor figure that the model's read access is held to."""
+"""Whole-macro reads, the transistor figure that the model's read access is held to: the time from a read's
+clock edge until the last of the 16 Q bits holds the word."""
 
 from pathlib import Path
 
@@ -7,61 +8,98 @@ from margin import MarginError, measure, ngspice, waveform
 
 NS = measure.NS
 ROOT = Path(__file__).resolve().parent.parent
-# every row holds the checkerboard of the pattern, with its inverse in rows 0 and 15, so each column reads the
-# opposite of both of its neighbours, as in the model's column slice, and Q starts low. Bits 13 and 15 read 1
-# in row 0 (0xAAAA) and then 0 in the far row 15 (0x5555), the slower polarity, and bit 15 is the far cell,
-# the column slice's own. The dummy register's toggle makes alternate accesses start at different times, so
-# the rising edge is timed after one phase and the falling edge after the other. At tt five reads that time
-# both edges after both phases gave the same longest access to 0.1 ps.
-READS = (0, 15)
-TIMED = ((0, True), (1, False))
-BITS = (13, 15)
-SAVED = ["v(vdd)", "v(clk)"] + [f"v(q{bit})" for bit in BITS]
+WORD = (1 << gen_benches.BITS) - 1
+LAST = gen_benches.ROWS - 1
+# Each run reads the far row first after the idle cycles from the defined start, with every column's SR latch
+# holding the inverse of that word, and then row 14, which holds the inverse again, so every Q bit moves in
+# both reads. The array holds the checkerboard in one run and its inverse in the other, so each column reads
+# the opposite of both of its neighbours, as in the model's column slice, and every bit is timed rising and
+# falling in the first read after idle and in a later read. The dummy register toggles on every clock edge,
+# and an access after one of its phases is slower than after the other, so the second run idles one cycle
+# more: the first read comes after one phase in one run and after the other in the other, and so does the
+# later read. Each polarity is then timed after both phases, by the even bits after one and the odd bits
+# after the other.
+READS = (LAST, LAST - 1)
+RUNS = {"board": (0, gen_benches.IDLE_CYCLES), "inverse": (WORD, gen_benches.IDLE_CYCLES + 1)}
+READ_NAMES = ("first", "later")
+SAVED = ["v(vdd)", "v(clk)"] + [f"v(q{bit})" for bit in range(gen_benches.BITS)]
 STEP_LIMIT = 20000
 # The 1.2 V mode takes read_access's step, which took 10% fewer iterations than 0.1 ns at tt for the same access
 # to 0.01%. The 0.9 V mode stopped on 'timestep too small' at a 0.2 ns maximum step, in the second read.
 MAX_STEP_NS = {"1v2": 0.5, "0v9": 0.12}
 
 
-def deck(mode, header_path, netlist_path, output):
+def words(flip):
+    """Each row's word in the run whose array holds the checkerboard exclusive-or flip."""
+    return {row: gen_benches.checkerboard(row) ^ flip for row in range(gen_benches.ROWS)}
+
+
+def deck(mode, run, header_path, netlist_path, output):
     setting = gen_benches.MODES[mode]
-    timeline = gen_benches.Timeline([("read", row, None) for row in READS], mode)
-    lines = [f"welltimed-sram model, whole-macro read of the far cell, {mode} mode",
+    flip, idle = RUNS[run]
+    timeline = gen_benches.Timeline([("read", row, None) for row in READS], mode, idle=idle)
+    held = words(flip)
+    lines = [f"welltimed-sram model, whole-macro reads of rows {READS[0]} and {READS[1]} after {idle} idle cycles, "
+             f"array holding the checkerboard xor {flip:#06x}, {mode} mode",
              f'.include "{header_path}"', f'.include "{netlist_path}"',
              f'.include "{ROOT / "cells" / "welltimed_sram.spice"}"', gen_benches.POWERED_OPTIONS, "",
              f"Vdd vdd 0 {{{setting['supply']}}}"]
     lines += gen_benches.sources(timeline, mode) + [""] + gen_benches.defined_start(
-        setting["supply"], words={row: gen_benches.checkerboard(row) ^ (0xFFFF if row in READS else 0)
-               for row in range(gen_benches.ROWS)})
+        setting["supply"], words=held, latched=held[READS[0]] ^ WORD)
     control = ngspice.control(SAVED, output, timeline.stop, MAX_STEP_NS[mode], STEP_LIMIT)
     lines += ["", gen_benches.instance(), "", control, ".end", ""]
     return timeline, "\n".join(lines)
 
 
-def access(mode, paths):
-    """The longest time from a read's clock edge to Q of bit 0 or 15, over a rising and a falling edge."""
+def access(mode, paths, note):
+    """The longest clock-to-Q time of any bit, over both runs and both reads of each; every case's longest goes
+    to note. The figures: the longest of all, and the longest in the first read and in the later read."""
     folder, header_path, netlist_path = paths
-    name = f"macro_{mode}"
-    output = f"{name}.txt"
-    timeline, text = deck(mode, header_path, netlist_path, output)
-    started, _ = ngspice.run(folder, name, text, [output])
-    wave = waveform.read(folder / output, SAVED, started, timeline.stop * NS)
-    (folder / output).unlink()
+    cases = {}
+    for run, (flip, _) in RUNS.items():
+        name = f"macro_{mode}_{run}"
+        output = f"{name}.txt"
+        timeline, text = deck(mode, run, header_path, netlist_path, output)
+        started, _ = ngspice.run(folder, name, text, [output])
+        wave = waveform.read(folder / output, SAVED, started, timeline.stop * NS)
+        (folder / output).unlink()
+        held = words(flip)
+        for (read, polarity), found in read_times(wave, timeline, held, held[READS[0]] ^ WORD, name).items():
+            cases[(run, read, polarity)] = found
+    for (run, read, polarity), (delay, bit) in sorted(cases.items()):
+        note(f"{mode} {run} {read} read, {polarity}: Q{bit} last, {delay:.4f} ns")
+    longest = {read: max(delay for (_, which, _), (delay, _) in cases.items() if which == read)
+               for read in READ_NAMES}
+    return max(longest.values()), longest
 
-    return longest_access(wave, timeline, name)
 
-
-def longest_access(wave, timeline, name):
+def read_times(wave, timeline, held, latched, name):
+    """For each read and each polarity, the longest time from the clock edge to a Q bit's last crossing of half
+    the supply, with that bit. Every bit must hold its word 0.1 ns before the next edge."""
     half = measure.supply(wave) / 2
-    for bit in BITS:
-        if wave.at(f"v(q{bit})", (timeline.edge(0) - 0.1) * NS) > half:
-            raise MarginError(f"{name}: Q{bit} is high before the first read")
-    longest = 0.0
-    for index, rising in TIMED:
+    before = latched
+    times = {}
+    for bit in range(gen_benches.BITS):
+        if (wave.at(f"v(q{bit})", (timeline.edge(0) - 0.1) * NS) > half) != bool(latched >> bit & 1):
+            raise MarginError(f"{name}: Q{bit} does not hold the latched word before the first read")
+    for index, row in enumerate(READS):
+        what = f"{name} {READ_NAMES[index]} read"
         begin, end = timeline.edge(index) - 0.2, timeline.edge(index + 1) - 0.1
-        clock = measure.edge_time(wave, "v(clk)", half, "rise", begin, end, f"{name} read {index}")
-        for bit in BITS:
-            data = measure.edge_time(wave, f"v(q{bit})", half, "rise" if rising else "fall", clock, end,
-                                     f"{name} read {index}")
-            longest = max(longest, data - clock)
-    return longest
+        clock = measure.edge_time(wave, "v(clk)", half, "rise", begin, end, what)
+        word = held[row]
+        for bit in range(gen_benches.BITS):
+            one = bool(word >> bit & 1)
+            if (wave.at(f"v(q{bit})", end * NS) > half) != one:
+                raise MarginError(f"{what}: Q{bit} does not hold {int(one)} 0.1 ns before the next edge")
+            if bool(before >> bit & 1) == one:
+                continue
+            edge = "rise" if one else "fall"
+            found = wave.crossings(f"v(q{bit})", half, edge, clock * NS, end * NS)
+            if not found:
+                raise MarginError(f"{what}: Q{bit} does not {edge} through {half:.3g} V after the clock edge")
+            key = (READ_NAMES[index], edge)
+            delay = found[-1] / NS - clock
+            if key not in times or delay > times[key][0]:
+                times[key] = (delay, bit)
+        before = word
+    return times

@@ -84,31 +84,67 @@ def test_column_read_needs_an_output_edge():
         blocks.read_figures(column_wave(True, flipped=False), True, 3.0, "test")
 
 
-def macro_wave(rise_ns, fall_ns, missing=False):
-    """Two reads of the whole macro, Q rising rise_ns after the first clock edge and falling fall_ns after the second."""
+def macro_wave(delays, glitch=None, stuck=None):
+    """The two reads of one run of the whole macro, array holding the checkerboard: Q bit b moves delays[i][b] ns
+    after read i's clock edge. glitch=(bit, read, at_ns) sends that bit back across half at at_ns and on to its
+    word again 0.2 ns later; stuck=bit keeps that bit at the latched word."""
     timeline = gen_benches.Timeline([("read", row, None) for row in macro.READS], "1v2")
     time = numpy.arange(0, timeline.stop + 0.05, 0.01) * NS
     clock = numpy.zeros_like(time)
     for index in range(len(macro.READS) + 1):
         edge = timeline.edge(index) * NS
         clock[(time >= edge) & (time < edge + 2.5 * NS)] = VDD
-    q = numpy.zeros_like(time)
-    if not missing:
-        q[(time >= (timeline.edge(0) + rise_ns) * NS) & (time < (timeline.edge(1) + fall_ns) * NS)] = VDD
-    signals = {"v(vdd)": numpy.full_like(time, VDD), "v(clk)": clock, **{f"v(q{bit})": q for bit in macro.BITS}}
-    return Waveform(time, signals), timeline
+    held = macro.words(0)
+    latched = held[macro.READS[0]] ^ macro.WORD
+    signals = {"v(vdd)": numpy.full_like(time, VDD), "v(clk)": clock}
+    for bit in range(gen_benches.BITS):
+        q = numpy.full_like(time, VDD * (latched >> bit & 1))
+        if bit != stuck:
+            for index, row in enumerate(macro.READS):
+                after = time >= (timeline.edge(index) + delays[index][bit]) * NS
+                q[after] = VDD * (held[row] >> bit & 1)
+        if glitch and glitch[0] == bit:
+            at = timeline.edge(glitch[1]) + glitch[2]
+            window = (time >= at * NS) & (time < (at + 0.2) * NS)
+            q[window] = VDD - q[window]
+        signals[f"v(q{bit})"] = q
+    return Waveform(time, signals), timeline, held, latched
 
 
-@pytest.mark.parametrize("rise, fall, longest", [(1.30, 1.40, 1.40), (1.40, 1.30, 1.40)])
-def test_macro_access_is_the_later_edge(rise, fall, longest):
-    wave, timeline = macro_wave(rise, fall)
-    assert macro.longest_access(wave, timeline, "test") == pytest.approx(longest, abs=0.02)
+def delays(first=None, later=None):
+    """1.0 ns for every bit in both reads, except the {bit: ns} of first and later."""
+    base = [dict.fromkeys(range(gen_benches.BITS), 1.0) for _ in macro.READS]
+    base[0].update(first or {})
+    base[1].update(later or {})
+    return base
 
 
-def test_macro_access_fails_without_an_output_edge():
-    wave, timeline = macro_wave(1.3, 1.4, missing=True)
+def test_macro_read_times_known_answer():
+    # row 15 holds 0xAAAA, so in the first read the odd bits rise and the even bits fall
+    wave, timeline, held, latched = macro_wave(delays(first={14: 1.5, 15: 1.2}, later={3: 1.4, 6: 1.1}))
+    times = macro.read_times(wave, timeline, held, latched, "test")
+    assert times[("first", "fall")] == (pytest.approx(1.5, abs=0.02), 14)
+    assert times[("first", "rise")] == (pytest.approx(1.2, abs=0.02), 15)
+    assert times[("later", "fall")] == (pytest.approx(1.4, abs=0.02), 3)
+    assert times[("later", "rise")] == (pytest.approx(1.1, abs=0.02), 6)
+
+
+def test_macro_read_times_take_the_last_crossing():
+    wave, timeline, held, latched = macro_wave(delays(), glitch=(4, 0, 2.0))
+    times = macro.read_times(wave, timeline, held, latched, "test")
+    assert times[("first", "fall")] == (pytest.approx(2.2, abs=0.02), 4)
+
+
+def test_macro_read_times_need_every_bit():
+    wave, timeline, held, latched = macro_wave(delays(), stuck=9)
     with pytest.raises(MarginError):
-        macro.longest_access(wave, timeline, "test")
+        macro.read_times(wave, timeline, held, latched, "test")
+
+
+def test_macro_read_times_need_the_latched_word_at_the_start():
+    wave, timeline, held, latched = macro_wave(delays())
+    with pytest.raises(MarginError):
+        macro.read_times(wave, timeline, held, latched ^ 1, "test")
 
 
 def test_model_log_needs_every_figure():
