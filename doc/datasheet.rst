@@ -13,7 +13,7 @@ real-number model. The extracted core is every drawn block as Magic extracts it 
 replica column, row decoder with its word-line drivers, and column strip with its precharge and
 write units and sense amplifiers), with the control, the pulse generator and the input registers as
 schematics, and every line between blocks that are not drawn together loaded by its estimated wire.
-The run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit c891641.
+The run of record is the whole ``signoff run`` of ``.ci/run`` on a clean clone of commit 4ddecd3.
 
 Pins
 ----
@@ -107,7 +107,7 @@ record (the edges of its timing slice, and Q from the model and from the whole-m
    WLEN     ________/~~~~~~~~~~~~~~~~~\______________    rises 0.71, falls 1.14
    far WL   ___________/~~~~~~~~~~~~~~~~~\___________    rises 0.87
    SAE      ______________________/~~~~~~~~~~~~~~~~~~    rises 1.19
-   Q        xxxxxxxxxxxxxxxxxxxxxxxxxxxx==============    valid 1.79 (model), 1.79 (extracted core)
+   Q        xxxxxxxxxxxxxxxxxxxxxxxxxxxx==============    valid 1.79 (model), 1.82 (extracted core)
 
    write
    CLK      ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -218,13 +218,13 @@ cold) and over 40 fixed-seed mismatch samples where a row asks for them, from th
      - extracted core
    * - Model read access against the transistors, 1.2 V mode
      - at most 10%
-     - 1.15%
-     - fs
+     - 4.49%
+     - ss
      - model and extracted core
    * - Model read access against the transistors, 0.9 V mode
      - at most 10%
-     - 12.9%, not met (signoff/pending)
-     - ss
+     - 5.77%
+     - sf
      - model and extracted core
    * - Minimum supply of a write, 0.9 V mode (stretch)
      - at most 0.80 V
@@ -263,11 +263,41 @@ the write window of timing_ctrl closes.
 Read access
 -----------
 
-Read access against supply, on the extracted core (whole-macro read of the far cell, every row
-holding the checkerboard, so the far cell reads 0 beside a column reading 1) and from the model, at
-the supply of each corner (figure: doc/read_access.png). The model stays within 1.2% of the
-transistors at every corner in the 1.2 V mode and within 8.1% at tt, ff, sf and fs in the 0.9 V mode,
-and comes out 12.9% above them at ss in the 0.9 V mode, where the sense amplifiers resolve slowly.
+Read access is the time from the rising clock edge until the last of the 16 Q bits holds the word,
+at 50% of VDD. The figure (doc/read_access.png) gives it against supply on the extracted core, from
+the model bench's whole-macro reads at the nominal sample, and from the model, at the supply of each
+corner. Those reads hold the checkerboard in every row, or its inverse, so each column reads the
+opposite of its neighbours; they read the far row first after idle, with Q holding the inverse word,
+and then row 14, and time every bit rising and falling in both reads, after both phases of the clock's
+dummy register. The last bit is a falling Q of the first read after idle at every corner in both
+modes, from an interior column, whose latch resolves last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 1.2 V mode (ns)
+     - 1.819
+     - 3.092
+     - 1.250
+     - 2.399
+     - 2.307
+   * - 0.9 V mode (ns)
+     - 5.088
+     - 12.894
+     - 2.709
+     - 8.388
+     - 6.246
+
+The model stays within 4.5% of the transistors at every corner in the 1.2 V mode and within 5.8% in
+the 0.9 V mode. Against the plan's budgets for Q valid at ss and sf, 3.0 ns in the 1.2 V mode and
+12 ns in the 0.9 V mode, both modes miss at ss (signoff/pending). The row Read access at 1.08 V times
+Q0 and Q15 of the far cell after reads of the opposite data, at 0 C and 85 C, and gives 2.734 ns.
 
 .. image:: read_access.png
 
@@ -311,8 +341,8 @@ the access time.
 
 The model bench takes the edges from the write-margin bench's timing slice, the slew and the latch
 delay from two reads of the far column strobed at the slice's time and halfway through the
-development, and T_CRIT-RAW from the bisection, then runs the model in Icarus and a whole-macro read
-of the far cell on the same netlist.
+development, and T_CRIT-RAW from the bisection, then runs the model in Icarus and the whole-macro
+reads of the Read access section on the same netlist.
 
 March self-test
 ---------------

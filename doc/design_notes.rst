@@ -919,7 +919,8 @@ precharge has returned, in the whole-macro read of row 15 at the nominal sample 
 project's benches), and Q settles 11.77 to 12.73 ns after the clock edge, against 10.69 to 11.71 ns
 before, and against the plan's 12 ns for Q valid in the 0.9 V mode. The cause is each latch's
 kickback of about 0.2 V on both of its bitlines, which leaves the input pair near its threshold at
-ss; the remedy lies in the drawn sense amplifier, and signoff/pending keeps the budget open. The
+ss; the remedy lies in the drawn sense amplifier, and signoff/pending keeps the budget open (the row
+q_valid_0v9). The
 slice holds every column's SR latch to the stored bit 0.1 ns before the next rising edge, where the
 pattern bench reads Q.
 
@@ -960,12 +961,89 @@ model at ss and sf (model bench, nominal sample):
    In the 1.2 V mode the model stays within 0.47% at ss and 0.55% at sf.
 
 At ss the column slice's latch drives Q 6.92 ns after SAE, against about 5.6 ns in the whole macro,
-in the slow regime of the latch that the pending budget q_valid_budget_0v9 describes, where its
+in the slow regime of the latch that the pending budget for Q valid describes, where its
 kickback leaves the input pair near its threshold and the delay follows the bitlines' common mode
 more than their differential (a strobe at half the development gave Q 6.34 ns after SAE). Without the
 neighbour in the column slice and with the old whole-macro read, the model came within 1.4% at ss
 (8.861 ns against 8.739 ns, the slice's latch 2.89 ns after SAE), but it would then hold a read with no
-neighbour reading the opposite data, which is not the worst read, and miss the checkerboard's 11.4 ns. model_access_0v9 at ss stays in signoff/pending with its figure.
+neighbour reading the opposite data, which is not the worst read, and miss the checkerboard's 11.4 ns.
+model_access_0v9 at ss stood in signoff/pending with its figure until the model bench timed the whole
+word ('The model was held to two bits of the read word').
 
 `make crossings` was not run again for this repair, so doc/crossings.rst still records its earlier run
 on the schematic, with the single-column read-margin slice.
+
+The model was held to two bits of the read word
+-----------------------------------------------
+
+The whole-macro read that the model bench held the model's read access to timed only Q13 and Q15, a
+rising Q in its first read and a falling Q in its second. At ss, 0.81 V and 0 C in the 0.9 V mode the
+latches of the interior columns resolve last, and a falling Q in the first read after idle is the
+slowest bit of all: a whole-macro read of row 15 holding the checkerboard, run outside the project's
+benches, had its last bit, Q14 falling, at about 12.8 ns, against the 11.418 ns that the datasheet
+gave as the read access. The model's 12.9% miss at ss was measured against the two bits.
+
+The model bench's transistor figure is now the macro's read access, the time from the clock edge
+until the last of the 16 Q bits crosses half the supply in its final direction, where every bit must
+hold its word 0.1 ns before the next edge. Each of two runs a mode reads the far row first after the
+idle cycles from the defined start, with every column's SR latch holding the inverse word, and then
+row 14, so every bit moves in both reads; the array holds the checkerboard in one run and its inverse
+in the other. The dummy register toggles on every clock edge, and an access after one of its phases
+is slower than after the other: with both runs after two idle cycles the bench gave 12.464 ns at ss
+in the 0.9 V mode, and the same run after three, four and five idle cycles gave 12.895, 12.465 and
+12.895 ns, so it is the phase and not the settling. The inverse run idles one cycle more, so each
+polarity is timed after both phases, the even bits after one and the odd bits after the other. The
+two combinations that this leaves out, run at every corner in both modes, came within 2.7 ps of the
+bench's figure.
+
+A copy of the checkerboard run at ss after two idle cycles, at a 0.02 ns step and reltol 1e-4, gave
+12.338 ns against the bench's 12.464 ns, and one at 0.03 ns with the bench's reltol 1e-3 gave
+12.342 ns, so the bench's 0.12 ns step reads 1.0% long; in the 1.2 V mode a 0.01 ns step at reltol
+1e-4 gave 2.924 ns against 2.970 ns (1.6% long).
+
+The macro's read access and the model's error, model bench at the nominal sample (the clean-clone
+.ci/run of commit 4ddecd3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 1.2 V, macro (ns)
+     - 1.819
+     - 3.092
+     - 1.250
+     - 2.399
+     - 2.307
+   * - 1.2 V, model error (%)
+     - 1.77
+     - 4.49
+     - 0.39
+     - 3.11
+     - 2.88
+   * - 0.9 V, macro (ns)
+     - 5.088
+     - 12.894
+     - 2.709
+     - 8.388
+     - 6.246
+   * - 0.9 V, model error (%)
+     - 3.83
+     - 0.06
+     - 1.84
+     - 5.77
+     - 3.31
+
+The model holds within 10% at every corner in both modes with its parameters unchanged, and
+model_access_0v9 left signoff/pending. At ss the last bit is a falling Q of the first read after the
+slower phase in both modes. The project rows q_valid_1v2 and q_valid_0v9 hold the figure to the
+plan's budgets for Q valid, 3.0 ns and 12 ns at ss and sf; both miss at ss (3.092 ns and 12.894 ns)
+and stand in signoff/pending, where q_valid_0v9 takes the place of the earlier budget entry. The
+read_access row times Q0 and Q15 of the far cell after reads of the opposite data and meets the
+specification's 3.5 ns with 2.734 ns at ss, 1.08 V and 0 C; the whole word's 3.092 ns at the same
+point also lies within it. The model bench now takes about 6 CPU minutes a corner, against 4.1
+before, and the excess stands in the CPU budget of signoff/pending.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by hand and reported the faults below. A second reading of the plan added cases
 S1 to S4, a review of the revised plan, after the first cut had been simulated, added DR10 to
-DR14, and a review of the steps beyond the specification added DR15 to DR21, and a whole-macro read added DR22. Each row names the failing case, its severity, the fix, and the test or run that covers
+DR14, and a review of the steps beyond the specification added DR15 to DR21, and whole-macro reads added DR22 and DR23. Each row names the failing case, its severity, the fix, and the test or run that covers
 it. A row whose covering run is not met yet stands in signoff/pending.
 
 .. list-table::
@@ -202,3 +202,8 @@ it. A row whose covering run is not met yet stands in signoff/pending.
      - serious
      - An NMOS discharge started by WLEN times SAE in the 0.9 V mode.
      - read_margin at five corners, whole far row, couplings kept, 40 samples
+   * - DR23
+     - The model was held to two Q bits; a first read after idle settles last.
+     - moderate
+     - Every bit timed both ways, first and later read, both register phases.
+     - model rows, q_valid rows

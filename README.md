@@ -32,9 +32,9 @@ written as a reference manual for integration, is doc/datasheet.rst.
 
 ## Results
 
-From the whole `signoff run` of `.ci/run` on a clean clone of commit c891641: SIGNOFF OPEN for the
-macro, where every row, the four pulse-margin goals and the five planted faults pass except the model's
-read access in the 0.9 V mode at ss, which stands in signoff/pending, and SIGNOFF PASS for each of its
+From the whole `signoff run` of `.ci/run` on a clean clone of commit 4ddecd3: SIGNOFF OPEN for the
+macro, where every row, the four pulse-margin goals and the five planted faults pass except the
+project's two rows for Q valid at ss, which stand in signoff/pending, and SIGNOFF PASS for each of its
 eight drawn blocks (bitcell, array_16x16, replica_column, wl_driver, row_decoder, precharge_write,
 sense_amp and column_periphery). Every bench simulates the drawn blocks as Magic extracts them, with
 capacitance only, beside the control, the pulse generator and the input registers, which are still
@@ -50,9 +50,11 @@ precharge at ss and 1.08 V, against 0.5 ns each, and the replica reset and bitli
 1.37 ns before the next edge at ss, against 1.0 ns. The bitline differential rows read the whole far
 row holding the checkerboard, with the coupling between neighbouring columns kept, and the 0.9 V
 mode's sense delay is timed by an NMOS discharge: its worst is 109.1 mV at ss and 127.2 mV at sf. The
-model's read access stays within 1.2% of the whole-macro read in the 1.2 V mode (fs) and within 8.1%
-in the 0.9 V mode at tt, ff, sf and fs, but comes out 12.9% above it at ss, where the sense
-amplifiers resolve slowly (signoff/pending). The Vmin stretch bench gave 0.66 V at sf, where the
+macro's read access, the last of the 16 Q bits, each timed rising and falling in the first read after
+idle and in a later read, is 3.092 ns in the 1.2 V mode and 12.894 ns in the 0.9 V mode at ss, a
+falling Q of the first read both times, against the plan's 3.0 ns and 12 ns for Q valid
+(signoff/pending); the model stays within 4.5% of it in the 1.2 V mode (ss) and 5.8% in the 0.9 V
+mode (sf). The Vmin stretch bench gave 0.66 V at sf, where the
 replica still ends a pulse of 4.20 ns against a T_CRIT of 1.26 ns.
 
 The planted faults were caught: tests/faults/detector_on_bitline.patch by write_loop_1v2_low,
@@ -85,8 +87,8 @@ by LVS of column_periphery.
 | standby current, clock stopped, word lines low, 0.9 V, 85 C | at most 0.6 uA | 0.22248 | tt temp=85 | extracted core | met on the schematic |
 | standby current, clock stopped, word lines low, 1.2 V, 85 C | at most 1.5 uA | 0.32658 | tt temp=85 | extracted core | met on the schematic |
 | average current, 0.9 V mode at 50 MHz, reads and writes alternating | at most 150 uA | 142.62 | tt | extracted core | met on the schematic |
-| model read access time against the transistors, 1.2 V mode | at most 10 % | 1.1533 | fs | extracted core | met on the schematic |
-| model read access time against the transistors, 0.9 V mode | at most 10 % | 12.867 | ss | extracted core | missed on the schematic |
+| model read access time against the transistors, 1.2 V mode | at most 10 % | 4.4876 | ss | extracted core | met on the schematic |
+| model read access time against the transistors, 0.9 V mode | at most 10 % | 5.7683 | sf | extracted core | met on the schematic |
 | self-checking march bench around the model | at most 0 checks | 0 | tt | RTL and model | met |
 | outputs left unknown after reset, in Icarus | at most 0 outputs | 0 | tt | RTL and model | met |
 | violations after detailed routing of the march self-test | at most 0 violations | 0 | tt | routed self-test | met |
@@ -148,6 +150,8 @@ by LVS of column_periphery.
 | RBL at 10% of VDD after the far data bitline at 10%, second write, earliest of 40 samples, 0.9 V mode | at least 0 ns | 0.08411 | sf sample 5 | extracted core | met on the schematic |
 | BLB15 with the extracted array, precharge, write driver and sense amplifier, in the top 0.2 V of its swing | at most 35 fF | 33.324 | tt | extracted core | met |
 | WL15 across the extracted array, 10% to 90% of the supply, without its driver | at most 40 fF | 30.14 | tt | extracted core | met |
+| Q valid after the clock edge, last of 16 bits, both polarities, first read after idle and a later read, 1.2 V mode | at most 3 ns | 3.0917 | ss | extracted core | missed on the schematic |
+| Q valid after the clock edge, last of 16 bits, both polarities, first read after idle and a later read, 0.9 V mode | at most 12 ns | 12.894 | ss | extracted core | missed on the schematic |
 
 Rows on the drawn blocks alone, from the same run:
 
@@ -318,8 +322,9 @@ line's delay, the replica's flip and the loop back to the far word line. A write
 longer than T_CRIT-RAW leaves the row unchanged. The parameters of each mode come from block runs at
 one corner, and model/typical.params holds those of tt (`make model-params`). The model bench (`python3
 -m model`) runs the blocks at the corner that signoff gives, runs the model with their parameters in
-Icarus, and compares its read access with a whole-macro read of the far cell on the extracted core in
-each mode. doc/datasheet.rst gives the equations.
+Icarus, and compares its read access with the macro's read access on the extracted core in each mode:
+the last of the 16 Q bits, each timed rising and falling in the first read after idle and in a later
+read, after both phases of the clock's dummy register. doc/datasheet.rst gives the equations.
 
 rtl/march_bist.sv is a march C- self-test of the macro's pins, with two data backgrounds (320
 accesses). tb/bist.sh runs it against the model at 200 MHz in the 1.2 V mode and at 50 MHz in the
@@ -357,53 +362,54 @@ everything that failed stands in signoff/pending with its reason.
 
 ## Run time
 
-Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit c891641,
+Wall time of each run in the whole `signoff run` of `.ci/run` on a clean clone of commit 4ddecd3,
 from the files of its run folder, with eight jobs on this machine's eight threads. Each run is one
 ngspice, Icarus or OpenROAD process on one thread, so the time stands for its CPU. A run of a
 mismatch row is one sample, and a command bench's run holds all of its ngspice runs.
 
 | Bench | Runs in a whole run | Seconds a run | Minutes in a whole run |
 |---|---|---|---|
-| active_0v9 | 1 | 439.0 | 7.3 |
-| back_to_back_0v9_high | 3 | 31.9 | 1.6 |
-| back_to_back_0v9_low | 3 | 32.4 | 1.6 |
-| back_to_back_1v2_high | 3 | 25.4 | 1.3 |
-| back_to_back_1v2_low | 3 | 23.5 | 1.2 |
-| backstop_0v9 | 3 | 28.8 | 1.4 |
-| backstop_1v2 | 3 | 20.2 | 1.0 |
-| bist | 1 | 0.2 | 0.0 |
-| bist_flow | 1 | 75.4 | 1.3 |
+| active_0v9 | 1 | 409.4 | 6.8 |
+| back_to_back_0v9_high | 3 | 35.0 | 1.7 |
+| back_to_back_0v9_low | 3 | 31.3 | 1.6 |
+| back_to_back_1v2_high | 3 | 29.0 | 1.4 |
+| back_to_back_1v2_low | 3 | 28.4 | 1.4 |
+| backstop_0v9 | 3 | 28.5 | 1.4 |
+| backstop_1v2 | 3 | 21.4 | 1.1 |
+| bist | 1 | 0.1 | 0.0 |
+| bist_flow | 1 | 62.0 | 1.0 |
 | bist_reset | 1 | 0.0 | 0.0 |
-| decoder | 2 | 18.7 | 0.6 |
-| line_caps | 1 | 46.4 | 0.8 |
-| model | 5 | 247.6 | 20.6 |
-| pattern_0v9 | 6 | 796.0 | 79.6 |
-| pattern_1v2 | 5 | 515.2 | 42.9 |
-| read_access | 10 | 122.9 | 20.5 |
-| read_margin_0v9 | 200 | 18.9 | 63.1 |
-| read_margin_1v2 | 200 | 11.6 | 38.7 |
-| sa_offset | 200 | 2.6 | 8.5 |
-| standby_0v9 | 1 | 85.0 | 1.4 |
-| standby_1v2 | 1 | 57.0 | 0.9 |
+| decoder | 2 | 23.4 | 0.8 |
+| line_caps | 1 | 40.0 | 0.7 |
+| model | 5 | 385.8 | 32.1 |
+| pattern_0v9 | 6 | 674.8 | 67.5 |
+| pattern_1v2 | 5 | 391.7 | 32.6 |
+| read_access | 10 | 112.5 | 18.8 |
+| read_margin_0v9 | 200 | 15.3 | 50.9 |
+| read_margin_1v2 | 200 | 8.9 | 29.7 |
+| sa_offset | 200 | 2.5 | 8.4 |
+| standby_0v9 | 1 | 68.5 | 1.1 |
+| standby_1v2 | 1 | 48.7 | 0.8 |
 | startup_flip | 1 | 88.9 | 1.5 |
-| startup_ramp | 1 | 140.9 | 2.3 |
-| startup_states_0v9 | 1 | 334.0 | 5.6 |
-| startup_states_1v2 | 2 | 279.7 | 9.3 |
-| vmin | 1 | 160.3 | 2.7 |
-| vwl | 400 | 0.4 | 2.6 |
-| write_margin_0v9 | 80 | 37.0 | 49.4 |
-| write_margin_1v2 | 80 | 25.8 | 34.3 |
-| total | | | 402 |
+| startup_ramp | 1 | 132.8 | 2.2 |
+| startup_states_0v9 | 1 | 305.0 | 5.1 |
+| startup_states_1v2 | 2 | 271.1 | 9.0 |
+| vmin | 1 | 150.1 | 2.5 |
+| vwl | 400 | 0.2 | 1.5 |
+| write_margin_0v9 | 80 | 25.6 | 34.1 |
+| write_margin_1v2 | 80 | 21.4 | 28.6 |
+| total | | | 344 |
 
 The eight drawn blocks' configurations (DRC, LVS, extraction, their rows and the layout faults) took
-under three minutes of wall time together, and the macro's three planted faults 38 s. The whole
-`.ci/run` took 58 minutes of wall time and 414 CPU minutes (`/usr/bin/time`: 24,617 s user and 232 s
+under two minutes of wall time together, and the macro's three planted faults 51 s. The whole
+`.ci/run` took 49 minutes of wall time and 353 CPU minutes (`/usr/bin/time`: 20,975 s user and 201 s
 system), against the 165 CPU minutes that this step allows and the 200 that a two-core CI machine with
-its 120-minute stop can take, so such a machine would stop this run. Against the run of commit e3a2045
-(250 CPU minutes), the whole-row read-margin slices add 88 minutes, the two-column bisection slice of
-the write-margin benches 32 and pattern_0v9, with its 0.2 ns step, 21, while the whole-macro benches
-whose decks did not change took 7% (active_0v9) to 35% (pattern_1v2) longer on the same host. The design notes say what was
-tried, and signoff/pending keeps the budget open.
+its 120-minute stop can take, so such a machine would stop this run. The model bench's whole-macro
+reads, every Q bit timed both ways in two runs a mode, take it from 247.6 s to 385.8 s a corner
+against the run of commit c891641 (414 CPU minutes in all), while the wall time a run of the benches
+whose decks did not change moved by -31% (write_margin_0v9) to +25% (decoder) on the same host, so
+the table's times carry the host's load as much as the decks. The design notes say what was tried,
+and signoff/pending keeps the budget open.
 
 ## Repository
 
