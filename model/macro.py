@@ -34,6 +34,11 @@ def words(flip):
     return {row: gen_benches.checkerboard(row) ^ flip for row in range(gen_benches.ROWS)}
 
 
+def latched(held):
+    """The word that the SR latches, and so Q, hold at the start: the inverse of the first read's."""
+    return held[READS[0]] ^ WORD
+
+
 def deck(mode, run, header_path, netlist_path, output):
     setting = gen_benches.MODES[mode]
     flip, idle = RUNS[run]
@@ -45,7 +50,7 @@ def deck(mode, run, header_path, netlist_path, output):
              f'.include "{ROOT / "cells" / "welltimed_sram.spice"}"', gen_benches.POWERED_OPTIONS, "",
              f"Vdd vdd 0 {{{setting['supply']}}}"]
     lines += gen_benches.sources(timeline, mode) + [""] + gen_benches.defined_start(
-        setting["supply"], words=held, latched=held[READS[0]] ^ WORD)
+        setting["supply"], words=held, latched=latched(held))
     control = ngspice.control(SAVED, output, timeline.stop, MAX_STEP_NS[mode], STEP_LIMIT)
     lines += ["", gen_benches.instance(), "", control, ".end", ""]
     return timeline, "\n".join(lines)
@@ -63,8 +68,7 @@ def access(mode, paths, note):
         started, _ = ngspice.run(folder, name, text, [output])
         wave = waveform.read(folder / output, SAVED, started, timeline.stop * NS)
         (folder / output).unlink()
-        held = words(flip)
-        for (read, polarity), found in read_times(wave, timeline, held, held[READS[0]] ^ WORD, name).items():
+        for (read, polarity), found in read_times(wave, timeline, words(flip), name).items():
             cases[(run, read, polarity)] = found
     for (run, read, polarity), (delay, bit) in sorted(cases.items()):
         note(f"{mode} {run} {read} read, {polarity}: Q{bit} last, {delay:.4f} ns")
@@ -73,14 +77,14 @@ def access(mode, paths, note):
     return max(longest.values()), longest
 
 
-def read_times(wave, timeline, held, latched, name):
+def read_times(wave, timeline, held, name):
     """For each read and each polarity, the longest time from the clock edge to a Q bit's last crossing of half
     the supply, with that bit. Every bit must hold its word 0.1 ns before the next edge."""
     half = measure.supply(wave) / 2
-    before = latched
+    before = latched(held)
     times = {}
     for bit in range(gen_benches.BITS):
-        if (wave.at(f"v(q{bit})", (timeline.edge(0) - 0.1) * NS) > half) != bool(latched >> bit & 1):
+        if (wave.at(f"v(q{bit})", (timeline.edge(0) - 0.1) * NS) > half) != bool(before >> bit & 1):
             raise MarginError(f"{name}: Q{bit} does not hold the latched word before the first read")
     for index, row in enumerate(READS):
         what = f"{name} {READ_NAMES[index]} read"

@@ -95,7 +95,7 @@ def macro_wave(delays, glitch=None, stuck=None):
         edge = timeline.edge(index) * NS
         clock[(time >= edge) & (time < edge + 2.5 * NS)] = VDD
     held = macro.words(0)
-    latched = held[macro.READS[0]] ^ macro.WORD
+    latched = macro.latched(held)
     signals = {"v(vdd)": numpy.full_like(time, VDD), "v(clk)": clock}
     for bit in range(gen_benches.BITS):
         q = numpy.full_like(time, VDD * (latched >> bit & 1))
@@ -108,7 +108,7 @@ def macro_wave(delays, glitch=None, stuck=None):
             window = (time >= at * NS) & (time < (at + 0.2) * NS)
             q[window] = VDD - q[window]
         signals[f"v(q{bit})"] = q
-    return Waveform(time, signals), timeline, held, latched
+    return Waveform(time, signals), timeline, held
 
 
 def delays(first=None, later=None):
@@ -121,8 +121,8 @@ def delays(first=None, later=None):
 
 def test_macro_read_times_known_answer():
     # row 15 holds 0xAAAA, so in the first read the odd bits rise and the even bits fall
-    wave, timeline, held, latched = macro_wave(delays(first={14: 1.5, 15: 1.2}, later={3: 1.4, 6: 1.1}))
-    times = macro.read_times(wave, timeline, held, latched, "test")
+    wave, timeline, held = macro_wave(delays(first={14: 1.5, 15: 1.2}, later={3: 1.4, 6: 1.1}))
+    times = macro.read_times(wave, timeline, held, "test")
     assert times[("first", "fall")] == (pytest.approx(1.5, abs=0.02), 14)
     assert times[("first", "rise")] == (pytest.approx(1.2, abs=0.02), 15)
     assert times[("later", "fall")] == (pytest.approx(1.4, abs=0.02), 3)
@@ -130,21 +130,22 @@ def test_macro_read_times_known_answer():
 
 
 def test_macro_read_times_take_the_last_crossing():
-    wave, timeline, held, latched = macro_wave(delays(), glitch=(4, 0, 2.0))
-    times = macro.read_times(wave, timeline, held, latched, "test")
+    wave, timeline, held = macro_wave(delays(), glitch=(4, 0, 2.0))
+    times = macro.read_times(wave, timeline, held, "test")
     assert times[("first", "fall")] == (pytest.approx(2.2, abs=0.02), 4)
 
 
 def test_macro_read_times_need_every_bit():
-    wave, timeline, held, latched = macro_wave(delays(), stuck=9)
+    wave, timeline, held = macro_wave(delays(), stuck=9)
     with pytest.raises(MarginError):
-        macro.read_times(wave, timeline, held, latched, "test")
+        macro.read_times(wave, timeline, held, "test")
 
 
 def test_macro_read_times_need_the_latched_word_at_the_start():
-    wave, timeline, held, latched = macro_wave(delays())
+    # bit 2 is the wrong way from 0.15 ns before the first edge until 0.05 ns after it
+    wave, timeline, held = macro_wave(delays(), glitch=(2, 0, -0.15))
     with pytest.raises(MarginError):
-        macro.read_times(wave, timeline, held, latched ^ 1, "test")
+        macro.read_times(wave, timeline, held, "test")
 
 
 def test_model_log_needs_every_figure():
